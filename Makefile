@@ -1,0 +1,40 @@
+PYTHON ?= .venv/bin/python
+CONFIG := signoff/lna.toml
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+
+.PHONY: all venv test budget lna trim floor signoff datasheet clean
+
+all: budget test
+
+venv: .venv/.installed
+
+.venv/.installed: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+budget: venv
+	$(PYTHON) budget/sweep.py
+	$(PYTHON) budget/cascade.py
+
+# Whole LNA at typical, transistors
+lna: venv
+	signoff sim $(CONFIG) function --corner tt
+	signoff sim $(CONFIG) sparam --corner tt
+	signoff sim $(CONFIG) noise --corner tt
+	signoff sim $(CONFIG) twotone --corner tt --samples 0
+
+trim: venv
+	$(PYTHON) scripts/trim.py
+
+floor: venv
+	signoff sim $(CONFIG) floor --corner tt --samples 0 | tee runs/floor_tt.txt
+
+signoff: venv
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,40 @@
+pommel-front two-tone floor on the LNA's own passive networks
+* The input match, CG tank, ripple trap, coupling and output L-match in cascade,
+* with no device between them, so every IM3 line here is numerical.
+
+VTONE1 tone1 0 dc 0 sin(0 0.02 3.99e9)
+VTONE2 tone2 tone1 dc 0 sin(0 0.02 4.01e9)
+RSRC tone2 rfin 50
+
+* INPUT MATCH
+XCin rfin src cap_cmim w=63u l=63u
+XLs src 0 lumped_inductor l=6.4n
+
+* CG TANK
+RCG src tank 30
+XL1 tank 0 lumped_inductor l=2.8n
+XR1 tank 0 0 rsil w=2u l=200u
+
+* RIPPLE TRAP AND COUPLING
+XCs tank hp cap_cmim w=44u l=44u
+XLh hp 0 lumped_inductor l=3.8n
+XCc4 hp gate cap_cmim w=79u l=79u
+RG gate src4 11
+
+* OUTPUT L-MATCH
+XCout src4 rfout cap_cmim w=33u l=33u
+XLout rfout 0 lumped_inductor l=2n
+RLOAD rfout 0 50
+
+.option reltol=1e-5 method=gear trtol=100
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save v(rfout)
+tran 4p 110n 0 4p
+wrdata twotone.dat v(rfout)
+.endc
+.end

@@ -1,0 +1,50 @@
+pommel-front whole LNA in transient, 4 GHz at -30 dBm
+.include circuits/lna.spice
+.include circuits/gain_stage.spice
+.include benches/rails.inc
+.include benches/trim.inc
+
+VTONE tone 0 dc 0 sin(0 0.02 4e9)
+RSRC tone rfin 50
+Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna
+RLOAD rfout 0 50
+.option reltol=1e-4 method=gear trtol=100
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+
+* SATURATION VOLTAGES AT THE OPERATING POINT
+op
+let vdsat = @n.xdut.xcg.xm1.nsg13_lv_nmos[vdss]
+set vdsat_m1 = $&vdsat
+let vdsat = @n.xdut.xgain.xcore.xm2.nsg13_lv_nmos[vdss]
+set vdsat_m2 = $&vdsat
+let vdsat = @n.xdut.xgain.xcore.xm3.nsg13_lv_nmos[vdss]
+set vdsat_m3 = $&vdsat
+let vdsat = @n.xdut.xgain.xcore.xm5a.nsg13_lv_nmos[vdss]
+set vdsat_m5 = $&vdsat
+let vdsat = @n.xdut.xbuf.xm4.nsg13_lv_nmos[vdss]
+set vdsat_m4 = $&vdsat
+let vdsat = @n.xdut.xbuf.xm7.nsg13_lv_nmos[vdss]
+set vdsat_m7 = $&vdsat
+
+* AUX INVERSION LEVEL
+let aux_gm_id = @n.xdut.xgain.xcore.xm5a.nsg13_lv_nmos[gm] / @n.xdut.xgain.xcore.xm5a.nsg13_lv_nmos[ids]
+echo aux_gm_id = $&aux_gm_id
+
+* 10 ns to settle, 20 ns window of 80 cycles
+save v(rfout) v(vdd) i(VDD) v(vdd_pin) v(xdut.cg_out) v(xdut.xcg.src) v(xdut.xgain.xcore.mid) v(xdut.gain_out) v(xdut.xbuf.src)
+tran 4p 30n 0 4p
+let sat_m1 = v(xdut.cg_out) - v(xdut.xcg.src) - $vdsat_m1
+let sat_m2 = v(xdut.xgain.xcore.mid) - $vdsat_m2
+let sat_m3 = v(xdut.gain_out) - v(xdut.xgain.xcore.mid) - $vdsat_m3
+let sat_m5 = v(xdut.xgain.xcore.mid) - $vdsat_m5
+let sat_m4 = v(vdd_pin) - v(xdut.xbuf.src) - $vdsat_m4
+let sat_m7 = v(xdut.xbuf.src) - $vdsat_m7
+let i(vsupply) = i(VDD)
+wrdata function.dat v(rfout) v(vdd) i(vsupply) sat_m1 sat_m2 sat_m3 sat_m5 sat_m4 sat_m7
+.endc
+.end

@@ -1,0 +1,22 @@
+pommel-front noise figure at 4 GHz
+.include circuits/lna.spice
+.include circuits/gain_stage.spice
+.include benches/rails.inc
+.include benches/trim.inc
+
+* Source resistor at 290 K, load noiseless
+VIN src 0 dc 0 ac 1
+RSRC src rfin 50 temp=16.85
+Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna
+RLOAD rfout 0 50 noisy=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+noise v(rfout) VIN lin 3 3.9e9 4.1e9
+setplot noise1
+wrdata noise.dat inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,19 @@
+pommel-front S-parameters, 0.1 to 20 GHz
+.include circuits/lna.spice
+.include circuits/gain_stage.spice
+.include benches/rails.inc
+.include benches/trim.inc
+
+Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna
+VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+
+* 50 MHz grid lands on 3.1, 4.8 and 20 GHz
+sp lin 399 0.1e9 20e9
+let Rbase=50
+wrs2p sparam.s2p
+.endc
+.end

@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+import csv
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "budget"
+PDK = "ihp-sg13g2"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+NGSPICE_DIR = PDK_ROOT / PDK / "libs.tech" / "ngspice"
+MODELS = NGSPICE_DIR / "models"
+BOLTZMANN = 1.380649e-23
+
+# CORNERS
+CORNERS = {
+    "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", vdd=1.2, temp=27.0),
+    "ss_cold": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", vdd=1.08, temp=-20.0),
+    "ss_hot": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", vdd=1.08, temp=85.0),
+    "ff_cold": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", vdd=1.32, temp=-20.0),
+}
+
+# TABLE DEVICES
+# Widths are in um and every extensive result is written per um of width.
+DEVICES = {
+    "nmos_l013": dict(model="sg13_lv_nmos", polarity=1, length=0.13, width=20.0, fingers=10, rfmode=1),
+    "nmos_l026": dict(model="sg13_lv_nmos", polarity=1, length=0.26, width=40.0, fingers=10, rfmode=0),
+    "pmos_l013": dict(model="sg13_lv_pmos", polarity=-1, length=0.13, width=20.0, fingers=10, rfmode=1),
+}
+
+# LOAD RESISTORS
+RESISTORS = {
+    "r1": dict(width=2.0, length=80.0),   # CG tank, XR1 in cg_stage
+    "r2": dict(width=4.0, length=14.0),   # shunt-peaked load, XR2 in gain_stage
+}
+CMIM_SIDE = 30.0                          # um, the coupling caps scale with this one
+
+# SWEEP
+VDS = 0.6
+TABLE_STEP = 0.01
+TABLE_POINTS = 121                        # 0 to 1.2 V
+FINE_START = -0.1
+FINE_STOP = 1.3
+FINE_STEP = 0.002
+FIT_HALF_WIDTH = 0.06                     # two tones of 51 mV
+FIT_DEGREE = 5
+CGG_FREQ = 1e8
+NOISE_FREQ = 4e9
+PARALLEL_RUNS = 2
+
+OP_VARIABLES = ["gm", "gds", "gmb", "sid", "vth"]
+
+TABLE_COLUMNS = [
+    "vgs_v", "id_per_um_a", "gm_id_per_v", "gm_per_um_s", "gds_per_um_s", "gmb_per_um_s",
+    "cgg_per_um_f", "ft_hz", "vth_v", "gamma_sid", "gamma_noise",
+    "a1_per_um_a_per_v", "a2_per_um_a_per_v2", "a3_per_um_a_per_v3",
+]
+
+
+def table_voltages():
+    return [round(index * TABLE_STEP, 6) for index in range(TABLE_POINTS)]
+
+
+def instance_path(device):
+    return f"n.xm1.n{device['model']}"
+
+
+def device_deck(name, corner_name):
+    device = DEVICES[name]
+    corner = CORNERS[corner_name]
+    polarity = device["polarity"]
+    path = instance_path(device)
+    op_vectors = " ".join(f"@{path}[{variable}]" for variable in OP_VARIABLES)
+    gate_values = " ".join(f"{polarity * voltage:.3f}" for voltage in table_voltages())
+    if polarity > 0:
+        sweep = f"dc vg {FINE_START} {FINE_STOP} {FINE_STEP}"
+    else:
+        sweep = f"dc vg {-FINE_START} {-FINE_STOP} {-FINE_STEP}"
+
+    return f"""{device['model']} L={device['length']}u table at {corner_name}
+.lib {MODELS}/cornerMOSlv.lib {corner['mos']}
+.temp {corner['temp']}
+.options itl1=200 itl2=100
+
+VD d 0 {polarity * VDS}
+VG g 0 0 ac 1
+XM1 d g 0 0 {device['model']} w={device['width']}u l={device['length']}u ng={device['fingers']} rfmode={device['rfmode']}
+H1 out 0 VD 1
+
+.control
+set num_threads=1
+set rndseed=1
+set wr_singlescale
+set wr_vecnames
+save i(vd) i(vg) {op_vectors}
+{sweep}
+wrdata dc.txt i(vd) {op_vectors}
+destroy all
+delete all
+
+* The drain current noise is read through H1 at 1 V/A, so v(out) noise is in A/sqrt(Hz).
+unset wr_vecnames
+set appendwrite
+foreach vgate {gate_values}
+  alter vg dc = $vgate
+  ac lin 1 {CGG_FREQ:g} {CGG_FREQ:g}
+  let cgg = abs(imag(i(vg))/(2*pi*frequency))
+  wrdata cgg.txt cgg
+  noise v(out) vg lin 1 {NOISE_FREQ:g} {NOISE_FREQ:g}
+  wrdata noise.txt onoise_spectrum
+  destroy all
+end
+.endc
+.end
+"""
+
+
+def passive_deck(corner_name):
+    corner = CORNERS[corner_name]
+    lines = [
+        f"rsil and cap_cmim at {corner_name}",
+        f".lib {MODELS}/cornerRES.lib {corner['res']}",
+        f".lib {MODELS}/cornerCAP.lib {corner['cap']}",
+        f".temp {corner['temp']}",
+        "",
+    ]
+    for name, geometry in RESISTORS.items():
+        lines.append(f"V{name} {name} 0 0.1")
+        lines.append(f"X{name} {name} 0 0 rsil w={geometry['width']}u l={geometry['length']}u")
+    lines.append("VC cap 0 0 ac 1")
+    lines.append(f"XC cap 0 cap_cmim w={CMIM_SIDE}u l={CMIM_SIDE}u")
+    lets = "\n".join(f"let {name} = v({name})/abs(i(v{name}))" for name in RESISTORS)
+    names = " ".join(RESISTORS)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set rndseed=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        lets,
+        f"wrdata resistors.txt {names}",
+        f"ac lin 1 {CGG_FREQ:g} {CGG_FREQ:g}",
+        "let cmim = abs(imag(i(vc))/(2*pi*frequency))",
+        "wrdata cmim.txt cmim",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# RUNNING
+def check_kit():
+    if shutil.which("ngspice") is None:
+        sys.exit("ngspice not found on PATH")
+    spiceinit = NGSPICE_DIR / ".spiceinit"
+    for path in [spiceinit, MODELS / "cornerMOSlv.lib", MODELS / "cornerRES.lib"]:
+        if not path.is_file():
+            sys.exit(f"missing kit file {path}")
+    return spiceinit
+
+
+def run_deck(run_dir, deck_text, spiceinit, outputs):
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    shutil.copy(spiceinit, run_dir / ".spiceinit")
+    (run_dir / "deck.sp").write_text(deck_text)
+
+    environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    with open(run_dir / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
+    log_text = (run_dir / "ngspice.log").read_text(errors="replace")
+    problems = [line for line in log_text.splitlines()
+                if "error" in line.lower() or "not available" in line.lower()
+                or "no convergence" in line.lower() or "singular" in line.lower()]
+    if result.returncode != 0 or problems:
+        detail = "\n".join(problems[:5])
+        raise RuntimeError(f"ngspice failed in {run_dir} (rc {result.returncode})\n{detail}")
+    for output in outputs:
+        if not (run_dir / output).is_file():
+            raise RuntimeError(f"ngspice wrote no {output} in {run_dir}")
+    return run_dir
+
+
+def read_columns(path, expected_columns, expected_rows=None, header=False):
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    names = None
+    if header:
+        names, lines = lines[0], lines[1:]
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != expected_columns:
+            raise RuntimeError(f"{path}: line {number} has {len(fields)} fields, expected {expected_columns}")
+    data = np.array(lines, dtype=float)
+    if expected_rows is not None and data.shape[0] != expected_rows:
+        raise RuntimeError(f"{path}: {data.shape[0]} rows, expected {expected_rows}")
+    if not np.all(np.isfinite(data)):
+        raise RuntimeError(f"{path}: non-finite values")
+    return names, data
+
+
+# TABLES
+def range_fit(vgs, current, centre):
+    window = np.abs(vgs - centre) <= FIT_HALF_WIDTH + 1e-9
+    if np.count_nonzero(window) < 2 * FIT_DEGREE + 1:
+        raise RuntimeError(f"fit window at {centre} V holds too few points")
+    scaled = (vgs[window] - centre) / FIT_HALF_WIDTH
+    coefficients = np.polynomial.polynomial.polyfit(scaled, current[window], FIT_DEGREE)
+    return [coefficients[order] / FIT_HALF_WIDTH ** order for order in (1, 2, 3)]
+
+
+def build_table(name, corner_name, run_dir):
+    device = DEVICES[name]
+    polarity = device["polarity"]
+    width = device["width"]
+    kelvin = CORNERS[corner_name]["temp"] + 273.15
+    fine_points = int(round((FINE_STOP - FINE_START) / FINE_STEP)) + 1
+
+    names, dc = read_columns(run_dir / "dc.txt", 2 + len(OP_VARIABLES), fine_points, header=True)
+    if len(names) != 2 + len(OP_VARIABLES):
+        raise RuntimeError(f"{run_dir}/dc.txt: unexpected header {names}")
+    vgs = polarity * dc[:, 0]
+    order = np.argsort(vgs)
+    vgs = vgs[order]
+    drain = np.abs(dc[order, 1])
+    op = {variable: np.abs(dc[order, 2 + index]) for index, variable in enumerate(OP_VARIABLES)}
+
+    _, cgg = read_columns(run_dir / "cgg.txt", 2, TABLE_POINTS)
+    _, noise = read_columns(run_dir / "noise.txt", 2, TABLE_POINTS)
+    if not np.allclose(noise[:, 0], NOISE_FREQ) or not np.allclose(cgg[:, 0], CGG_FREQ):
+        raise RuntimeError(f"{run_dir}: loop outputs at the wrong frequency")
+    gate_cap = cgg[:, 1]
+    drain_noise = noise[:, 1] ** 2
+
+    rows = []
+    for index, voltage in enumerate(table_voltages()):
+        fine = int(np.argmin(np.abs(vgs - voltage)))
+        if abs(vgs[fine] - voltage) > 1e-6:
+            raise RuntimeError(f"{run_dir}: no fine point at {voltage} V")
+        gm = op["gm"][fine]
+        a1, a2, a3 = range_fit(vgs, drain, voltage)
+        thermal = 4 * BOLTZMANN * kelvin * gm
+        rows.append({
+            "vgs_v": voltage,
+            "id_per_um_a": drain[fine] / width,
+            "gm_id_per_v": gm / drain[fine],
+            "gm_per_um_s": gm / width,
+            "gds_per_um_s": op["gds"][fine] / width,
+            "gmb_per_um_s": op["gmb"][fine] / width,
+            "cgg_per_um_f": gate_cap[index] / width,
+            "ft_hz": gm / (2 * math.pi * gate_cap[index]),
+            "vth_v": op["vth"][fine],
+            "gamma_sid": op["sid"][fine] / thermal,
+            "gamma_noise": drain_noise[index] / thermal,
+            "a1_per_um_a_per_v": a1 / width,
+            "a2_per_um_a_per_v2": a2 / width,
+            "a3_per_um_a_per_v3": a3 / width,
+        })
+    return rows
+
+
+def write_csv(path, columns, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
+                             for key, value in row.items()})
+
+
+def main():
+    started = time.monotonic()
+    spiceinit = check_kit()
+    OUT.mkdir(parents=True, exist_ok=True)
+    runs = OUT / "runs"
+
+    jobs = []
+    for corner_name in CORNERS:
+        for name in DEVICES:
+            jobs.append((runs / f"{name}_{corner_name}", device_deck(name, corner_name),
+                         ["dc.txt", "cgg.txt", "noise.txt"]))
+        jobs.append((runs / f"passives_{corner_name}", passive_deck(corner_name),
+                     ["resistors.txt", "cmim.txt"]))
+
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = [pool.submit(run_deck, run_dir, deck, spiceinit, outputs)
+                   for run_dir, deck, outputs in jobs]
+        for future in futures:
+            future.result()
+
+    # DEVICE TABLES
+    index_rows = []
+    for corner_name, corner in CORNERS.items():
+        for name, device in DEVICES.items():
+            rows = build_table(name, corner_name, runs / f"{name}_{corner_name}")
+            path = OUT / f"{name}_{corner_name}.csv"
+            write_csv(path, TABLE_COLUMNS, rows)
+            index_rows.append(dict(table=path.name, model=device["model"], corner=corner_name,
+                                   length_um=device["length"], width_um=device["width"],
+                                   fingers=device["fingers"], rfmode=device["rfmode"],
+                                   vds_v=VDS, temp_c=corner["temp"]))
+    write_csv(OUT / "tables.csv", list(index_rows[0]), index_rows)
+
+    # PASSIVES
+    passive_rows = []
+    for corner_name, corner in CORNERS.items():
+        run_dir = runs / f"passives_{corner_name}"
+        names, data = read_columns(run_dir / "resistors.txt", 1 + len(RESISTORS), 1, header=True)
+        resistance = dict(zip(names[1:], data[0, 1:]))
+        _, cmim = read_columns(run_dir / "cmim.txt", 2, 1, header=True)
+        row = dict(corner=corner_name, res=corner["res"], cap=corner["cap"], temp_c=corner["temp"])
+        for name, geometry in RESISTORS.items():
+            row[f"{name}_w{geometry['width']:g}_l{geometry['length']:g}_ohm"] = float(resistance[name])
+        row[f"cmim_{CMIM_SIDE:g}x{CMIM_SIDE:g}_f"] = float(cmim[0, 1])
+        passive_rows.append(row)
+    write_csv(OUT / "passives.csv", list(passive_rows[0]), passive_rows)
+
+    elapsed = time.monotonic() - started
+    print(f"wrote {len(index_rows)} device tables and passives.csv to {OUT} in {elapsed:.1f} s")
+
+
+if __name__ == "__main__":
+    main()

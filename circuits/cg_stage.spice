@@ -1,0 +1,21 @@
+.subckt cg_stage rfin out vb vddf vss
+
+* INPUT MATCH
+XCin rfin src cap_cmim w=63u l=63u                     ; 6 pF, 8 ohm at 3.1 GHz
+XLs src vss lumped_inductor l=6.4n                     ; tunes Cgs1 and pad near 3.9 GHz
+XCws src vss cparasitic c=40f                          ; source wiring
+
+* COMMON-GATE DEVICE
+XM1 out gate src vss sg13_lv_nmos w=18u l=0.13u ng=9 m=8 rfmode=1   ; 144 um, gm1 Rs = 1.6 at 3.5 mA
+* The RF model carries a fixed 40 ohm gate resistance for each device, so M1 is eight devices in parallel (5 ohm).
+
+* GATE BIAS AND DECOUPLING
+XRg vb gate vss rsil w=1u l=20u                        ; 140 ohm isolates the bias line
+XCg gate vss cap_cmim w=40u l=40u                      ; 2.4 pF, holds the gate at RF ground
+XCwg gate vss cparasitic c=20f
+
+* LOAD TANK
+XL1 vddf out lumped_inductor l=2.8n                    ; carries the DC, resonates the drain and interstage
+XR1 vddf out vss rsil w=2u l=200u                      ; 700 ohm, CG gain sets the NF ahead of the gain stage
+XCwo out vss cparasitic c=30f
+.ends cg_stage

@@ -1,0 +1,27 @@
+.subckt gain_stage in out vb_main rep vddf vss
+
+* RIPPLE TRAP
+* The series capacitor and shunt coil turn the interstage into a high-pass, so that supply
+* ripple on the CG output (L1 is a short at 50 MHz) never reaches the gates.
+XCs in hp cap_cmim w=44u l=44u                    ; 2.9 pF series
+XLh hp vss lumped_inductor l=3.8n                     ; shunt, 1.2 ohm at 50 MHz
+
+* MAIN GATE
+XCc2 hp g_main cap_cmim w=36u l=36u                   ; 2 pF, large against Cgs2
+XRb g_main vb_main vss rsil w=1u l=700u               ; 4.9 kohm, 10 ns with Cc2
+
+* AUX GATE
+XCc5 hp g_aux cap_cmim w=36.5u l=36.5u                    ; 2 pF, drives the aux gate near the main swing
+XRa g_aux rep vss rsil w=1u l=2800u                   ; 20 kohm, no DC flows so VGS copies the replica
+XCra rep vss cap_cmim w=30u l=30u                     ; 1.35 pF holds rep quiet
+
+* CASCODE GATE
+XRcas vddf g_cas vss rsil w=1u l=300u                 ; 2.1 kohm
+XCcas g_cas vss cap_cmim w=82u l=82u                  ; 10 pF, 21 ns, holds M3 gate at RF ground
+
+* SHUNT-PEAKED LOAD
+XR2 vddf peak vss rsil w=4u l=22u                     ; 39 ohm, 0.16 V drop at tt
+XL2 peak out lumped_inductor l=3.7n                   ; peaks the top band edge
+
+Xcore out g_main g_aux g_cas rep vss lna_core
+.ends gain_stage
