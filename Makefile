@@ -10,7 +10,7 @@ venv: .venv/.installed
 
 .venv/.installed: requirements.txt
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet -r requirements.txt
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
 test: venv

@@ -1,6 +1,7 @@
 pommel-front two-tone floor on the LNA's own passive networks
 * The input match, CG tank, ripple trap, coupling and output L-match in cascade,
 * with no device between them, so every IM3 line here is numerical.
+.include circuits/lumped_inductor.spice
 
 VTONE1 tone1 0 dc 0 sin(0 0.02 3.99e9)
 VTONE2 tone2 tone1 dc 0 sin(0 0.02 4.01e9)
@@ -8,7 +9,7 @@ RSRC tone2 rfin 50
 
 * INPUT MATCH
 XCin rfin src cap_cmim w=63u l=63u
-XLs src 0 lumped_inductor l=6.4n
+XLs src 0 lumped_inductor l=7.2n
 
 * CG TANK
 RCG src tank 30

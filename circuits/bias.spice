@@ -41,8 +41,8 @@ XPR4 pg pg rail rail sg13_lv_pmos w=16u l=1u ng=8
 XCP pg rail cap_cmim w=30u l=30u  ; 1.35 pF to the rail
 
 * COMMON-GATE REPLICA
-* M1 at 1.1 V drain carries about 1.25 times 36 times its replica current.
-XPC1 cg pg rail rail sg13_lv_pmos w=16u l=1u ng=8  ; 9 units, 80 uA
+* M1 at 1.1 V drain carries about 1.1 times 36 times its replica current at tt.
+XPC1 cg pg rail rail sg13_lv_pmos w=16u l=1u ng=8  ; 11 units, 98 uA
 XPC2 cg pg rail rail sg13_lv_pmos w=16u l=1u ng=8
 XPC3 cg pg rail rail sg13_lv_pmos w=16u l=1u ng=8
 XPC4 cg pg rail rail sg13_lv_pmos w=16u l=1u ng=8
@@ -51,11 +51,13 @@ XPC6 cg pg rail rail sg13_lv_pmos w=16u l=1u ng=8
 XPC7 cg pg rail rail sg13_lv_pmos w=16u l=1u ng=8
 XPC8 cg pg rail rail sg13_lv_pmos w=16u l=1u ng=8
 XPC9 cg pg rail rail sg13_lv_pmos w=16u l=1u ng=8
-XMCG cg cg cgs vss sg13_lv_nmos w=4u l=0.13u ng=2  ; 1/36 of M1, same 2 um finger
-XRCGS cgs vss vss rsil w=1u l=82u  ; 36 times the 16 ohm of Ls, so VGS copies M1 under its source drop
+XPC10 cg pg rail rail sg13_lv_pmos w=16u l=1u ng=8
+XPC11 cg pg rail rail sg13_lv_pmos w=16u l=1u ng=8
+XMCG cg cg cgs vss sg13_lv_nmos w=5u l=0.13u ng=2  ; 1/36 of M1
+XRCGS cgs vss vss rsil w=1u l=93u  ; 36 times the 18 ohm of Ls, so VGS copies M1 under its source drop
 
 * MAIN REPLICA
-* M2 at 0.45 V drain carries about 0.9 times 40 times its replica current.
+* M2 at 0.45 V drain carries about 0.84 times 40 times its replica current at tt.
 XPM1 main pg rail rail sg13_lv_pmos w=16u l=1u ng=8  ; 13 units, 115 uA
 XPM2 main pg rail rail sg13_lv_pmos w=16u l=1u ng=8
 XPM3 main pg rail rail sg13_lv_pmos w=16u l=1u ng=8

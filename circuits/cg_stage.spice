@@ -2,12 +2,12 @@
 
 * INPUT MATCH
 XCin rfin src cap_cmim w=63u l=63u                     ; 6 pF, 8 ohm at 3.1 GHz
-XLs src vss lumped_inductor l=6.4n                     ; tunes Cgs1 and pad near 3.9 GHz
+XLs src vss lumped_inductor l=7.2n                     ; tunes Cgs1 near the band centre, 18 ohm at DC
 XCws src vss cparasitic c=40f                          ; source wiring
 
 * COMMON-GATE DEVICE
-XM1 out gate src vss sg13_lv_nmos w=18u l=0.13u ng=9 m=8 rfmode=1   ; 144 um, gm1 Rs = 1.6 at 3.5 mA
-* The RF model carries a fixed 40 ohm gate resistance for each device, so M1 is eight devices in parallel (5 ohm).
+XM1 out gate src vss sg13_lv_nmos w=18u l=0.13u ng=9 m=10 rfmode=1  ; 180 um at about 3.9 mA, gm1 Rs near 1.8 holds NF at 85 C
+* The RF model carries a fixed 40 ohm gate resistance for each device, so M1 is ten devices in parallel (4 ohm).
 
 * GATE BIAS AND DECOUPLING
 XRg vb gate vss rsil w=1u l=20u                        ; 140 ohm isolates the bias line

@@ -28,9 +28,9 @@ from the schematic sign-off run named in the README.
      - NF at ss_hot has no margin once gm1 falls with temperature and device
        noise is scaled by T/290.
      - Serious
-     - gm1 Rs above 1.35 at ss_hot, M1 as eight RF devices (5 ohm gate), noise
-       bench with a 290 K source and a noiseless load, R1 raised to 700 ohm.
-       NF at ss_hot still misses and is listed.
+     - M1 widened to 180 um as ten RF devices (4 ohm gate) at about 3.9 mA,
+       noise bench with a 290 K source and a noiseless load, R1 raised to
+       700 ohm. NF at ss_hot is 4.83 dB.
      - ``nf`` row at every corner, budget NF beside it (``doc/budget.md``).
    * - R3
      - A model fitted on DC gm3 misses the transistors by 2 to 5 dB near the
@@ -43,9 +43,11 @@ from the schematic sign-off run named in the README.
      - Swapping the DAC's MSB and LSB fails no row.
      - Serious
      - The planted circuit fault is the aux gate resistor returned to
-       ``vb_main`` instead.
-     - Fault listed in ``signoff/pending`` until ``iip3`` holds at every
-       corner.
+       ``vb_main`` instead. The second circuit fault cuts the CG gate
+       decoupling to 6 fF. K stays near 25 with it, because the cascode and
+       follower isolate the input, so ``s11`` is the row that catches it.
+     - ``[[fault]]`` entries ``aux_gate_to_vb_main`` (fails ``iip3``) and
+       ``cg_gate_decoupling_cut`` (fails ``s11``).
    * - R5
      - The kit draws a length offset for each instance, so a single aux/replica
        pair mismatches by about 20 %.
@@ -77,8 +79,8 @@ from the schematic sign-off run named in the README.
    * - R9
      - The aux cubic drifts by about x2 over temperature at a fixed code.
      - Moderate
-     - Budget gives the cancellation left at each corner. ``iip3`` misses at
-       ss_cold and ss_hot and is listed.
+     - Budget gives the cancellation left at each corner. With one code held
+       at every corner, ``iip3`` is -4.0 dBm at ss_hot, the worst corner.
      - ``iip3`` row at every corner.
    * - R10
      - Ground is ideal while vdd has 0.5 nH.
@@ -103,15 +105,15 @@ from the schematic sign-off run named in the README.
      - Serious
      - A series capacitor and shunt coil between the CG output and Cc2/Cc5
        (ripple trap) short the ripple at the gates.
-     - The trap is in ``gain_stage``. Rows for the sidebands and for IIP3
-       with 10 mV on vdd are not built yet and are listed.
+     - Own rows ``ripple_sideband`` (at most -50 dBc) and ``iip3_ripple``
+       (two-tone with 10 mV on vdd at 30, 50 and 200 MHz) at every corner.
    * - S2
      - A delta-VGS/R PTAT share follows T/R with R in rsil, so it moves the
        aux current the wrong way at ff_cold and ss_hot.
      - Serious
      - No PTAT branch is built. A replica current in which rsil cancels is
        the rule for any temperature share added later.
-     - Listed in ``signoff/pending`` with the ``iip3`` corner misses.
+     - ``iip3`` row at every corner with the fixed replica current.
    * - S3
      - IIP3 read from one IM3 product can hide a product several dB larger on
        the other side.
@@ -123,5 +125,6 @@ from the schematic sign-off run named in the README.
        value, and 14 uA in 20 um is too slow to cancel at 4 GHz.
      - Serious
      - Aux and replica are eight 40 um units at about 13 uA each (0.33
-       uA/um, gm/ID near 25), found by the 4 GHz two-tone.
+       uA/um, gm/ID from 25 to 33 over the corners), sized by the 4 GHz
+       two-tone, since 14 uA in 20 um is too slow to cancel at 4 GHz.
      - Own ``aux_weak`` row (gm/ID of one unit at least 20) at every corner.

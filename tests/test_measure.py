@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 from scipy.constants import k as boltzmann
 
-from measure import function, noise, sparam, supply, twotone
+from measure import function, noise, ripple, sparam, supply, twotone
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -565,3 +565,30 @@ def test_command_line_failure(tmp_path):
     assert done.returncode == 1
     assert done.stdout == ""
     assert done.stderr.startswith("measure.noise: ") and done.stderr.count("\n") == 1
+
+
+# RIPPLE
+def write_ripple(folder, depth, ripple_hz):
+    time = time_grid(120e-9, 1e-11)
+    drive = tones(time) * (1 + depth * np.cos(2 * np.pi * ripple_hz * time + 0.4))
+    write_table(folder / "ripple.dat", [("time", time), ("v(rfout)", 3 * drive)])
+
+
+@pytest.mark.parametrize("ripple_hz", [30e6, 50e6, 200e6])
+def test_ripple_sidebands(folder, ripple_hz):
+    write_ripple(folder, 0.02, ripple_hz)
+    result = figures(ripple, folder, "--ripple-hz", ripple_hz)
+    assert result["sideband_dbc"] == pytest.approx(20 * np.log10(0.01), abs=1e-6)
+    assert result["gain_db"] == pytest.approx(20 * np.log10(3), abs=1e-6)
+
+
+def test_ripple_frequency_from_environment(folder, monkeypatch):
+    write_ripple(folder, 0.002, 50e6)
+    monkeypatch.setenv("SIGNOFF_RIPPLE_MHZ", "50")
+    assert figures(ripple, folder)["sideband_dbc"] == pytest.approx(20 * np.log10(0.001), abs=1e-6)
+
+
+def test_ripple_frequency_missing(folder, monkeypatch):
+    write_ripple(folder, 0.02, 50e6)
+    monkeypatch.delenv("SIGNOFF_RIPPLE_MHZ", raising=False)
+    assert "no ripple frequency" in failure(ripple, folder)

@@ -1,0 +1,51 @@
+import os
+import sys
+
+import numpy as np
+
+from measure import common, twotone
+
+
+def options():
+    parser = twotone.options()
+    parser.prog = "python3 -m measure.ripple"
+    parser.set_defaults(file="ripple.dat")
+    parser.add_argument("--ripple-hz", type=float, help="default $SIGNOFF_RIPPLE_MHZ times 1e6")
+    return parser
+
+
+def ripple_frequency(args):
+    if args.ripple_hz is not None:
+        return args.ripple_hz
+    value = os.environ.get("SIGNOFF_RIPPLE_MHZ")
+    if value is None:
+        raise common.MeasureError("no ripple frequency, give --ripple-hz or set SIGNOFF_RIPPLE_MHZ")
+    try:
+        return float(value) * 1e6
+    except ValueError:
+        raise common.MeasureError(f"SIGNOFF_RIPPLE_MHZ is not a number: {value}") from None
+
+
+def measure(args, folder):
+    ripple = ripple_frequency(args)
+    results = twotone.measure(args, folder)
+
+    # SIDEBANDS OF EACH TONE
+    time, vectors = common.read_table(folder / args.file, "time", real=["v(rfout)"])
+    window = common.last_window(time, args.window)
+    low, high = sorted((args.f1, args.f2))
+    tone_low, tone_high, *sides = common.phasors(
+        vectors["v(rfout)"][window], args.window,
+        [low, high, low - ripple, low + ripple, high - ripple, high + ripple],
+    )
+    levels = [abs(side / tone) for side, tone in zip(sides, [tone_low, tone_low, tone_high, tone_high])]
+    results["sideband_dbc"] = 20 * np.log10(max(levels))
+    return results
+
+
+def main(argv=None):
+    return common.main("ripple", options(), measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
