@@ -14,7 +14,7 @@ Xdut iref vb_cg vb_main vn vdd_bias 0 bias
 * CORE DEVICES AS LOADS
 VD1 d1 0 1.1
 XM1 d1 vb_cg s1 0 sg13_lv_nmos w=180u l=0.13u ng=90
-RLS s1 0 18.1
+RLS s1 0 25.1
 VD2 d2 0 0.45
 XM2 d2 vb_main 0 0 sg13_lv_nmos w=120u l=0.13u ng=60
 

@@ -8,8 +8,8 @@ VTONE2 tone2 tone1 dc 0 sin(0 0.02 4.01e9)
 RSRC tone2 rfin 50
 
 * INPUT MATCH
-XCin rfin src cap_cmim w=63u l=63u
-XLs src 0 lumped_inductor l=7.2n
+XCin rfin src cap_cmim w=77u l=77u
+XLs src 0 lumped_inductor l=10n
 
 * CG TANK
 RCG src tank 30

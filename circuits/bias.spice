@@ -54,7 +54,7 @@ XPC9 cg pg rail rail sg13_lv_pmos w=16u l=1u ng=8
 XPC10 cg pg rail rail sg13_lv_pmos w=16u l=1u ng=8
 XPC11 cg pg rail rail sg13_lv_pmos w=16u l=1u ng=8
 XMCG cg cg cgs vss sg13_lv_nmos w=5u l=0.13u ng=2  ; 1/36 of M1
-XRCGS cgs vss vss rsil w=1u l=93u  ; 36 times the 18 ohm of Ls, so VGS copies M1 under its source drop
+XRCGS cgs vss vss rsil w=1u l=129u  ; 36 times the 25 ohm of Ls, so VGS copies M1 under its source drop
 
 * MAIN REPLICA
 * M2 at 0.45 V drain carries about 0.84 times 40 times its replica current at tt.

@@ -1,12 +1,12 @@
 .subckt cg_stage rfin out vb vddf vss
 
 * INPUT MATCH
-XCin rfin src cap_cmim w=63u l=63u                     ; 6 pF, 8 ohm at 3.1 GHz
-XLs src vss lumped_inductor l=7.2n                     ; tunes Cgs1 near the band centre, 18 ohm at DC
+XCin rfin src cap_cmim w=77u l=77u                     ; 8.9 pF, 6 ohm at 3.1 GHz
+XLs src vss lumped_inductor l=10n                      ; tunes Cgs1 low in the band for S11 at 3.1 GHz, 25 ohm at DC
 XCws src vss cparasitic c=40f                          ; source wiring
 
 * COMMON-GATE DEVICE
-XM1 out gate src vss sg13_lv_nmos w=18u l=0.13u ng=9 m=10 rfmode=1  ; 180 um at about 3.9 mA, gm1 Rs near 1.8 holds NF at 85 C
+XM1 out gate src vss sg13_lv_nmos w=18u l=0.13u ng=9 m=10 rfmode=1  ; 180 um at about 3.8 mA, gm1 Rs near 1.8 holds NF at 85 C
 * The RF model carries a fixed 40 ohm gate resistance for each device, so M1 is ten devices in parallel (4 ohm).
 
 * GATE BIAS AND DECOUPLING

@@ -28,7 +28,7 @@ from the schematic sign-off run named in the README.
      - NF at ss_hot has no margin once gm1 falls with temperature and device
        noise is scaled by T/290.
      - Serious
-     - M1 widened to 180 um as ten RF devices (4 ohm gate) at about 3.9 mA,
+     - M1 widened to 180 um as ten RF devices (4 ohm gate) at about 3.8 mA,
        noise bench with a 290 K source and a noiseless load, R1 raised to
        700 ohm. NF at ss_hot is 4.83 dB.
      - ``nf`` row at every corner, budget NF beside it (``doc/budget.md``).

@@ -4,17 +4,17 @@
 
 The bias block turns the 100 uA reference into three NMOS gate bias lines referred to vss. The reference lands on a diode of 10 NMOS units (`sg13_lv_nmos w=1u l=0.26u ng=1`), so `vn` is the gate voltage at which one unit sinks 10 uA. The follower sink and the trim DAC are built from the same unit and take `vn` directly.
 
-The gate biases of the common-gate device M1 and the main device M2 come from diode-connected replicas. The replica of M1 (XMCG) has two 2.5 um fingers and is 1/36 of the 180 um M1. M1 has the lumped Ls (7.2 nH) in its source, whose Q = 10 model also puts 18 ohm in series at DC. XMCG therefore returns to vss through an rsil of 36 times that value (XRCGS, w=1u l=93u), so its VGS copies M1 under the source drop. The replica of M2 (XMMAIN) is a single 3 um finger, 1/40 of the 120 um M2. A PMOS mirror feeds each replica a fixed multiple of the reference, so the core currents follow the reference over process and temperature.
+The gate biases of the common-gate device M1 and the main device M2 come from diode-connected replicas. The replica of M1 (XMCG) has two 2.5 um fingers and is 1/36 of the 180 um M1. M1 has the lumped Ls (10 nH) in its source, whose Q = 10 model also puts 25 ohm in series at DC. XMCG therefore returns to vss through an rsil of 36 times that value (XRCGS, w=1u l=129u), so its VGS copies M1 under the source drop. The replica of M2 (XMMAIN) is a single 3 um finger, 1/40 of the 120 um M2. A PMOS mirror feeds each replica a fixed multiple of the reference, so the core currents follow the reference over process and temperature.
 
 The mirror reference branch is four NMOS units under a cascode (XMC). A unit gains about 7 % of its current per 100 mV of drain voltage, and without the cascode its drain would follow the PMOS diode over the whole supply range. The cascode holds the drain (node `x`) between 0.29 V and 0.34 V at every corner, which is as high as the PMOS diode leaves room for at 1.08 V. The cascode gate comes from its own branch of one unit, a 1:1 PMOS mirror and a two-device stack. This branch is not self-biased, so no start-up circuit is needed. In the stack, XMV1 runs in strong inversion and XMV2 in weak inversion, and their opposite temperature coefficients keep `x` flat.
 
-The replica currents are not exactly 1/36 and 1/40 of the core currents, because the drain voltages differ. At tt, M1 at 1.1 V carries about 1.1 times 36 times its replica current, and M2 at 0.45 V about 0.84 times 40 times. The extra current that M1 gains from its drain voltage also drops across Ls and comes off its VGS, so the source resistance keeps this factor low. The mirror outputs are 11 units into the M1 replica and 13 units into the M2 replica, where one PMOS unit (`sg13_lv_pmos w=16u l=1u ng=8`) carries the current of one NMOS unit at 0.3 V drain. With these counts M1 runs at 3.87 mA at tt. M1 was widened from 144 um and its current raised to hold NF at ss_hot, so its target is now about 3.9 mA.
+The replica currents are not exactly 1/36 and 1/40 of the core currents, because the drain voltages differ. At tt, M1 at 1.1 V carries about 1.1 times 36 times its replica current, and M2 at 0.45 V about 0.84 times 40 times. The extra current that M1 gains from its drain voltage also drops across Ls and comes off its VGS, so the source resistance keeps this factor low. The mirror outputs are 11 units into the M1 replica and 13 units into the M2 replica, where one PMOS unit (`sg13_lv_pmos w=16u l=1u ng=8`) carries the current of one NMOS unit at 0.3 V drain. With these counts M1 runs at 3.79 mA at tt. M1 was widened from 144 um and its current raised to hold NF at ss_hot, so its target is now about 3.8 mA.
 
 | Pin | Direction | Function |
 |---|---|---|
 | `iref` | in | 100 uA reference from vdd |
 | `vn` | out | gate bias of the NMOS unit |
-| `vb_cg` | out | gate bias of M1 (about 3.9 mA) |
+| `vb_cg` | out | gate bias of M1 (about 3.8 mA) |
 | `vb_main` | out | gate bias of M2 (4.0 mA) |
 | `vdd` | supply | 1.08 V to 1.32 V |
 | `vss` | supply | ground |
@@ -60,53 +60,27 @@ At tt, I0 is 62.9 uA, dI is 5.56 uA (5.3 % of the centre current) and the centre
 
 ## Verification
 
-The testbench `benches/bias_dc.sp` drives `iref` with an ideal 100 uA source and loads the outputs with M1 (180 um, drain at 1.1 V, 18.1 ohm in its source for Ls), M2 (drain at 0.45 V) and the 8-unit M6 replica. It steps the trim code through all 16 values with `alter` in the control block and prints every result as a `name = number` line. The deck has no model lines, and `.param vdd` can be overridden.
+The testbench `benches/bias_dc.sp` drives `iref` with an ideal 100 uA source and loads the outputs with M1 (180 um, drain at 1.1 V, 25.1 ohm in its source for Ls), M2 (drain at 0.45 V) and the 8-unit M6 replica. It steps the trim code through all 16 values with `alter` in the control block and prints every result as a `name = number` line. The deck has no model lines, and `.param vdd` can be overridden.
 
 Saturation is checked as vds - vdsat for one instance of every group of identical devices. The bias devices are checked at code 0 and the DAC devices at code 15, where the sum node is lowest. The DAC switches run in triode by design and are left out. `op_valid` is 0 if any of the 17 operating points has a bias line or `rep` outside 0.2 V to vdd.
 
-We ran the four corners from the project root on 2026-12-23 with the following script. It writes a copy of the bench with the corner's model lines, temperature and vdd under `/tmp/bias_corners` and runs it there.
-
-```sh
-root=$PWD
-run=/tmp/bias_corners
-models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
-mkdir -p $run
-cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $run/
-ln -sfn $root/circuits $run/circuits
-while read name mos res cap vdd temp; do
-  {
-    echo "bias_dc $name"
-    echo ".lib $models/cornerMOSlv.lib $mos"
-    echo ".lib $models/cornerRES.lib $res"
-    echo ".lib $models/cornerCAP.lib $cap"
-    echo ".temp $temp"
-    tail -n +2 $root/benches/bias_dc.sp | sed "s/^\.param vdd=1\.2/.param vdd=$vdd/"
-  } > $run/$name.sp
-  (cd $run && PDK=ihp-sg13g2 ngspice -b $name.sp > $name.log 2>&1)
-  grep ' = ' $run/$name.log | grep -v '^Doing' | sed "s/^/$name /"
-done <<END
-tt mos_tt res_typ cap_typ 1.2 27
-ss_cold mos_ss res_wcs cap_wcs 1.08 -20
-ss_hot mos_ss res_wcs cap_wcs 1.08 85
-ff_cold mos_ff res_bcs cap_bcs 1.32 -20
-END
-```
+We ran the four corners from the project root on 2026-12-23 with `signoff sim signoff/lna.toml bias_dc --corner tt,ss_cold,ss_hot,ff_cold`, which supplies each corner's models, temperature and vdd.
 
 ### Bias results
 
 | Result | Target | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | `op_valid` | 1 | 1 | 1 | 1 | 1 |
-| `i_m1_ma` | 3.9 +- 15 % | 3.872 | 3.540 | 4.177 | 3.608 |
+| `i_m1_ma` | 3.8 +- 15 % | 3.785 | 3.465 | 4.174 | 3.451 |
 | `i_m2_ma` | 4.0 +- 15 % | 3.885 | 3.611 | 3.680 | 4.129 |
-| `i_vdd_ma` | 0.6 or less | 0.272 | 0.259 | 0.261 | 0.284 |
-| `rail_drop_mv` | under 50 | 35.2 | 32.5 | 45.1 | 27.1 |
+| `i_vdd_ma` | 0.6 or less | 0.272 | 0.259 | 0.260 | 0.284 |
+| `rail_drop_mv` | under 50 | 35.1 | 32.5 | 45.1 | 27.1 |
 | `vn_v` | | 0.470 | 0.546 | 0.501 | 0.436 |
-| `vb_cg_v` | | 0.659 | 0.725 | 0.702 | 0.615 |
+| `vb_cg_v` | | 0.686 | 0.749 | 0.736 | 0.636 |
 | `vb_main_v` | | 0.655 | 0.721 | 0.681 | 0.625 |
-| `sat_margin_min_mv` | over 50 | 132.3 | 74.5 | 105.3 | 145.5 |
+| `sat_margin_min_mv` | over 50 | 132.3 | 74.6 | 105.3 | 145.5 |
 
-M1 runs from 3.54 mA (ss_cold) to 4.18 mA (ss_hot), and M2 within -9.7 % to +3.2 % of 4.0 mA. The least saturation margin is at ss_cold, in the PMOS output that feeds the cascode stack.
+M1 runs from 3.45 mA (ff_cold) to 4.17 mA (ss_hot), and M2 within -9.7 % to +3.2 % of 4.0 mA. The least saturation margin is at ss_cold, in the PMOS output that feeds the cascode stack.
 
 ### Trim DAC results
 
@@ -126,5 +100,5 @@ M1 runs from 3.54 mA (ss_cold) to 4.18 mA (ss_hot), and M2 within -9.7 % to +3.2
 - The reference node is driven by a current source into a diode that is off at the first guess. Without help, Newton can run `iref` and `vn` to absurd voltages and still report convergence, which we saw with an earlier sizing at ff_cold. The testbench therefore sets `.nodeset v(iref)=0.45 v(vn)=0.45` and reports `op_valid`. A testbench of the whole LNA should do the same.
 - The absolute I_rep moves from -14 % to +11 % of typical over the corners, because the DAC units are not cascoded and the sum node follows vdd. The trim code absorbs this, and the step stays at 5 % of the centre current at every corner.
 - The testbench is nominal. Mismatch between the units, which sets the real DNL at the step from code 7 to code 8, is not simulated here.
-- XRCGS follows the rsil corner (421 ohm at ff_cold, 768 ohm at ss_hot), while RLS in the testbench is a fixed 18.1 ohm. The replica therefore matches the source drop of M1 only near tt, and M1's current moves more over the corners than M2's.
+- XRCGS follows the rsil corner (421 ohm at ff_cold, 768 ohm at ss_hot), while RLS in the testbench is a fixed 25.1 ohm. The replica therefore matches the source drop of M1 only near tt, and M1's current moves more over the corners than M2's.
 - The testbench holds the M1 drain at 1.1 V at every corner, including those at 1.08 V.
