@@ -9,13 +9,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "budget"
 
+BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 FREQUENCY = 4e9
 BEAT = 20e6                               # tones at 3.99 and 4.01 GHz
 TONE_DBM = -30.0
-COIL_LOSS = 2 * math.pi * FREQUENCY / 10  # ohm per henry, Q = 10 at 4 GHz as in lumped_inductor
+COIL_LOSS = 2.5132741e9                   # ohm per henry at every frequency, as in lumped_inductor
+RSIL_AREA_CAP = 90e-18                    # F/um2 and F/um to the substrate, half at each end (kit rsil)
+RSIL_EDGE_CAP = 25e-18
+RSIL_HEAD = 0.86                          # um
+CMIM_EDGE_CAP = 40e-18                    # F/um of perimeter (kit cmim_core)
 GAMMA = "gamma_noise"                     # drain noise from .noise at 4 GHz
 
 # CORNERS
@@ -26,28 +31,57 @@ CORNERS = {
     "ff_cold": dict(vdd=1.32, temp=-20.0),
 }
 
-# BLOCKS
-# Widths in um, currents in A, capacitances in F, inductances in H. Loads and cmim
-# capacitors are tt values and follow the kit's rsil and cap_cmim at each corner.
-INPUT = dict(loss_db=0.15)
-CG = dict(table="nmos_l013", width=144.0, current=3.5e-3, load_ohm=220.0,
-          input_cap=6e-12, source_coil=4.7e-9, source_wire=40e-15)
-GAIN = dict(table="nmos_l013", width=80.0, current=4.0e-3, load_ohm=25.0,
-            coupling=2.0e-12, gate_wire=15e-15,
-            aux_table="nmos_l013", aux_width=8 * 2.5, aux_plan_current=14e-6,
-            aux_coupling=0.5e-12, aux_wire=10e-15)
-BUFFER = dict(table="nmos_l013", width=480.0, current=10e-3, coupling=1.35e-12,
-              sink_table="nmos_l026", sink_width=1000.0,
-              output_cap=1.85e-12, output_coil=1.05e-9, source_wire=60e-15)
-OTHER_CURRENTS = {"replica_dac": 0.6e-3, "bias": 0.6e-3}
+# CIRCUIT
+# Devices are (table, width in um), and each table holds one instance as drawn. cap_cmim
+# sides and w=1u rsil lengths are in um as drawn, coils in H, wire loads in F.
+CG = dict(device=("m1", 180.0),
+          input_cap=(77, 77), source_coil=10e-9, source_wire=40e-15,
+          gate_bias=20, gate_cap=(40, 40), gate_wire=20e-15,
+          tank_coil=2.8e-9, tank_length=200, tank_width=2, drain_wire=30e-15)
+GAIN = dict(main=("m2", 120.0),
+            aux=("m5", 320.0), replica=("m6", 320.0),
+            cascode=("m3", 160.0),
+            series_cap=(44, 44), shunt_coil=3.8e-9,
+            main_cap=(36, 36), main_bias=700, main_wire=15e-15,
+            aux_cap=(36.5, 36.5), aux_bias=2800, aux_wire=10e-15,
+            mid_wire=25e-15, load_coil=3.7e-9, out_wire=20e-15)
+BUFFER = dict(device=("m4", 720.0), sink=("m7", 1160.0),
+              coupling=(79, 79), gate_bias=1400, source_wire=60e-15,
+              series_cap=(33, 33), shunt_coil=2e-9)
 
-PLAN_TT = dict(cg_iip3_dbm=9.0, gain_iip3_dbm=-5.1, buffer_iip3_dbm=6.0,
-               gate_swing_mv=51.0, power_mw=22.8)
+# The follower drain is the vdd pin, held by the on-chip decoupling (rsil w=10u l=4u and
+# cap_cmim 160 x 160) and fed through the 0.5 nH and 0.2 ohm of the RF benches.
+SUPPLY = dict(damping=3.0, decoupling=(160, 160), bond_coil=0.5e-9, bond_ohm=0.2)
+
+# BIAS
+# Design currents, held at every corner because the bias block copies the reference. M5
+# follows from the replica current. The second set is what an ngspice op of the LNA as the
+# RF benches instantiate it gives (circuits, rails.inc, trim.inc at code 6, 2026-12-23).
+DESIGN_BIAS = dict(M1=3.8e-3, M2=4.0e-3, M4=15e-3)
+OPERATING_BIAS = {
+    "tt": dict(M1=3.80e-3, M2=3.94e-3, M5=119.3e-6, M4=15.26e-3),
+    "ss_cold": dict(M1=3.40e-3, M2=3.35e-3, M5=66.4e-6, M4=14.41e-3),
+    "ss_hot": dict(M1=4.08e-3, M2=3.43e-3, M5=83.6e-6, M4=14.21e-3),
+    "ff_cold": dict(M1=3.55e-3, M2=4.47e-3, M5=165.0e-6, M4=16.11e-3),
+}
+
+# The DAC sums 10 base units and code units of vn and mirrors 22/40 of the sum into the replica.
+TRIM_CODE = 6
+DAC_BASE = 60e-6
+DAC_STEP = 5.5e-6
+DAC_UNIT = 10e-6
+BIAS_CURRENT = 0.27e-3
+REFERENCE_CURRENT = 100e-6
+
 TARGETS = dict(s21_min_db=7.0, nf_max_db=5.0, iip3_min_dbm=-5.0, power_max_mw=32.0)
 
-PASSIVE_COLUMNS = dict(r1="r1_w2_l80_ohm", r2="r2_w4_l14_ohm", cmim="cmim_30x30_f")
+PASSIVE_COLUMNS = dict(r1="r1_w2_l200_ohm", r2="r2_w4_l22_ohm", rb="rb_w1_l700_ohm", cmim="cmim_30x30_f")
+RB_LENGTH = 700.0
+CMIM_SIDE = 30.0
 PER_CURRENT = ["gm_per_um_s", "gds_per_um_s", "gmb_per_um_s",
                "a1_per_um_a_per_v", "a2_per_um_a_per_v2", "a3_per_um_a_per_v3"]
+CAPACITANCES = ["cgg_per_um_f", "cgd_per_um_f", "cgs_per_um_f", "cdd_per_um_f", "css_per_um_f"]
+TERMINALS = ["g", "d", "s"]
 INTENSIVE = ["gm_id_per_v", "ft_hz", "vth_v", "gamma_sid", "gamma_noise"]
 
 
@@ -80,41 +114,66 @@ def load_passives():
     missing = [corner for corner in CORNERS if corner not in rows]
     if missing:
         sys.exit(f"passives.csv has no row for {missing}")
-    return {corner: {key: float(rows[corner][column]) / float(rows["tt"][column])
-                     for key, column in PASSIVE_COLUMNS.items()}
-            for corner in CORNERS}
+    passives = {}
+    for corner in CORNERS:
+        values = {key: float(rows[corner][column]) for key, column in PASSIVE_COLUMNS.items()}
+        passives[corner] = dict(r1=values["r1"], r2=values["r2"],
+                                rsil_per_um=values["rb"] / RB_LENGTH,
+                                cmim_per_um2=(values["cmim"] - 4 * CMIM_SIDE * CMIM_EDGE_CAP) / CMIM_SIDE ** 2,
+                                rsil_vs_tt=values["r1"] / float(rows["tt"][PASSIVE_COLUMNS["r1"]]),
+                                cmim_vs_tt=values["cmim"] / float(rows["tt"][PASSIVE_COLUMNS["cmim"]]))
+    return passives
 
 
-def bias_point(table_name, corner, width, current):
-    """Operating point of a device of this width carrying this current."""
-    table = load_table(table_name, corner)
+def interpolate(table, vgs, key):
+    return float(np.interp(vgs, table["vgs_v"], table[key]))
+
+
+def bias_point(device, corner, current):
+    """Operating point of a device (table, width) carrying this current."""
+    name, width = device
+    table = load_table(name, corner)
     density = current / width
     drain = table["id_per_um_a"]
     if not drain[0] < density < drain[-1]:
-        sys.exit(f"{density:.3g} A/um is outside {table_name}_{corner}")
+        sys.exit(f"{density:.3g} A/um is outside {name}_{corner}")
     vgs = float(np.interp(np.log(density), np.log(drain), table["vgs_v"]))
     point = dict(vgs=vgs, current=current)
     for key in INTENSIVE:
-        point[key] = float(np.interp(vgs, table["vgs_v"], table[key]))
+        point[key] = interpolate(table, vgs, key)
 
     # Terms that scale with the current are interpolated as ratios to ID, which are smooth
     # in weak inversion where ID itself moves by 30 % in one 10 mV step.
     for key in PER_CURRENT:
         point[key.split("_per_um")[0]] = current * float(np.interp(vgs, table["vgs_v"], table[key] / drain))
-    point["cgg"] = width * float(np.interp(vgs, table["vgs_v"], table["cgg_per_um_f"]))
+    for key in CAPACITANCES:
+        point[key.split("_per_um")[0]] = width * interpolate(table, vgs, key)
+
+    # Admittances at 4 GHz, rows and columns in the order gate, drain, source with the bulk
+    # at AC ground. The real parts follow the current and the imaginary parts the width.
+    point["y"] = np.array([[
+        current * float(np.interp(vgs, table["vgs_v"], table[f"y{row}{column}_re_per_um_s"] / drain))
+        + 1j * width * interpolate(table, vgs, f"y{row}{column}_im_per_um_s")
+        for column in TERMINALS] for row in TERMINALS])
     return point
 
 
-# HAND EQUATIONS
+def current_at(device, corner, vgs):
+    name, width = device
+    table = load_table(name, corner)
+    return width * math.exp(float(np.interp(vgs, table["vgs_v"], np.log(table["id_per_um_a"]))))
+
+
+# ELEMENTS
 def omega(frequency):
     return 2 * math.pi * frequency
 
 
-def coil(inductance, frequency):
+def coil(inductance, frequency=FREQUENCY):
     return COIL_LOSS * inductance + 1j * omega(frequency) * inductance
 
 
-def capacitor(capacitance, frequency):
+def capacitor(capacitance, frequency=FREQUENCY):
     return 1 / (1j * omega(frequency) * capacitance)
 
 
@@ -122,31 +181,46 @@ def parallel(*impedances):
     return 1 / sum(1 / impedance for impedance in impedances)
 
 
-def gate_coupling(coupling, wire, gate):
-    return coupling / (coupling + wire + gate)
+def cmim(passive, sides):
+    return sides[0] * sides[1] * passive["cmim_per_um2"] + 2 * (sides[0] + sides[1]) * CMIM_EDGE_CAP
 
 
-def degenerated_iip3(a1, a2, a3, fundamental, beat, second):
-    """IIP3 amplitude at the input of a device with an impedance in its source.
+def rsil(passive, length):
+    return length * passive["rsil_per_um"]
 
-    The second-order current returns through the source impedance at the beat and at twice
-    the carrier and adds to a3 there (third-order Volterra kernel of series feedback).
+
+def rsil_end(length, width=1.0):
+    """Substrate capacitance at one end of an rsil, which loads the high-impedance gates."""
+    area = 0.5 * (length + RSIL_HEAD) * width
+    return RSIL_AREA_CAP * area + RSIL_EDGE_CAP * (length + RSIL_HEAD + width)
+
+
+def thermal(kelvin):
+    return 4 * BOLTZMANN * kelvin
+
+
+# LINEARITY
+def degenerated_cubic(a1, a2, a3, fundamental, beat, second):
+    """Input-referred cubic (IM3 over the linear term, per V^2) of a device with an
+    impedance in its source, from the third-order Volterra kernel of series feedback.
+
+    The second-order current returns through the source impedance at the beat and at
+    twice the carrier and adds to a3 there.
     """
     def fed(impedance):
         return impedance / (1 + a1 * impedance)
 
     epsilon = a3 - 2 / 3 * a2 ** 2 * (2 * fed(beat) + fed(second))
-    return math.sqrt(4 / 3 * abs(a1) * abs(1 + a1 * fundamental) ** 3 / abs(epsilon))
+    loop = 1 / (1 + a1 * fundamental)
+    return epsilon * loop * abs(loop) ** 2 / a1
 
 
-def iip3_amplitude(c1, c3):
-    return math.inf if c3 == 0 else math.sqrt(4 / 3 * abs(c1 / c3))
-
-
-def available_dbm(emf_amplitude):
-    if math.isinf(emf_amplitude):
+def iip3_dbm(cubic):
+    """Available IIP3 for an input-referred cubic at the source EMF."""
+    if cubic == 0:
         return math.inf
-    return 10 * math.log10(emf_amplitude ** 2 / (8 * SOURCE_OHM) / 1e-3)
+    amplitude = math.sqrt(4 / 3 / abs(cubic))
+    return 10 * math.log10(amplitude ** 2 / (8 * SOURCE_OHM) / 1e-3)
 
 
 def tone_emf():
@@ -154,113 +228,292 @@ def tone_emf():
 
 
 def db20(ratio):
-    return 20 * math.log10(ratio)
+    return 20 * math.log10(abs(ratio))
+
+
+# NODE EQUATIONS
+class Network:
+    """Node admittance matrix of one block at 4 GHz. Ground is None."""
+
+    def __init__(self, *nodes):
+        self.index = {node: number for number, node in enumerate(nodes)}
+        self.matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
+
+    def branch(self, first, second, impedance):
+        admittance = 1 / impedance
+        for node, other in ((first, second), (second, first)):
+            if node is not None:
+                self.matrix[self.index[node], self.index[node]] += admittance
+                if other is not None:
+                    self.matrix[self.index[node], self.index[other]] -= admittance
+
+    def device(self, point, gate, drain, source):
+        terminals = [gate, drain, source]
+        for row, node in enumerate(terminals):
+            for column, other in enumerate(terminals):
+                if node is not None and other is not None:
+                    self.matrix[self.index[node], self.index[other]] += point["y"][row, column]
+
+    def solve(self, injections):
+        """Node voltages for currents injected into nodes (a negative value draws current out)."""
+        currents = np.zeros(len(self.index), dtype=complex)
+        for node, current in injections.items():
+            currents[self.index[node]] += current
+        voltages = np.linalg.solve(self.matrix, currents)
+        return {node: voltages[number] for node, number in self.index.items()}
+
+    def copy(self):
+        twin = Network(*self.index)
+        twin.matrix = self.matrix.copy()
+        return twin
+
+
+def driven(network, node, series):
+    """Voltages per volt of a source driving node through a series impedance."""
+    response = network.solve({node: 1.0})
+    return {name: value / (series + response[node]) for name, value in response.items()}, series + response[node]
+
+
+def channel_noise(kelvin, point, gamma):
+    return thermal(kelvin) * point[gamma] * point["gm"]
 
 
 # BLOCK MODELS
-# Each block returns its voltage gain, its noise referred to its own input in units of
-# 4kT0 (ohm, or plain factor for the first two) and its IIP3 amplitude at its input.
-def input_block(noise_scale):
-    loss = 10 ** (INPUT["loss_db"] / 10)
-    return dict(gain=1 / math.sqrt(loss), noise_factor=(loss - 1) * noise_scale, amplitude=math.inf)
+# Every block is solved at 4 GHz on its own nodes, with each device as its admittance
+# matrix from the tables. A block is built after the one it drives, so that it sees the
+# input impedance of its load. Noise sources are injected as currents and kept as voltage
+# densities (V^2/Hz) at the block output.
+def buffer_block(corner, passive, gamma, current):
+    m4 = bias_point(BUFFER["device"], corner, current)
+    m7 = bias_point(BUFFER["sink"], corner, current)
+    kelvin = CORNERS[corner]["temp"] + 273.15
+    series = cmim(passive, BUFFER["series_cap"])
+    gate_bias = rsil(passive, BUFFER["gate_bias"])
+    coupling = capacitor(cmim(passive, BUFFER["coupling"]))
+    coil_loss = COIL_LOSS * BUFFER["shunt_coil"]
 
+    network = Network("gate", "src", "out", "vdd")
+    network.branch("gate", "vdd", gate_bias)
+    network.branch("gate", None, capacitor(rsil_end(BUFFER["gate_bias"])))
+    network.device(m4, "gate", "vdd", "src")
+    network.device(m7, None, "src", None)
+    network.branch("src", None, capacitor(BUFFER["source_wire"]))
+    network.branch("src", "out", capacitor(series))
+    network.branch("out", None, coil(BUFFER["shunt_coil"]))
+    network.branch("out", None, LOAD_OHM)
+    network.branch("vdd", None, SUPPLY["bond_ohm"] + 1j * omega(FREQUENCY) * SUPPLY["bond_coil"])
+    network.branch("vdd", None, SUPPLY["damping"] * passive["rsil_vs_tt"]
+                   + capacitor(cmim(passive, SUPPLY["decoupling"])))
+    signal, input_impedance = driven(network, "gate", coupling)
 
-def cg_block(corner, scale, noise_scale, gamma):
-    m1 = bias_point(CG["table"], corner, CG["width"], CG["current"])
-    r1 = CG["load_ohm"] * scale["r1"]
-    loop = m1["gm"] * SOURCE_OHM
-    noise_factor = noise_scale * (m1[gamma] / loop
-                                  + SOURCE_OHM * (1 + loop) ** 2 / (loop ** 2 * r1))
+    # NOISE
+    # The gate bias resistor sees the coupling capacitor back into the gain stage output,
+    # which is filled in once that block is known.
+    def noise(driving):
+        loaded = network.copy()
+        loaded.branch("gate", None, coupling + driving)
 
+        def output(injections):
+            return abs(loaded.solve(injections)["out"]) ** 2
+
+        return {
+            "M4": channel_noise(kelvin, m4, gamma) * output({"vdd": -1, "src": 1}),
+            "M7": channel_noise(kelvin, m7, gamma) * output({"src": -1}),
+            "Rg4": thermal(kelvin) / gate_bias * output({"gate": 1, "vdd": -1}),
+            "Lout": thermal(kelvin) * coil_loss / abs(coil(BUFFER["shunt_coil"])) ** 2 * output({"out": 1}),
+        }
+
+    # LINEARITY
+    # The source node apart from the channel of M4, with table capacitances off the carrier.
     def source_node(frequency):
-        return parallel(SOURCE_OHM + capacitor(CG["input_cap"] * scale["cmim"], frequency),
-                        coil(CG["source_coil"], frequency),
-                        capacitor(CG["source_wire"] + m1["cgg"], frequency))
+        match = capacitor(series, frequency) + parallel(coil(BUFFER["shunt_coil"], frequency), LOAD_OHM)
+        return 1 / (1 / match + m7["gds"] + m4["gmb"] + m4["gds"]
+                    + 1j * omega(frequency) * (BUFFER["source_wire"] + m7["cdd"] + m4["css"] - m4["cgs"]))
 
-    # The match is resonant at the carrier, so M1 sees Rs there.
-    amplitude = degenerated_iip3(m1["a1"], m1["a2"], m1["a3"], SOURCE_OHM,
-                                 source_node(BEAT), source_node(2 * FREQUENCY))
-    return dict(gain=m1["gm"] * r1 / (1 + loop), noise_factor=noise_factor, amplitude=amplitude,
-                devices=dict(M1=m1), gm1_rs=loop, r1=r1)
+    cubic = degenerated_cubic(m4["a1"], m4["a2"], m4["a3"], source_node(FREQUENCY),
+                              source_node(BEAT), source_node(2 * FREQUENCY))
+    match = capacitor(series) + parallel(coil(BUFFER["shunt_coil"]), LOAD_OHM)
+    return dict(input_impedance=input_impedance, gate_gain=signal["gate"], gain=signal["out"],
+                noise=noise, cubic=cubic, devices=dict(M4=m4, M7=m7),
+                follower=abs(signal["src"] / signal["gate"]), match_ohm=match.real)
 
 
-def gain_coupling(scale, main, aux):
-    k_main = gate_coupling(GAIN["coupling"] * scale["cmim"], GAIN["gate_wire"], main["cgg"])
-    k_aux = gate_coupling(GAIN["aux_coupling"] * scale["cmim"], GAIN["aux_wire"], aux["cgg"])
-    return k_main, k_aux
+def aux_current(corner, replica_current):
+    """M5 copies the VGS of its replica M6, at a higher drain voltage."""
+    replica = bias_point(GAIN["replica"], corner, replica_current)
+    return current_at(GAIN["aux"], corner, replica["vgs"])
+
+
+def gain_network(passive, m2, m5, m3, follower_input):
+    """Interstage, gates, cascode and load of the gain stage, without Cs."""
+    network = Network("hp", "main", "aux", "mid", "out")
+    network.branch("hp", None, coil(GAIN["shunt_coil"]))
+    network.branch("hp", "main", capacitor(cmim(passive, GAIN["main_cap"])))
+    network.branch("hp", "aux", capacitor(cmim(passive, GAIN["aux_cap"])))
+    network.branch("main", None, rsil(passive, GAIN["main_bias"]))
+    network.branch("main", None, capacitor(GAIN["main_wire"] + rsil_end(GAIN["main_bias"])))
+    network.branch("aux", None, rsil(passive, GAIN["aux_bias"]))
+    network.branch("aux", None, capacitor(GAIN["aux_wire"] + rsil_end(GAIN["aux_bias"])))
+    network.device(m2, "main", "mid", None)
+    network.device(m5, "aux", "mid", None)
+    network.device(m3, None, "out", "mid")
+    network.branch("mid", None, capacitor(GAIN["mid_wire"]))
+    network.branch("out", None, passive["r2"] + coil(GAIN["load_coil"]))
+    network.branch("out", None, capacitor(GAIN["out_wire"]))
+    network.branch("out", None, follower_input)
+    return network
 
 
 def gain_cubic(main, aux, k_main, k_aux):
-    c1 = k_main * main["a1"] + k_aux * aux["a1"]
-    c3 = k_main ** 3 * main["a3"] + k_aux ** 3 * aux["a3"]
+    """Linear and cubic drain current per volt at the CG drain.
+
+    The cubic of each device is delayed like its channel current at 4 GHz, which is its
+    forward admittance without the Cgd feedthrough.
+    """
+    def channel(point):
+        return (point["y"][1, 0] + 1j * omega(FREQUENCY) * point["cgd"]) / point["gm"]
+
+    c1 = k_main * main["y"][1, 0] + k_aux * aux["y"][1, 0]
+    c3 = (k_main * abs(k_main) ** 2 * main["a3"] * channel(main)
+          + k_aux * abs(k_aux) ** 2 * aux["a3"] * channel(aux))
     return c1, c3
 
 
-def gain_block(corner, scale, noise_scale, gamma, aux_current):
-    m2 = bias_point(GAIN["table"], corner, GAIN["width"], GAIN["current"])
-    m5 = bias_point(GAIN["aux_table"], corner, GAIN["aux_width"], aux_current)
-    k_main, k_aux = gain_coupling(scale, m2, m5)
-    z2 = GAIN["load_ohm"] * scale["r2"]
-    transconductance = k_main * m2["gm"] + k_aux * m5["gm"]
-    gain = transconductance * z2
-    drain_noise = m2[gamma] * m2["gm"] + m5[gamma] * m5["gm"]
-    noise_ohm = noise_scale * (drain_noise / transconductance ** 2 + z2 / gain ** 2)
+def gain_block(corner, passive, gamma, current, aux, buffer):
+    kelvin = CORNERS[corner]["temp"] + 273.15
+    m2 = bias_point(GAIN["main"], corner, current)
+    m5 = bias_point(GAIN["aux"], corner, aux)
+    m3 = bias_point(GAIN["cascode"], corner, current + aux)
+    series = capacitor(cmim(passive, GAIN["series_cap"]))
+    load = passive["r2"] + coil(GAIN["load_coil"])
+    network = gain_network(passive, m2, m5, m3, buffer["input_impedance"])
+    signal, input_impedance = driven(network, "hp", series)
+    own_output = parallel(load, capacitor(GAIN["out_wire"] + m3["cdd"]))
+    coil_loss = COIL_LOSS * GAIN["shunt_coil"]
+
+    # NOISE
+    # The trap coil and the gate bias resistors see the CG drain back through Cs.
+    def noise(cg_drain):
+        loaded = network.copy()
+        loaded.branch("hp", None, series + cg_drain)
+
+        def output(injections):
+            return abs(loaded.solve(injections)["out"]) ** 2
+
+        return {
+            "Lh": thermal(kelvin) * coil_loss / abs(coil(GAIN["shunt_coil"])) ** 2 * output({"hp": 1}),
+            "Rb": thermal(kelvin) / rsil(passive, GAIN["main_bias"]) * output({"main": 1}),
+            "Ra": thermal(kelvin) / rsil(passive, GAIN["aux_bias"]) * output({"aux": 1}),
+            "M2": channel_noise(kelvin, m2, gamma) * output({"mid": -1}),
+            "M5": channel_noise(kelvin, m5, gamma) * output({"mid": -1}),
+            "M3": channel_noise(kelvin, m3, gamma) * output({"out": -1, "mid": 1}),
+            "R2 and L2": thermal(kelvin) * load.real / abs(load) ** 2 * output({"out": 1}),
+        }
+
+    k_main, k_aux = signal["main"], signal["aux"]
     c1, c3 = gain_cubic(m2, m5, k_main, k_aux)
-    main_c3 = k_main ** 3 * m2["a3"]
-    return dict(gain=gain, noise_ohm=noise_ohm, amplitude=iip3_amplitude(c1, c3),
-                alone_amplitude=iip3_amplitude(k_main * m2["a1"], main_c3), residue=c3 / main_c3,
-                devices=dict(M2=m2, M5=m5), z2=z2, k_main=k_main, k_aux=k_aux)
+    main_c1, main_c3 = gain_cubic(m2, m5, k_main, 0)
+    return dict(gain=signal["out"], noise=noise, own_output=own_output, input_impedance=input_impedance,
+                cubic=c3 / c1, alone_cubic=main_c3 / main_c1,
+                residue=abs(c3 / main_c3), devices=dict(M2=m2, M5=m5, M3=m3),
+                k_main=abs(k_main), k_aux=abs(k_aux), mid_gain=abs(signal["mid"] / k_main),
+                output_ohm=abs(parallel(own_output, buffer["input_impedance"])))
 
 
-def buffer_block(corner, scale, noise_scale, gamma):
-    m4 = bias_point(BUFFER["table"], corner, BUFFER["width"], BUFFER["current"])
-    m7 = bias_point(BUFFER["sink_table"], corner, BUFFER["sink_width"], BUFFER["current"])
+def cg_block(corner, passive, gamma, current, load):
+    kelvin = CORNERS[corner]["temp"] + 273.15
+    m1 = bias_point(CG["device"], corner, current)
+    source_branch = SOURCE_OHM + capacitor(cmim(passive, CG["input_cap"]))
+    gate_bias = rsil(passive, CG["gate_bias"])
+    coil_loss = COIL_LOSS * CG["tank_coil"]
 
-    def load_branch(frequency):
-        return parallel(coil(BUFFER["output_coil"], frequency), LOAD_OHM)
+    network = Network("src", "gate", "drain")
+    network.branch("src", None, coil(CG["source_coil"]))
+    network.branch("src", None, capacitor(CG["source_wire"]))
+    network.branch("gate", None, gate_bias)
+    network.branch("gate", None, capacitor(cmim(passive, CG["gate_cap"]) + CG["gate_wire"] + rsil_end(CG["gate_bias"])))
+    network.device(m1, "gate", "drain", "src")
+    network.branch("drain", None, passive["r1"])
+    network.branch("drain", None, coil(CG["tank_coil"]))
+    network.branch("drain", None, capacitor(CG["drain_wire"] + rsil_end(CG["tank_length"], CG["tank_width"])))
+    own = network.copy()
+    network.branch("drain", None, load)
+    signal, loop_impedance = driven(network, "src", source_branch)
+    input_impedance = loop_impedance - SOURCE_OHM
+    reflection = (input_impedance - SOURCE_OHM) / (input_impedance + SOURCE_OHM)
+    own_drain = own.solve({"drain": 1.0})["drain"]
 
-    def match(frequency):
-        return capacitor(BUFFER["output_cap"] * scale["cmim"], frequency) + load_branch(frequency)
+    # NOISE
+    # The source branch is part of the network, so every output is referred to the EMF
+    # through the signal gain to the drain.
+    loaded = network.copy()
+    loaded.branch("src", None, source_branch)
 
-    def source_node(frequency):
-        admittance = (1 / match(frequency) + m4["gds"] + m4["gmb"] + m7["gds"]
-                      + 1j * omega(frequency) * BUFFER["source_wire"])
-        return 1 / admittance
+    def emf(injections):
+        return abs(loaded.solve(injections)["drain"] / signal["drain"]) ** 2
 
-    node = source_node(FREQUENCY)
-    follower = m4["gm"] * node / (1 + m4["gm"] * node)
+    emf_noise = {
+        "Ls": thermal(kelvin) * COIL_LOSS * CG["source_coil"] / abs(coil(CG["source_coil"])) ** 2 * emf({"src": 1}),
+        "Rg": thermal(kelvin) / gate_bias * emf({"gate": 1}),
+        "M1": channel_noise(kelvin, m1, gamma) * emf({"drain": -1, "src": 1}),
+        "R1": thermal(kelvin) / passive["r1"] * emf({"drain": 1}),
+        "L1": thermal(kelvin) * coil_loss / abs(coil(CG["tank_coil"])) ** 2 * emf({"drain": 1}),
+    }
 
-    # Cgs4 is bootstrapped by the follower, so the coupling divider sees Cgg (1 - A).
-    k_buffer = gate_coupling(BUFFER["coupling"] * scale["cmim"], 0.0, m4["cgg"] * abs(1 - follower))
-    gain = k_buffer * abs(follower * load_branch(FREQUENCY) / match(FREQUENCY))
-    noise_ohm = noise_scale * (m4[gamma] * m4["gm"] + m7[gamma] * m7["gm"]) / m4["gm"] ** 2
-    amplitude = degenerated_iip3(m4["a1"], m4["a2"], m4["a3"], node,
-                                 source_node(BEAT), source_node(2 * FREQUENCY))
-    return dict(gain=gain, gate_gain=k_buffer, noise_ohm=noise_ohm, amplitude=amplitude,
-                devices=dict(M4=m4, M7=m7), k_buffer=k_buffer, match_ohm=abs(match(FREQUENCY)))
+    # LINEARITY
+    # M1 sees the source network as its degeneration, driven by the Thevenin EMF at its
+    # source, with table capacitances off the carrier.
+    def outside(frequency):
+        return (1 / (SOURCE_OHM + capacitor(cmim(passive, CG["input_cap"]), frequency))
+                + 1 / coil(CG["source_coil"], frequency)
+                + 1j * omega(frequency) * (CG["source_wire"] + m1["css"]))
+
+    def degeneration(frequency):
+        return 1 / outside(frequency)
+
+    thevenin = abs(1 / (source_branch * outside(FREQUENCY)))
+    cubic = degenerated_cubic(m1["a1"] + m1["gmb"], m1["a2"], m1["a3"], degeneration(FREQUENCY),
+                              degeneration(BEAT), degeneration(2 * FREQUENCY)) * thevenin ** 2
+    return dict(gain=signal["drain"], emf_noise=emf_noise, cubic=cubic, own_drain=own_drain,
+                devices=dict(M1=m1), s11_db=db20(reflection), input_impedance=input_impedance,
+                source_gain=abs(signal["src"]), drain_ohm=abs(parallel(own_drain, load)))
 
 
 # CASCADE
-def aux_null_current(corner, scale):
-    """Aux current whose cubic cancels the main device at this corner, or None."""
-    main = bias_point(GAIN["table"], corner, GAIN["width"], GAIN["current"])
-    if main["a3"] >= 0:
-        return None
+def replica_current(code):
+    return DAC_BASE + code * DAC_STEP
+
+
+def dac_input_current(code):
+    return (10 + code) * DAC_UNIT
+
+
+def gate_drive(corner, passive, main, current, load):
+    """Aux operating point and both gate voltages per volt at the CG drain."""
+    aux = bias_point(GAIN["aux"], corner, current)
+    cascode = bias_point(GAIN["cascode"], corner, main["current"] + current)
+    network = gain_network(passive, main, aux, cascode, load)
+    signal, _ = driven(network, "hp", capacitor(cmim(passive, GAIN["series_cap"])))
+    return aux, signal["main"], signal["aux"]
+
+
+def aux_null_current(corner, passive, load):
+    """Aux current that cancels the cubic of the main device at this corner, or None."""
+    main = bias_point(GAIN["main"], corner, DESIGN_BIAS["M2"])
 
     def residue(current):
-        aux = bias_point(GAIN["aux_table"], corner, GAIN["aux_width"], current)
-        k_main, k_aux = gain_coupling(scale, main, aux)
-        return gain_cubic(main, aux, k_main, k_aux)[1]
+        aux, k_main, k_aux = gate_drive(corner, passive, main, current, load)
+        return (gain_cubic(main, aux, k_main, k_aux)[1] / gain_cubic(main, aux, k_main, 0)[1]).real
 
     # The aux cubic rises from zero in weak inversion, so the first sign change is the null.
-    currents = np.geomspace(1e-8, 1e-3, 400)
+    currents = np.geomspace(1e-7, 1e-3, 200)
     values = [residue(current) for current in currents]
     for index in range(1, len(currents)):
-        if values[index - 1] < 0 <= values[index]:
+        if values[index - 1] > 0 >= values[index]:
             low, high = currents[index - 1], currents[index]
-            for _ in range(60):
+            for _ in range(40):
                 middle = math.sqrt(low * high)
-                if residue(middle) < 0:
+                if residue(middle) > 0:
                     low = middle
                 else:
                     high = middle
@@ -268,56 +521,72 @@ def aux_null_current(corner, scale):
     return None
 
 
-def aux_peak_cubic(corner, scale):
+def aux_peak_cubic(corner, passive, load):
     """Largest cubic the aux can put at the main gate, at any current."""
-    main = bias_point(GAIN["table"], corner, GAIN["width"], GAIN["current"])
+    main = bias_point(GAIN["main"], corner, DESIGN_BIAS["M2"])
     peak = 0.0
-    for current in np.geomspace(1e-8, 1e-3, 400):
-        aux = bias_point(GAIN["aux_table"], corner, GAIN["aux_width"], current)
-        k_main, k_aux = gain_coupling(scale, main, aux)
-        peak = max(peak, (k_aux / k_main) ** 3 * aux["a3"])
+    for current in np.geomspace(1e-7, 1e-3, 200):
+        aux, k_main, k_aux = gate_drive(corner, passive, main, current, load)
+        peak = max(peak, abs(gain_cubic(main, aux, 0, k_aux)[1]) / abs(k_main) ** 3)
     return peak
 
 
-def corner_budget(corner, scale, aux_current, gamma=GAMMA):
-    noise_scale = (CORNERS[corner]["temp"] + 273.15) / REFERENCE_KELVIN
-    network = input_block(noise_scale)
-    cg = cg_block(corner, scale, noise_scale, gamma)
-    gain = gain_block(corner, scale, noise_scale, gamma, aux_current)
-    buffer = buffer_block(corner, scale, noise_scale, gamma)
+def corner_budget(corner, passive, gamma=GAMMA, code=TRIM_CODE, bias=None):
+    """Budget at the design currents, or at the currents given in bias."""
+    replica = replica_current(code)
+    bias = bias or dict(DESIGN_BIAS, M5=aux_current(corner, replica))
+    aux = bias["M5"]
+    buffer = buffer_block(corner, passive, gamma, bias["M4"])
+    gain = gain_block(corner, passive, gamma, bias["M2"], aux, buffer)
+    cg = cg_block(corner, passive, gamma, bias["M1"], gain["input_impedance"])
 
-    # Everything is referred to the source EMF through the voltage gain ahead of it.
-    front = network["gain"] * cg["gain"]
-    ahead_buffer = front * gain["gain"] * buffer["gate_gain"]
+    # Everything is referred to the source EMF through the gain ahead of it.
+    front = abs(cg["gain"])
+    ahead_gate = front * abs(gain["gain"] * buffer["gate_gain"])
+    to_output = abs(cg["gain"] * gain["gain"] * buffer["gain"])
+    sources = {name: ("cg", value) for name, value in cg["emf_noise"].items()}
+    for name, value in gain["noise"](cg["own_drain"]).items():
+        sources[name] = ("gain", value / abs(cg["gain"] * gain["gain"]) ** 2)
+    for name, value in buffer["noise"](gain["own_output"]).items():
+        sources[name] = ("buffer", value / to_output ** 2)
+    reference = thermal(REFERENCE_KELVIN) * SOURCE_OHM
+    noise_factors = {name: value / reference for name, (_, value) in sources.items()}
+
+    # The cubics are summed with their phases, since the follower and the gain stage can
+    # oppose each other. The in-phase sum is kept as the bound.
     shares = [
-        dict(block="input", gain=network["gain"], noise=network["noise_factor"], amplitude=math.inf),
-        dict(block="cg", gain=cg["gain"], noise=cg["noise_factor"] / network["gain"] ** 2,
-             amplitude=cg["amplitude"] / network["gain"]),
-        dict(block="gain", gain=gain["gain"], noise=gain["noise_ohm"] / front ** 2 / SOURCE_OHM,
-             amplitude=gain["amplitude"] / front),
-        dict(block="buffer", gain=buffer["gain"], noise=buffer["noise_ohm"] / ahead_buffer ** 2 / SOURCE_OHM,
-             amplitude=buffer["amplitude"] / ahead_buffer),
+        dict(block="cg", gain=abs(cg["gain"]), cubic=cg["cubic"]),
+        dict(block="gain", gain=abs(gain["gain"]), cubic=gain["cubic"] * front ** 2),
+        dict(block="buffer", gain=abs(buffer["gain"]), cubic=buffer["cubic"] * ahead_gate ** 2),
     ]
-
     factor = 1.0
     for share in shares:
         before = factor
-        factor += share["noise"]
+        factor += sum(noise_factors[name] for name, (block, _) in sources.items() if block == share["block"])
         share["gain_db"] = db20(share["gain"])
         share["nf_share_db"] = 10 * math.log10(factor / before)
-        share["iip3_dbm"] = available_dbm(share["amplitude"])
-    inverse = sum(10 ** (-share["iip3_dbm"] / 10) for share in shares if not math.isinf(share["iip3_dbm"]))
-    current = CG["current"] + GAIN["current"] + aux_current + BUFFER["current"] + sum(OTHER_CURRENTS.values())
+        share["iip3_dbm"] = iip3_dbm(share["cubic"])
+        share["cubic_deg"] = math.degrees(np.angle(share["cubic"]))
+
+    currents = {
+        "M1": bias["M1"], "M3 (M2 and M5)": bias["M2"] + aux, "M4": bias["M4"],
+        "M6 replica": replica, "DAC input branch": dac_input_current(code),
+        "bias": BIAS_CURRENT, "reference": REFERENCE_CURRENT,
+    }
+    current = sum(currents.values())
 
     return dict(
-        shares=shares, devices={**cg["devices"], **gain["devices"], **buffer["devices"]},
-        s21_db=db20(2 * math.prod(share["gain"] for share in shares)),
-        nf_db=10 * math.log10(factor), iip3_dbm=-10 * math.log10(inverse),
+        shares=shares, noise_factors=noise_factors, noise_blocks={name: block for name, (block, _) in sources.items()},
+        devices={**cg["devices"], **gain["devices"], **buffer["devices"]}, currents=currents,
+        s21_db=db20(2 * to_output), s11_db=cg["s11_db"], nf_db=10 * math.log10(factor),
+        iip3_dbm=iip3_dbm(sum(share["cubic"] for share in shares)),
+        iip3_bound_dbm=iip3_dbm(sum(abs(share["cubic"]) for share in shares)),
         current_ma=current * 1e3, power_mw=current * CORNERS[corner]["vdd"] * 1e3,
-        gm1_rs=cg["gm1_rs"], r1=cg["r1"], z2=gain["z2"], k_main=gain["k_main"], k_aux=gain["k_aux"],
-        k_buffer=buffer["k_buffer"], match_ohm=buffer["match_ohm"],
+        aux=aux, source_gain=cg["source_gain"], drain_ohm=cg["drain_ohm"],
+        k_main=gain["k_main"], k_aux=gain["k_aux"], mid_gain=gain["mid_gain"], output_ohm=gain["output_ohm"],
+        follower=buffer["follower"], match_ohm=buffer["match_ohm"], buffer_input=buffer["input_impedance"],
         swing_mv=tone_emf() * front * gain["k_main"] * 1e3,
-        gain_alone_dbm=available_dbm(gain["alone_amplitude"] / front), residue=gain["residue"],
+        gain_alone_dbm=iip3_dbm(gain["alone_cubic"] * front ** 2), residue=gain["residue"],
     )
 
 
@@ -355,73 +624,105 @@ def write_section(title, filename, columns, rows):
 
 def main():
     passives = load_passives()
-    nulls = {corner: aux_null_current(corner, passives[corner]) for corner in CORNERS}
-    trim = nulls["tt"]
-    if trim is None:
-        sys.exit("no aux current cancels the main cubic at tt")
-
-    budgets = {corner: corner_budget(corner, passives[corner], trim) for corner in CORNERS}
-    channel_only = {corner: corner_budget(corner, passives[corner], trim, "gamma_sid") for corner in CORNERS}
+    budgets = {corner: corner_budget(corner, passives[corner]) for corner in CORNERS}
+    channel_only = {corner: corner_budget(corner, passives[corner], "gamma_sid") for corner in CORNERS}
     aux_at_tt = budgets["tt"]["devices"]["M5"]["a3"]
 
-    share_rows, summary_rows, device_rows, load_rows, cancel_rows = [], [], [], [], []
+    share_rows, summary_rows, noise_rows, device_rows, load_rows, cancel_rows = [], [], [], [], [], []
+    operating_rows, trim_rows = [], []
     for corner, budget in budgets.items():
         for share in budget["shares"]:
             share_rows.append(dict(corner=corner, block=share["block"], gain_db=share["gain_db"],
-                                   nf_share_db=share["nf_share_db"], iip3_in_dbm=share["iip3_dbm"]))
+                                   nf_share_db=share["nf_share_db"], iip3_in_dbm=share["iip3_dbm"],
+                                   cubic_deg=share["cubic_deg"]))
         share_rows.append(dict(corner=corner, block="total (S21)", gain_db=budget["s21_db"],
-                               nf_share_db=budget["nf_db"], iip3_in_dbm=budget["iip3_dbm"]))
+                               nf_share_db=budget["nf_db"], iip3_in_dbm=budget["iip3_dbm"], cubic_deg=None))
 
-        summary_rows.append(dict(corner=corner, s21_db=budget["s21_db"], nf_db=budget["nf_db"],
-                                 nf_sid_db=channel_only[corner]["nf_db"], iip3_dbm=budget["iip3_dbm"],
-                                 current_ma=budget["current_ma"], power_mw=budget["power_mw"],
+        summary_rows.append(dict(corner=corner, s21_4ghz_db=budget["s21_db"], s11_4ghz_db=budget["s11_db"],
+                                 nf_db=budget["nf_db"], nf_sid_db=channel_only[corner]["nf_db"],
+                                 iip3_dbm=budget["iip3_dbm"], iip3_bound_dbm=budget["iip3_bound_dbm"],
+                                 current_ma=budget["current_ma"],
+                                 power_mw=budget["power_mw"],
                                  meets_targets="yes" if meets(corner, budget) else "no"))
+
+        operating = corner_budget(corner, passives[corner], bias=OPERATING_BIAS[corner])
+        operating_rows.append(dict(corner=corner, m1_ma=operating["currents"]["M1"] * 1e3,
+                                   m2_ma=OPERATING_BIAS[corner]["M2"] * 1e3, m5_ua=operating["aux"] * 1e6,
+                                   m4_ma=operating["currents"]["M4"] * 1e3, s21_4ghz_db=operating["s21_db"],
+                                   s11_4ghz_db=operating["s11_db"], nf_db=operating["nf_db"],
+                                   iip3_dbm=operating["iip3_dbm"], iip3_bound_dbm=operating["iip3_bound_dbm"]))
+
+        excess = sum(budget["noise_factors"].values())
+        for name, value in budget["noise_factors"].items():
+            noise_rows.append(dict(corner=corner, block=budget["noise_blocks"][name], source=name,
+                                   noise_factor=value, excess_pct=100 * value / excess))
 
         for name, point in budget["devices"].items():
             device_rows.append(dict(corner=corner, device=name, current_ma=point["current"] * 1e3,
                                     vgs_v=point["vgs"], vov_v=point["vgs"] - point["vth_v"],
                                     gm_id_per_v=point["gm_id_per_v"], gm_ms=point["gm"] * 1e3,
-                                    gamma_noise=point["gamma_noise"], gamma_sid=point["gamma_sid"],
-                                    ft_ghz=point["ft_hz"] / 1e9, a3_ma_per_v3=point["a3"] * 1e3))
+                                    cgg_ff=point["cgg"] * 1e15, gamma_noise=point["gamma_noise"],
+                                    gamma_sid=point["gamma_sid"], ft_ghz=point["ft_hz"] / 1e9,
+                                    a3_ma_per_v3=point["a3"] * 1e3))
 
-        load_rows.append(dict(corner=corner, rsil_vs_tt=passives[corner]["r1"],
-                              cmim_vs_tt=passives[corner]["cmim"], gm1_rs=budget["gm1_rs"], r1_ohm=budget["r1"],
-                              z2_ohm=budget["z2"], k_main=budget["k_main"], k_aux=budget["k_aux"],
-                              k_buffer=budget["k_buffer"], match_ohm=budget["match_ohm"],
-                              m2_swing_mv=budget["swing_mv"]))
+        load_rows.append(dict(corner=corner, rsil_vs_tt=passives[corner]["rsil_vs_tt"],
+                              cmim_vs_tt=passives[corner]["cmim_vs_tt"], m1_source=budget["source_gain"],
+                              cg_drain_ohm=budget["drain_ohm"], k_main=budget["k_main"], k_aux=budget["k_aux"],
+                              mid_vs_gate=budget["mid_gain"], gain_out_ohm=budget["output_ohm"],
+                              follower=budget["follower"],
+                              match_ohm=budget["match_ohm"], m2_swing_mv=budget["swing_mv"]))
 
-        null = nulls[corner]
+        null = aux_null_current(corner, passives[corner], budget["buffer_input"])
         cancel_rows.append(dict(corner=corner, m2_a3_ma_per_v3=budget["devices"]["M2"]["a3"] * 1e3,
-                                aux_peak_ma_per_v3=aux_peak_cubic(corner, passives[corner]) * 1e3,
+                                aux_peak_ma_per_v3=aux_peak_cubic(corner, passives[corner], budget["buffer_input"]) * 1e3,
                                 null_ua=None if null is None else null * 1e6,
+                                aux_ua=budget["aux"] * 1e6,
                                 aux_a3_vs_tt=budget["devices"]["M5"]["a3"] / aux_at_tt,
-                                residue_pct=100 * budget["residue"],
+                                stage_vs_m2_pct=100 * budget["residue"],
                                 gain_alone_dbm=budget["gain_alone_dbm"],
-                                gain_trimmed_dbm=budget["shares"][2]["iip3_dbm"]))
+                                gain_trimmed_dbm=budget["shares"][1]["iip3_dbm"]))
+
+    for code in range(16):
+        trimmed = corner_budget("tt", passives["tt"], code=code)
+        trim_rows.append(dict(code=code, replica_ua=replica_current(code) * 1e6, aux_ua=trimmed["aux"] * 1e6,
+                              s21_4ghz_db=trimmed["s21_db"], gain_iip3_dbm=trimmed["shares"][1]["iip3_dbm"],
+                              iip3_dbm=trimmed["iip3_dbm"]))
 
     TABLES.mkdir(parents=True, exist_ok=True)
+    currents = budgets["tt"]["currents"]
     sections = [
+        write_section("Corner totals (S21 and S11 at 4 GHz)", "summary.csv",
+                      [("corner", 0), ("s21_4ghz_db", 2), ("s11_4ghz_db", 1), ("nf_db", 2), ("nf_sid_db", 2),
+                       ("iip3_dbm", 2), ("iip3_bound_dbm", 2), ("current_ma", 2), ("power_mw", 2),
+                       ("meets_targets", 0)], summary_rows),
         write_section("Block shares", "cascade.csv",
-                      [("corner", 0), ("block", 0), ("gain_db", 2), ("nf_share_db", 2), ("iip3_in_dbm", 1)],
-                      share_rows),
-        write_section("Corner totals", "summary.csv",
-                      [("corner", 0), ("s21_db", 2), ("nf_db", 2), ("nf_sid_db", 2), ("iip3_dbm", 1),
-                       ("current_ma", 2), ("power_mw", 1), ("meets_targets", 0)], summary_rows),
+                      [("corner", 0), ("block", 0), ("gain_db", 2), ("nf_share_db", 2), ("iip3_in_dbm", 1),
+                       ("cubic_deg", 0)], share_rows),
+        write_section("Noise sources", "noise.csv",
+                      [("corner", 0), ("block", 0), ("source", 0), ("noise_factor", 3), ("excess_pct", 1)],
+                      noise_rows),
         write_section("Operating points", "devices.csv",
                       [("corner", 0), ("device", 0), ("current_ma", 4), ("vgs_v", 3), ("vov_v", 3),
-                       ("gm_id_per_v", 1), ("gm_ms", 2), ("gamma_noise", 2), ("gamma_sid", 2),
+                       ("gm_id_per_v", 1), ("gm_ms", 2), ("cgg_ff", 0), ("gamma_noise", 2), ("gamma_sid", 2),
                        ("ft_ghz", 1), ("a3_ma_per_v3", 2)], device_rows),
         write_section("Loads and coupling", "loads.csv",
-                      [("corner", 0), ("rsil_vs_tt", 3), ("cmim_vs_tt", 3), ("gm1_rs", 2), ("r1_ohm", 0), ("z2_ohm", 1), ("k_main", 3),
-                       ("k_aux", 3), ("k_buffer", 3), ("match_ohm", 1), ("m2_swing_mv", 0)], load_rows),
-        write_section(f"Cancellation, aux held at {trim * 1e6:.2f} uA", "cancellation.csv",
-                      [("corner", 0), ("m2_a3_ma_per_v3", 2), ("aux_peak_ma_per_v3", 2), ("null_ua", 2), ("aux_a3_vs_tt", 2),
-                       ("residue_pct", 0), ("gain_alone_dbm", 1), ("gain_trimmed_dbm", 1)], cancel_rows),
+                      [("corner", 0), ("rsil_vs_tt", 3), ("cmim_vs_tt", 3), ("m1_source", 3), ("cg_drain_ohm", 0),
+                       ("k_main", 3), ("k_aux", 3), ("mid_vs_gate", 2), ("gain_out_ohm", 1),
+                       ("follower", 3), ("match_ohm", 1), ("m2_swing_mv", 0)], load_rows),
+        write_section(f"Cancellation, trim code {TRIM_CODE} ({replica_current(TRIM_CODE) * 1e6:.1f} uA in the replica)",
+                      "cancellation.csv",
+                      [("corner", 0), ("m2_a3_ma_per_v3", 2), ("aux_peak_ma_per_v3", 2), ("null_ua", 1),
+                       ("aux_ua", 1), ("aux_a3_vs_tt", 2), ("stage_vs_m2_pct", 0), ("gain_alone_dbm", 1),
+                       ("gain_trimmed_dbm", 1)], cancel_rows),
+        write_section("Trim codes at tt", "trim.csv",
+                      [("code", 0), ("replica_ua", 1), ("aux_ua", 1), ("s21_4ghz_db", 2), ("gain_iip3_dbm", 1),
+                       ("iip3_dbm", 2)], trim_rows),
+        write_section("Corner totals at the operating-point currents", "operating.csv",
+                      [("corner", 0), ("m1_ma", 2), ("m2_ma", 2), ("m5_ua", 0), ("m4_ma", 2), ("s21_4ghz_db", 2),
+                       ("s11_4ghz_db", 1), ("nf_db", 2), ("iip3_dbm", 2), ("iip3_bound_dbm", 2)], operating_rows),
     ]
-    sections.append(f"Plan at tt: CG {PLAN_TT['cg_iip3_dbm']:+.1f} dBm, gain stage "
-                    f"{PLAN_TT['gain_iip3_dbm']:+.1f} dBm, buffer {PLAN_TT['buffer_iip3_dbm']:+.1f} dBm, "
-                    f"M2 swing {PLAN_TT['gate_swing_mv']:.0f} mV, aux {GAIN['aux_plan_current'] * 1e6:.0f} uA, "
-                    f"{PLAN_TT['power_mw']:.1f} mW.\n")
+    sections.append("Supply current at tt: " + ", ".join(f"{name} {value * 1e3:.3f} mA"
+                                                         for name, value in currents.items()) + ".\n")
     report = "\n".join(sections)
     (TABLES / "cascade.md").write_text(report)
     print(report)

@@ -28,22 +28,29 @@ CORNERS = {
 }
 
 # TABLE DEVICES
-# Widths are in um and every extensive result is written per um of width.
+# One RF instance of each core device as drawn, at its drain and bulk bias at tt. M7 is a
+# 40 um slice with its own 4 um fingers. Widths are in um and every extensive result is
+# written per um of width.
 DEVICES = {
-    "nmos_l013": dict(model="sg13_lv_nmos", polarity=1, length=0.13, width=20.0, fingers=10, rfmode=1),
-    "nmos_l026": dict(model="sg13_lv_nmos", polarity=1, length=0.26, width=40.0, fingers=10, rfmode=0),
-    "pmos_l013": dict(model="sg13_lv_pmos", polarity=-1, length=0.13, width=20.0, fingers=10, rfmode=1),
+    "m1": dict(length=0.13, width=18.0, fingers=9, rfmode=1, vds=1.03, vsb=0.095),  # source lifted by the 25 ohm of Ls
+    "m2": dict(length=0.13, width=10.0, fingers=5, rfmode=1, vds=0.47, vsb=0.0),
+    "m3": dict(length=0.13, width=10.0, fingers=5, rfmode=1, vds=0.48, vsb=0.47),
+    "m4": dict(length=0.13, width=30.0, fingers=15, rfmode=1, vds=0.65, vsb=0.54),
+    "m5": dict(length=0.13, width=40.0, fingers=8, rfmode=1, vds=0.47, vsb=0.0),
+    "m6": dict(length=0.13, width=40.0, fingers=8, rfmode=1, vds=0.35, vsb=0.0),   # replica diode, VDS near its VGS
+    "m7": dict(length=0.26, width=40.0, fingers=10, rfmode=0, vds=0.54, vsb=0.0),
 }
+MODEL = "sg13_lv_nmos"
 
-# LOAD RESISTORS
+# RESISTORS
 RESISTORS = {
-    "r1": dict(width=2.0, length=80.0),   # CG tank, XR1 in cg_stage
-    "r2": dict(width=4.0, length=14.0),   # shunt-peaked load, XR2 in gain_stage
+    "r1": dict(width=2.0, length=200.0),  # CG tank, XR1 in cg_stage
+    "r2": dict(width=4.0, length=22.0),   # shunt-peaked load, XR2 in gain_stage
+    "rb": dict(width=1.0, length=700.0),  # gate bias resistors, all w=1u
 }
-CMIM_SIDE = 30.0                          # um, the coupling caps scale with this one
+CMIM_SIDE = 30.0                          # um, sets the cmim area density
 
 # SWEEP
-VDS = 0.6
 TABLE_STEP = 0.01
 TABLE_POINTS = 121                        # 0 to 1.2 V
 FINE_START = -0.1
@@ -51,47 +58,59 @@ FINE_STOP = 1.3
 FINE_STEP = 0.002
 FIT_HALF_WIDTH = 0.06                     # two tones of 51 mV
 FIT_DEGREE = 5
-CGG_FREQ = 1e8
+CAP_FREQ = 1e8
+RF_FREQ = 4e9
 NOISE_FREQ = 4e9
+TERMINALS = ["g", "d", "s"]
 PARALLEL_RUNS = 2
 
 OP_VARIABLES = ["gm", "gds", "gmb", "sid", "vth"]
 
+# y<terminal><driven> is the current into one terminal per volt on another, at RF_FREQ.
+ADMITTANCES = [f"y{terminal}{driven}" for driven in TERMINALS for terminal in TERMINALS]
 TABLE_COLUMNS = [
     "vgs_v", "id_per_um_a", "gm_id_per_v", "gm_per_um_s", "gds_per_um_s", "gmb_per_um_s",
-    "cgg_per_um_f", "ft_hz", "vth_v", "gamma_sid", "gamma_noise",
+    "cgg_per_um_f", "cgd_per_um_f", "cgs_per_um_f", "cdd_per_um_f", "css_per_um_f",
+    "ft_hz", "vth_v", "gamma_sid", "gamma_noise",
     "a1_per_um_a_per_v", "a2_per_um_a_per_v2", "a3_per_um_a_per_v3",
-]
+] + [f"{name}_{part}_per_um_s" for name in ADMITTANCES for part in ("re", "im")]
 
 
 def table_voltages():
     return [round(index * TABLE_STEP, 6) for index in range(TABLE_POINTS)]
 
 
-def instance_path(device):
-    return f"n.xm1.n{device['model']}"
-
-
 def device_deck(name, corner_name):
     device = DEVICES[name]
     corner = CORNERS[corner_name]
-    polarity = device["polarity"]
-    path = instance_path(device)
+    path = f"n.xm1.n{MODEL}"
     op_vectors = " ".join(f"@{path}[{variable}]" for variable in OP_VARIABLES)
-    gate_values = " ".join(f"{polarity * voltage:.3f}" for voltage in table_voltages())
-    if polarity > 0:
-        sweep = f"dc vg {FINE_START} {FINE_STOP} {FINE_STEP}"
-    else:
-        sweep = f"dc vg {-FINE_START} {-FINE_STOP} {-FINE_STEP}"
+    gate_values = " ".join(f"{voltage:.3f}" for voltage in table_voltages())
+    admittance_runs = []
+    for driven in TERMINALS:
+        vectors = []
+        admittance_runs += [f"  alter v{terminal} acmag = {1 if terminal == driven else 0}" for terminal in TERMINALS]
+        for terminal in TERMINALS:
+            vectors += [f"y{terminal}{driven}_re", f"y{terminal}{driven}_im"]
+        for frequency in (CAP_FREQ, RF_FREQ):
+            admittance_runs.append(f"  ac lin 1 {frequency:g} {frequency:g}")
+            for terminal in TERMINALS:
+                admittance_runs.append(f"  let y{terminal}{driven}_re = -real(i(v{terminal}))")
+                admittance_runs.append(f"  let y{terminal}{driven}_im = -imag(i(v{terminal}))")
+            admittance_runs.append(f"  wrdata y{driven}.txt {' '.join(vectors)}")
+            admittance_runs.append("  destroy all")
+    admittance_runs = "\n".join(admittance_runs)
 
-    return f"""{device['model']} L={device['length']}u table at {corner_name}
+    return f"""{MODEL} W={device['width']}u L={device['length']}u table at {corner_name}
 .lib {MODELS}/cornerMOSlv.lib {corner['mos']}
 .temp {corner['temp']}
 .options itl1=200 itl2=100
 
-VD d 0 {polarity * VDS}
+VD d 0 {device['vds']}
 VG g 0 0 ac 1
-XM1 d g 0 0 {device['model']} w={device['width']}u l={device['length']}u ng={device['fingers']} rfmode={device['rfmode']}
+VS s 0 0
+VB b 0 {-device['vsb']}
+XM1 d g s b {MODEL} w={device['width']}u l={device['length']}u ng={device['fingers']} rfmode={device['rfmode']}
 H1 out 0 VD 1
 
 .control
@@ -100,19 +119,20 @@ set rndseed=1
 set wr_singlescale
 set wr_vecnames
 save i(vd) i(vg) {op_vectors}
-{sweep}
+dc vg {FINE_START} {FINE_STOP} {FINE_STEP}
 wrdata dc.txt i(vd) {op_vectors}
 destroy all
 delete all
 
-* The drain current noise is read through H1 at 1 V/A, so v(out) noise is in A/sqrt(Hz).
+* Each terminal is driven alone in turn with the others at AC ground. The terminal
+* currents give the admittance matrix at {CAP_FREQ:g} Hz (capacitances) and at {RF_FREQ:g} Hz.
+* The drain current noise is read through H1 at 1 V/A.
 unset wr_vecnames
 set appendwrite
 foreach vgate {gate_values}
   alter vg dc = $vgate
-  ac lin 1 {CGG_FREQ:g} {CGG_FREQ:g}
-  let cgg = abs(imag(i(vg))/(2*pi*frequency))
-  wrdata cgg.txt cgg
+{admittance_runs}
+  alter vg acmag = 1
   noise v(out) vg lin 1 {NOISE_FREQ:g} {NOISE_FREQ:g}
   wrdata noise.txt onoise_spectrum
   destroy all
@@ -148,7 +168,7 @@ def passive_deck(corner_name):
         "op",
         lets,
         f"wrdata resistors.txt {names}",
-        f"ac lin 1 {CGG_FREQ:g} {CGG_FREQ:g}",
+        f"ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}",
         "let cmim = abs(imag(i(vc))/(2*pi*frequency))",
         "wrdata cmim.txt cmim",
         ".endc",
@@ -220,26 +240,35 @@ def range_fit(vgs, current, centre):
 
 
 def build_table(name, corner_name, run_dir):
-    device = DEVICES[name]
-    polarity = device["polarity"]
-    width = device["width"]
+    width = DEVICES[name]["width"]
     kelvin = CORNERS[corner_name]["temp"] + 273.15
     fine_points = int(round((FINE_STOP - FINE_START) / FINE_STEP)) + 1
 
     names, dc = read_columns(run_dir / "dc.txt", 2 + len(OP_VARIABLES), fine_points, header=True)
     if len(names) != 2 + len(OP_VARIABLES):
         raise RuntimeError(f"{run_dir}/dc.txt: unexpected header {names}")
-    vgs = polarity * dc[:, 0]
+    vgs = dc[:, 0]
     order = np.argsort(vgs)
     vgs = vgs[order]
     drain = np.abs(dc[order, 1])
     op = {variable: np.abs(dc[order, 2 + index]) for index, variable in enumerate(OP_VARIABLES)}
 
-    _, cgg = read_columns(run_dir / "cgg.txt", 2, TABLE_POINTS)
+    admittance = {}
+    for driven in TERMINALS:
+        _, data = read_columns(run_dir / f"y{driven}.txt", 7, 2 * TABLE_POINTS)
+        if not (np.allclose(data[0::2, 0], CAP_FREQ) and np.allclose(data[1::2, 0], RF_FREQ)):
+            raise RuntimeError(f"{run_dir}/y{driven}.txt: rows at the wrong frequency")
+        for index, terminal in enumerate(TERMINALS):
+            values = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+            admittance[f"y{terminal}{driven}"] = dict(low=values[0::2], rf=values[1::2])
     _, noise = read_columns(run_dir / "noise.txt", 2, TABLE_POINTS)
-    if not np.allclose(noise[:, 0], NOISE_FREQ) or not np.allclose(cgg[:, 0], CGG_FREQ):
-        raise RuntimeError(f"{run_dir}: loop outputs at the wrong frequency")
-    gate_cap = cgg[:, 1]
+    if not np.allclose(noise[:, 0], NOISE_FREQ):
+        raise RuntimeError(f"{run_dir}/noise.txt: rows at the wrong frequency")
+
+    def capacitance(name, sign=1):
+        return sign * admittance[name]["low"].imag / (2 * math.pi * CAP_FREQ)
+
+    gate_cap = capacitance("ygg")
     drain_noise = noise[:, 1] ** 2
 
     rows = []
@@ -258,6 +287,10 @@ def build_table(name, corner_name, run_dir):
             "gds_per_um_s": op["gds"][fine] / width,
             "gmb_per_um_s": op["gmb"][fine] / width,
             "cgg_per_um_f": gate_cap[index] / width,
+            "cgd_per_um_f": capacitance("ygd", -1)[index] / width,
+            "cgs_per_um_f": capacitance("ygs", -1)[index] / width,
+            "cdd_per_um_f": capacitance("ydd")[index] / width,
+            "css_per_um_f": capacitance("yss")[index] / width,
             "ft_hz": gm / (2 * math.pi * gate_cap[index]),
             "vth_v": op["vth"][fine],
             "gamma_sid": op["sid"][fine] / thermal,
@@ -266,6 +299,9 @@ def build_table(name, corner_name, run_dir):
             "a2_per_um_a_per_v2": a2 / width,
             "a3_per_um_a_per_v3": a3 / width,
         })
+        for entry in ADMITTANCES:
+            rows[-1][f"{entry}_re_per_um_s"] = float(admittance[entry]["rf"][index].real) / width
+            rows[-1][f"{entry}_im_per_um_s"] = float(admittance[entry]["rf"][index].imag) / width
     return rows
 
 
@@ -288,7 +324,7 @@ def main():
     for corner_name in CORNERS:
         for name in DEVICES:
             jobs.append((runs / f"{name}_{corner_name}", device_deck(name, corner_name),
-                         ["dc.txt", "cgg.txt", "noise.txt"]))
+                         ["dc.txt", "yg.txt", "yd.txt", "ys.txt", "noise.txt"]))
         jobs.append((runs / f"passives_{corner_name}", passive_deck(corner_name),
                      ["resistors.txt", "cmim.txt"]))
 
@@ -305,10 +341,10 @@ def main():
             rows = build_table(name, corner_name, runs / f"{name}_{corner_name}")
             path = OUT / f"{name}_{corner_name}.csv"
             write_csv(path, TABLE_COLUMNS, rows)
-            index_rows.append(dict(table=path.name, model=device["model"], corner=corner_name,
+            index_rows.append(dict(table=path.name, model=MODEL, corner=corner_name,
                                    length_um=device["length"], width_um=device["width"],
                                    fingers=device["fingers"], rfmode=device["rfmode"],
-                                   vds_v=VDS, temp_c=corner["temp"]))
+                                   vds_v=device["vds"], vsb_v=device["vsb"], temp_c=corner["temp"]))
     write_csv(OUT / "tables.csv", list(index_rows[0]), index_rows)
 
     # PASSIVES

@@ -124,7 +124,7 @@ from the schematic sign-off run named in the README.
      - The planned 0.3 mA aux current is about 20 times the weak-inversion
        value, and 14 uA in 20 um is too slow to cancel at 4 GHz.
      - Serious
-     - Aux and replica are eight 40 um units at about 13 uA each (0.33
+     - Aux and replica are eight 40 um units, the aux at about 15 uA each (0.37
        uA/um, gm/ID from 25 to 33 over the corners), sized by the 4 GHz
        two-tone, since 14 uA in 20 um is too slow to cancel at 4 GHz.
      - Own ``aux_weak`` row (gm/ID of one unit at least 20) at every corner.

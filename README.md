@@ -16,9 +16,32 @@ iref - bias (mirrors, RC-filtered lines) - vb_cg, vb_main, vn
 
 ## Results
 
-The figures below are from the schematic (transistors with estimated wire loads, no layout yet), from `signoff run signoff/lna.toml` in the CI script on a clean clone (the run of RUN_DATE, see "Sign-off"). No row is taken on an extracted core yet, and the Verilog-A model is not built.
+Every figure below is from the schematic: transistors with estimated wire loads, and no layout yet. They come from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-23, trim code 6), and the table was written from that run's `spec/values.csv` by `scripts/results_table.py`. A range is the spread over mismatch samples or ripple frequencies. Every binding row is met except `model_iip3`, whose Verilog-A model is not built yet. The rows marked as extracted in the specification (`s21`, `iip3`, `iip3_mismatch`) are held on the schematic until the core is drawn. The rows `headroom`, `aux_weak`, `ripple_sideband` and `iip3_ripple` are the project's own.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| `s21` | >= 7 dB | 11.09 | 10.46 | 9.14 | 12.44 |
+| `iip3` | >= -5 dBm | -1.55 | -3.27 | -4.04 | -1.65 |
+| `iip3_mismatch` | >= -5 dBm | -3.01 to 0.26 |  |  |  |
+| `nf` | <= 5 dB | 4.27 | 3.83 | 4.79 | 3.93 |
+| `s11` | <= -8 dB | -9.49 | -9.44 | -9.46 | -9.57 |
+| `psr` | >= 25 dB | 41.91 | 41.20 | 41.92 | 42.38 |
+| `power` | <= 32 mW | 28.54 |  |  |  |
+| `model_iip3` | <= 1.5 dB |  |  |  |  |
+| `function_tt` | >= 7 dB | 14.96 |  |  |  |
+| `function` | >= 7 dB | 14.96 | 15.03 | 13.04 | 16.08 |
+| `stability_k` | >= 1 | 69.12 | 82.21 | 89.70 | 60.72 |
+| `stability_b1` | >= 0 | 0.35 | 0.34 | 0.34 | 0.36 |
+| `iip3_stretch` | >= 3 dBm (stretch) | -1.55 |  |  |  |
+| `nf_stretch` | <= 4 dB (stretch) | 4.27 |  |  |  |
+| `headroom` | >= 50 mV | 212.10 | 105.96 | 97.19 | 213.61 |
+| `aux_weak` | >= 20 1/V | 25.99 | 33.11 | 24.66 | 27.93 |
+| `ripple_sideband` | <= -50 dBc | -52.76 to -51.92 | -52.38 to -51.13 | -52.75 to -51.53 | -52.43 to -51.39 |
+| `iip3_ripple` | >= -5 dBm | -1.75 to -1.58 | -3.47 to -3.31 | -4.18 to -4.06 | -1.77 to -1.68 |
+
+![S21 and S11 at the four corners](doc/plots/sparam.png) ![IIP3 against trim code at tt](doc/plots/trim.png)
+
+The plots are written by `scripts/plots.py` from the same run and from `runs/trim_tt.csv`.
 
 ## Using the design
 
@@ -50,7 +73,7 @@ The project needs these tools of the machine: ngspice 45 with the kit's OSDI mod
 
 ## Sign-off
 
-`.ci/run` installs what it uses, builds the budget tables, runs the measurement tests (`pytest tests`), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI_TIME_LINE
+`.ci/run` installs what it uses, builds the budget tables, runs the measurement tests (`pytest tests`), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. A clean-clone run of `.ci/run` on this machine (8 cores) took CI_SECONDS s, most of it in the two-tone transients and the planted-fault reruns.
 
 ## Layout of the repository
 
@@ -60,7 +83,8 @@ The project needs these tools of the machine: ngspice 45 with the kit's OSDI mod
 | `benches/` | ngspice decks, `trim.inc` |
 | `measure/` | measurements run after each bench |
 | `budget/` | gm/ID sweeps and the cascade budget |
-| `scripts/` | trim search |
+| `scripts/` | trim search, results table, plots |
 | `signoff/` | configuration, locked limits, pending list |
-| `doc/` | design notes, review table, failure notes |
+| `doc/` | design notes, benches, review table, failure notes, plots |
+| `runs/` | records of runs made outside CI (trim search, floor, step check, crossings) |
 | `tests/` | measurement tests and their inputs |
