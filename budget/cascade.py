@@ -274,6 +274,12 @@ def driven(network, node, series):
     return {name: value / (series + response[node]) for name, value in response.items()}, series + response[node]
 
 
+def output_power(network, node, impedance):
+    loaded = network.copy()
+    loaded.branch(node, None, impedance)
+    return lambda injections: abs(loaded.solve(injections)["out"]) ** 2
+
+
 def channel_noise(kelvin, point, gamma):
     return thermal(kelvin) * point[gamma] * point["gm"]
 
@@ -310,11 +316,7 @@ def buffer_block(corner, passive, gamma, current):
     # The gate bias resistor sees the coupling capacitor back into the gain stage output,
     # which is filled in once that block is known.
     def noise(driving):
-        loaded = network.copy()
-        loaded.branch("gate", None, coupling + driving)
-
-        def output(injections):
-            return abs(loaded.solve(injections)["out"]) ** 2
+        output = output_power(network, "gate", coupling + driving)
 
         return {
             "M4": channel_noise(kelvin, m4, gamma) * output({"vdd": -1, "src": 1}),
@@ -394,11 +396,7 @@ def gain_block(corner, passive, gamma, current, aux, buffer):
     # NOISE
     # The trap coil and the gate bias resistors see the CG drain back through Cs.
     def noise(cg_drain):
-        loaded = network.copy()
-        loaded.branch("hp", None, series + cg_drain)
-
-        def output(injections):
-            return abs(loaded.solve(injections)["out"]) ** 2
+        output = output_power(network, "hp", series + cg_drain)
 
         return {
             "Lh": thermal(kelvin) * coil_loss / abs(coil(GAIN["shunt_coil"])) ** 2 * output({"hp": 1}),
