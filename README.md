@@ -73,7 +73,7 @@ The project needs these tools of the machine: ngspice 45 with the kit's OSDI mod
 
 ## Sign-off
 
-`.ci/run` installs what it uses, builds the budget tables, runs the measurement tests (`pytest tests`), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. A clean-clone run of `.ci/run` on this machine (8 cores) took CI_SECONDS s, most of it in the two-tone transients and the planted-fault reruns.
+`.ci/run` installs what it uses, builds the budget tables, runs the measurement tests (`pytest tests`), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. A clean-clone run of `.ci/run` on this machine (8 cores) took 396 s (run of 2026-12-23, with an empty HOME), most of it in the two-tone transients and the planted-fault reruns.
 
 ## Layout of the repository
 
