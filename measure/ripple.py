@@ -28,14 +28,13 @@ def ripple_frequency(args):
 
 def measure(args, folder):
     ripple = ripple_frequency(args)
-    results = twotone.measure(args, folder)
+    samples = twotone.output_window(args, folder)
+    results = twotone.measure(args, folder, samples)
 
     # SIDEBANDS OF EACH TONE
-    time, vectors = common.read_table(folder / args.file, "time", real=["v(rfout)"])
-    window = common.last_window(time, args.window)
     low, high = sorted((args.f1, args.f2))
     tone_low, tone_high, *sides = common.phasors(
-        vectors["v(rfout)"][window], args.window,
+        samples, args.window,
         [low, high, low - ripple, low + ripple, high - ripple, high + ripple],
     )
     levels = [abs(side / tone) for side, tone in zip(sides, [tone_low, tone_low, tone_high, tone_high])]

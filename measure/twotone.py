@@ -15,15 +15,20 @@ def options():
     return parser
 
 
-def measure(args, folder):
+def output_window(args, folder):
     time, vectors = common.read_table(folder / args.file, "time", real=["v(rfout)"])
-    window = common.last_window(time, args.window)
+    return vectors["v(rfout)"][common.last_window(time, args.window)]
+
+
+def measure(args, folder, samples=None):
+    if samples is None:
+        samples = output_window(args, folder)
 
     low, high = sorted((args.f1, args.f2))
     if low == high:
         raise common.MeasureError("the two tones are at the same frequency")
     tone_low, tone_high, product_low, product_high = common.phasors(
-        vectors["v(rfout)"][window], args.window, [low, high, 2 * low - high, 2 * high - low]
+        samples, args.window, [low, high, 2 * low - high, 2 * high - low]
     )
 
     def power(phasor):
