@@ -6,11 +6,11 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 import skrf
 
+from results_table import CORNERS
+
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 
 def sparameters(run, out):

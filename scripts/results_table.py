@@ -4,15 +4,18 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+CONFIGS = ["signoff/lna.limits.toml", "signoff/lna.toml"]
 
 
-def rows():
-    specs = []
-    for name in ["signoff/lna.limits.toml", "signoff/lna.toml"]:
+def entries(key):
+    found = []
+    for name in CONFIGS:
         with open(ROOT / name, "rb") as handle:
-            specs += tomllib.load(handle).get("spec", [])
-    return specs
+            found += tomllib.load(handle).get(key, [])
+    return found
+
+
+CORNERS = [corner["name"] for corner in entries("corner")]
 
 
 def limit(spec):
@@ -34,7 +37,7 @@ def main(folder=ROOT / "build/signoff/lna/spec"):
 
     print("| Row | Limit | " + " | ".join(CORNERS) + " |")
     print("|---|---|" + "---|" * len(CORNERS))
-    for spec in rows():
+    for spec in entries("spec"):
         cells = []
         for corner in CORNERS:
             found = values.get((spec["name"], corner))
