@@ -9,7 +9,7 @@ pommel-front bias and trim DAC DC operating point
 VDD vdd 0 {vdd}
 VBIAS vdd vdd_bias 0
 IREF vdd iref 100u
-Xdut iref vb_cg vb_main vn vdd_bias 0 bias
+Xdut iref vb_cg vb_main vb_cas vn vdd_bias 0 bias
 
 * CORE DEVICES AS LOADS
 VD1 d1 0 1.1
@@ -56,8 +56,9 @@ let rail_drop_mv = 1e3 * (v(vdd_bias) - v(xdut.rail))
 let vn_v = v(vn)
 let vb_cg_v = v(vb_cg)
 let vb_main_v = v(vb_main)
+let vb_cas_v = v(vb_cas)
 let sat_margin_min_mv = 1e3
-foreach dev xdut.xmd1 xdut.xma1 xdut.xmv1 xdut.xmv2 xdut.xmr1 xdut.xmc xdut.xmcg xdut.xmmain xm1 xm2
+foreach dev xdut.xmd1 xdut.xma1 xdut.xmv1 xdut.xmv2 xdut.xmr1 xdut.xmc xdut.xmcg xdut.xmmain xdut.xmk1 xdut.xmk2 xm1 xm2
   let margin = 1e3 * (@n.{$dev}.nsg13_lv_nmos[vds] - @n.{$dev}.nsg13_lv_nmos[vdss])
   if margin < sat_margin_min_mv
     let sat_margin_min_mv = margin
@@ -78,6 +79,7 @@ set rail_drop_mv = $&rail_drop_mv
 set vn_v = $&vn_v
 set vb_cg_v = $&vb_cg_v
 set vb_main_v = $&vb_main_v
+set vb_cas_v = $&vb_cas_v
 set sat_margin_min_mv = $&sat_margin_min_mv
 
 * TRIM CODE SWEEP
@@ -166,6 +168,7 @@ echo rail_drop_mv = $rail_drop_mv
 echo vn_v = $vn_v
 echo vb_cg_v = $vb_cg_v
 echo vb_main_v = $vb_main_v
+echo vb_cas_v = $vb_cas_v
 echo i_rep_code0_ua = $&i_rep_code0_ua
 echo i_rep_code7_ua = $&i_rep_code7_ua
 echo i_rep_code8_ua = $&i_rep_code8_ua

@@ -14,7 +14,7 @@ XLs src 0 lumped_inductor l=10n
 * CG TANK
 RCG src tank 30
 XL1 tank 0 lumped_inductor l=2.8n
-XR1 tank 0 0 rsil w=2u l=200u
+XR1 tank 0 0 rsil w=2u l=300u
 
 * RIPPLE TRAP AND COUPLING
 XCs tank hp cap_cmim w=44u l=44u
@@ -23,8 +23,8 @@ XCc4 hp gate cap_cmim w=79u l=79u
 RG gate src4 11
 
 * OUTPUT L-MATCH
-XCout src4 rfout cap_cmim w=33u l=33u
-XLout rfout 0 lumped_inductor l=2n
+XCout src4 rfout cap_cmim w=52u l=52u
+XLout rfout 0 lumped_inductor l=4n
 RLOAD rfout 0 50
 
 .option reltol=1e-5 method=gear trtol=100

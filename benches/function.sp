@@ -8,6 +8,19 @@ VTONE tone 0 dc 0 sin(0 0.02 4e9)
 RSRC tone rfin 50
 Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna
 RLOAD rfout 0 50
+
+* CORE PROBES
+* The extracted core is flat and its devices are renumbered, so copies of M2, M3 and
+* one aux unit are driven with the core's node voltages and read in its place.
+Bpg2 pg2 0 V=v(xdut.xgain.g_main)
+Bpd2 pd2 0 V=v(xdut.xgain.xcore.mid)
+XP2 pd2 pg2 0 0 sg13_lv_nmos w=10u l=0.13u ng=5 m=12 rfmode=1
+Bpg3 pg3 0 V=v(xdut.xgain.g_cas)
+Bpd3 pd3 0 V=v(xdut.gain_out)
+Bps3 ps3 0 V=v(xdut.xgain.xcore.mid)
+XP3 pd3 pg3 ps3 0 sg13_lv_nmos w=10u l=0.13u ng=5 m=16 rfmode=1
+Bpg5 pg5 0 V=v(xdut.xgain.g_aux)
+XP5 pd2 pg5 0 0 sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 .option reltol=1e-4 method=gear trtol=100
 
 .control
@@ -20,11 +33,11 @@ set numdgt=15
 op
 let vdsat = @n.xdut.xcg.xm1.nsg13_lv_nmos[vdss]
 set vdsat_m1 = $&vdsat
-let vdsat = @n.xdut.xgain.xcore.xm2.nsg13_lv_nmos[vdss]
+let vdsat = @n.xp2.nsg13_lv_nmos[vdss]
 set vdsat_m2 = $&vdsat
-let vdsat = @n.xdut.xgain.xcore.xm3.nsg13_lv_nmos[vdss]
+let vdsat = @n.xp3.nsg13_lv_nmos[vdss]
 set vdsat_m3 = $&vdsat
-let vdsat = @n.xdut.xgain.xcore.xm5a.nsg13_lv_nmos[vdss]
+let vdsat = @n.xp5.nsg13_lv_nmos[vdss]
 set vdsat_m5 = $&vdsat
 let vdsat = @n.xdut.xbuf.xm4.nsg13_lv_nmos[vdss]
 set vdsat_m4 = $&vdsat
@@ -32,7 +45,7 @@ let vdsat = @n.xdut.xbuf.xm7.nsg13_lv_nmos[vdss]
 set vdsat_m7 = $&vdsat
 
 * AUX INVERSION LEVEL
-let aux_gm_id = @n.xdut.xgain.xcore.xm5a.nsg13_lv_nmos[gm] / @n.xdut.xgain.xcore.xm5a.nsg13_lv_nmos[ids]
+let aux_gm_id = @n.xp5.nsg13_lv_nmos[gm] / @n.xp5.nsg13_lv_nmos[ids]
 echo aux_gm_id = $&aux_gm_id
 
 * 10 ns to settle, 20 ns window of 80 cycles

@@ -33,21 +33,22 @@ CORNERS = {
 
 # CIRCUIT
 # Devices are (table, width in um), and each table holds one instance as drawn. cap_cmim
-# sides and w=1u rsil lengths are in um as drawn, coils in H, wire loads in F.
+# sides and w=1u rsil lengths are in um as drawn, coils in H, wire loads in F. The core
+# (M2, M3, M5 and M6) is drawn and extracted, so its schematic carries no wire loads.
 CG = dict(device=("m1", 180.0),
           input_cap=(77, 77), source_coil=10e-9, source_wire=40e-15,
           gate_bias=20, gate_cap=(40, 40), gate_wire=20e-15,
-          tank_coil=2.8e-9, tank_length=200, tank_width=2, drain_wire=30e-15)
+          tank_coil=2.8e-9, tank_length=300, tank_width=2, drain_wire=30e-15)
 GAIN = dict(main=("m2", 120.0),
             aux=("m5", 320.0), replica=("m6", 320.0),
             cascode=("m3", 160.0),
             series_cap=(44, 44), shunt_coil=3.8e-9,
-            main_cap=(36, 36), main_bias=700, main_wire=15e-15,
-            aux_cap=(36.5, 36.5), aux_bias=2800, aux_wire=10e-15,
-            mid_wire=25e-15, load_coil=3.7e-9, out_wire=20e-15)
-BUFFER = dict(device=("m4", 720.0), sink=("m7", 1160.0),
+            main_cap=(36, 36), main_bias=700,
+            aux_cap=(52, 52), aux_bias=2800, load_coil=3.7e-9)
+AUX_UNITS = 8
+BUFFER = dict(device=("m4", 720.0), sink=("m7", 1360.0),
               coupling=(79, 79), gate_bias=1400, source_wire=60e-15,
-              series_cap=(33, 33), shunt_coil=2e-9)
+              series_cap=(52, 52), shunt_coil=4e-9)
 
 # The follower drain is the vdd pin, held by the on-chip decoupling (rsil w=10u l=4u and
 # cap_cmim 160 x 160) and fed through the 0.5 nH and 0.2 ohm of the RF benches.
@@ -55,27 +56,42 @@ SUPPLY = dict(damping=3.0, decoupling=(160, 160), bond_coil=0.5e-9, bond_ohm=0.2
 
 # BIAS
 # Design currents, held at every corner because the bias block copies the reference. M5
-# follows from the replica current. The second set is what an ngspice op of the LNA as the
-# RF benches instantiate it gives (circuits, rails.inc, trim.inc at code 6, 2026-12-23).
-DESIGN_BIAS = dict(M1=3.8e-3, M2=4.0e-3, M4=15e-3)
+# follows from the replica current and M4 from the 1360 units of M7.
+DESIGN_BIAS = dict(M1=3.8e-3, M2=4.0e-3, M4=17.6e-3)
+
+# ngspice op of the LNA at each corner of lna.limits.toml (2026-12-24). The deck is the
+# run.sp and cells.spice of signoff sim signoff/lna.toml function --corner tt --samples 0
+# --schematic, with the transient replaced by an op and the corner lines swapped. The
+# currents are the [ids] of xm1, xm2 and xm4, of one aux unit (xm5a) and of one replica
+# unit (xm6a), and vb_cas is v(xdut.vb_cas).
+OPERATING_CODE = 4
 OPERATING_BIAS = {
-    "tt": dict(M1=3.80e-3, M2=3.94e-3, M5=119.3e-6, M4=15.26e-3),
-    "ss_cold": dict(M1=3.40e-3, M2=3.35e-3, M5=66.4e-6, M4=14.41e-3),
-    "ss_hot": dict(M1=4.08e-3, M2=3.43e-3, M5=83.6e-6, M4=14.21e-3),
-    "ff_cold": dict(M1=3.55e-3, M2=4.47e-3, M5=165.0e-6, M4=16.11e-3),
+    "tt": dict(M1=3.80e-3, M2=3.86e-3, M4=17.75e-3, M5_unit=13.60e-6, M6_unit=11.56e-6, vb_cas=1.112),
+    "ss_cold": dict(M1=3.40e-3, M2=3.35e-3, M4=16.75e-3, M5_unit=7.91e-6, M6_unit=9.89e-6, vb_cas=1.039),
+    "ss_hot": dict(M1=4.08e-3, M2=3.41e-3, M4=16.51e-3, M5_unit=9.94e-6, M6_unit=10.46e-6, vb_cas=1.012),
+    "ff_cold": dict(M1=3.55e-3, M2=4.32e-3, M4=18.76e-3, M5_unit=18.02e-6, M6_unit=12.79e-6, vb_cas=1.197),
 }
 
-# The DAC sums 10 base units and code units of vn and mirrors 22/40 of the sum into the replica.
-TRIM_CODE = 6
-DAC_BASE = 60e-6
-DAC_STEP = 5.5e-6
-DAC_UNIT = 10e-6
-BIAS_CURRENT = 0.27e-3
+# The DAC sums one base unit and code units of vn and mirrors 40/24 of the sum into the replica.
+DAC_BASE = 20.4e-6
+DAC_STEP = 17.3e-6
+DAC_MIRROR = 40 / 24
+BIAS_CURRENT = 0.28e-3                    # bias block with the vb_cas clamp branch
 REFERENCE_CURRENT = 100e-6
+TRIM_FILE = ROOT / "benches" / "trim.inc"
 
+
+def committed_code():
+    for line in TRIM_FILE.read_text().splitlines():
+        if line.startswith(".param trim_code="):
+            return int(line.split("=")[1].split()[0])
+    sys.exit(f"no .param trim_code= line in {TRIM_FILE}")
+
+
+TRIM_CODE = committed_code()
 TARGETS = dict(s21_min_db=7.0, nf_max_db=5.0, iip3_min_dbm=-5.0, power_max_mw=32.0)
 
-PASSIVE_COLUMNS = dict(r1="r1_w2_l200_ohm", r2="r2_w4_l22_ohm", rb="rb_w1_l700_ohm", cmim="cmim_30x30_f")
+PASSIVE_COLUMNS = dict(r1="r1_w2_l300_ohm", r2="r2_w4_l22_ohm", rb="rb_w1_l700_ohm", cmim="cmim_30x30_f")
 RB_LENGTH = 700.0
 CMIM_SIDE = 30.0
 PER_CURRENT = ["gm_per_um_s", "gds_per_um_s", "gmb_per_um_s",
@@ -353,15 +369,13 @@ def gain_network(passive, m2, m5, m3, follower_input):
     network.branch("hp", "main", capacitor(cmim(passive, GAIN["main_cap"])))
     network.branch("hp", "aux", capacitor(cmim(passive, GAIN["aux_cap"])))
     network.branch("main", None, rsil(passive, GAIN["main_bias"]))
-    network.branch("main", None, capacitor(GAIN["main_wire"] + rsil_end(GAIN["main_bias"])))
+    network.branch("main", None, capacitor(rsil_end(GAIN["main_bias"])))
     network.branch("aux", None, rsil(passive, GAIN["aux_bias"]))
-    network.branch("aux", None, capacitor(GAIN["aux_wire"] + rsil_end(GAIN["aux_bias"])))
+    network.branch("aux", None, capacitor(rsil_end(GAIN["aux_bias"])))
     network.device(m2, "main", "mid", None)
     network.device(m5, "aux", "mid", None)
     network.device(m3, None, "out", "mid")
-    network.branch("mid", None, capacitor(GAIN["mid_wire"]))
     network.branch("out", None, passive["r2"] + coil(GAIN["load_coil"]))
-    network.branch("out", None, capacitor(GAIN["out_wire"]))
     network.branch("out", None, follower_input)
     return network
 
@@ -390,7 +404,7 @@ def gain_block(corner, passive, gamma, current, aux, buffer):
     load = passive["r2"] + coil(GAIN["load_coil"])
     network = gain_network(passive, m2, m5, m3, buffer["input_impedance"])
     signal, input_impedance = driven(network, "hp", series)
-    own_output = parallel(load, capacitor(GAIN["out_wire"] + m3["cdd"]))
+    own_output = parallel(load, capacitor(m3["cdd"]))
     coil_loss = COIL_LOSS * GAIN["shunt_coil"]
 
     # NOISE
@@ -483,7 +497,7 @@ def replica_current(code):
 
 
 def dac_input_current(code):
-    return (10 + code) * DAC_UNIT
+    return replica_current(code) / DAC_MIRROR
 
 
 def gate_drive(corner, passive, main, current, load):
@@ -625,9 +639,14 @@ def main():
     budgets = {corner: corner_budget(corner, passives[corner]) for corner in CORNERS}
     channel_only = {corner: corner_budget(corner, passives[corner], "gamma_sid") for corner in CORNERS}
     aux_at_tt = budgets["tt"]["devices"]["M5"]["a3"]
+    operating = {}
+    for corner, bias in OPERATING_BIAS.items():
+        currents = dict(M1=bias["M1"], M2=bias["M2"], M4=bias["M4"], M5=AUX_UNITS * bias["M5_unit"])
+        operating[corner] = corner_budget(corner, passives[corner], bias=currents)
+    operating_aux_at_tt = operating["tt"]["devices"]["M5"]["a3"]
 
     share_rows, summary_rows, noise_rows, device_rows, load_rows, cancel_rows = [], [], [], [], [], []
-    operating_rows, trim_rows = [], []
+    operating_rows, aux_rows, trim_rows = [], [], []
     for corner, budget in budgets.items():
         for share in budget["shares"]:
             share_rows.append(dict(corner=corner, block=share["block"], gain_db=share["gain_db"],
@@ -643,12 +662,16 @@ def main():
                                  power_mw=budget["power_mw"],
                                  meets_targets="yes" if meets(corner, budget) else "no"))
 
-        operating = corner_budget(corner, passives[corner], bias=OPERATING_BIAS[corner])
-        operating_rows.append(dict(corner=corner, m1_ma=operating["currents"]["M1"] * 1e3,
-                                   m2_ma=OPERATING_BIAS[corner]["M2"] * 1e3, m5_ua=operating["aux"] * 1e6,
-                                   m4_ma=operating["currents"]["M4"] * 1e3, s21_4ghz_db=operating["s21_db"],
-                                   s11_4ghz_db=operating["s11_db"], nf_db=operating["nf_db"],
-                                   iip3_dbm=operating["iip3_dbm"], iip3_bound_dbm=operating["iip3_bound_dbm"]))
+        bias, at_op = OPERATING_BIAS[corner], operating[corner]
+        operating_rows.append(dict(corner=corner, m1_ma=bias["M1"] * 1e3, m2_ma=bias["M2"] * 1e3,
+                                   m4_ma=bias["M4"] * 1e3, s21_4ghz_db=at_op["s21_db"],
+                                   s11_4ghz_db=at_op["s11_db"], nf_db=at_op["nf_db"],
+                                   iip3_dbm=at_op["iip3_dbm"], iip3_bound_dbm=at_op["iip3_bound_dbm"]))
+        aux_rows.append(dict(corner=corner, m5_unit_ua=bias["M5_unit"] * 1e6, m6_unit_ua=bias["M6_unit"] * 1e6,
+                             aux_vs_replica=bias["M5_unit"] / bias["M6_unit"],
+                             budget_unit_ua=budget["aux"] / AUX_UNITS * 1e6, vb_cas_v=bias["vb_cas"],
+                             aux_a3_vs_tt=at_op["devices"]["M5"]["a3"] / operating_aux_at_tt,
+                             gain_trimmed_dbm=at_op["shares"][1]["iip3_dbm"]))
 
         excess = sum(budget["noise_factors"].values())
         for name, value in budget["noise_factors"].items():
@@ -715,12 +738,21 @@ def main():
         write_section("Trim codes at tt", "trim.csv",
                       [("code", 0), ("replica_ua", 1), ("aux_ua", 1), ("s21_4ghz_db", 2), ("gain_iip3_dbm", 1),
                        ("iip3_dbm", 2)], trim_rows),
-        write_section("Corner totals at the operating-point currents", "operating.csv",
-                      [("corner", 0), ("m1_ma", 2), ("m2_ma", 2), ("m5_ua", 0), ("m4_ma", 2), ("s21_4ghz_db", 2),
+        write_section(f"Corner totals at the operating-point currents (op at trim code {OPERATING_CODE})",
+                      "operating.csv",
+                      [("corner", 0), ("m1_ma", 2), ("m2_ma", 2), ("m4_ma", 2), ("s21_4ghz_db", 2),
                        ("s11_4ghz_db", 1), ("nf_db", 2), ("iip3_dbm", 2), ("iip3_bound_dbm", 2)], operating_rows),
+        write_section(f"Aux and replica units at the operating point (op at trim code {OPERATING_CODE})",
+                      "aux.csv",
+                      [("corner", 0), ("m5_unit_ua", 2), ("m6_unit_ua", 2), ("aux_vs_replica", 2),
+                       ("budget_unit_ua", 2), ("vb_cas_v", 3), ("aux_a3_vs_tt", 2), ("gain_trimmed_dbm", 1)],
+                      aux_rows),
     ]
     sections.append("Supply current at tt: " + ", ".join(f"{name} {value * 1e3:.3f} mA"
                                                          for name, value in currents.items()) + ".\n")
+    if OPERATING_CODE != TRIM_CODE:
+        sections.append(f"The operating-point figures were taken at trim code {OPERATING_CODE}, and "
+                        f"{TRIM_FILE.relative_to(ROOT)} commits code {TRIM_CODE}.\n")
     report = "\n".join(sections)
     (TABLES / "cascade.md").write_text(report)
     print(report)

@@ -33,18 +33,18 @@ CORNERS = {
 # written per um of width.
 DEVICES = {
     "m1": dict(length=0.13, width=18.0, fingers=9, rfmode=1, vds=1.03, vsb=0.095),  # source lifted by the 25 ohm of Ls
-    "m2": dict(length=0.13, width=10.0, fingers=5, rfmode=1, vds=0.47, vsb=0.0),
-    "m3": dict(length=0.13, width=10.0, fingers=5, rfmode=1, vds=0.48, vsb=0.47),
-    "m4": dict(length=0.13, width=30.0, fingers=15, rfmode=1, vds=0.65, vsb=0.54),
-    "m5": dict(length=0.13, width=40.0, fingers=8, rfmode=1, vds=0.47, vsb=0.0),
+    "m2": dict(length=0.13, width=10.0, fingers=5, rfmode=1, vds=0.44, vsb=0.0),
+    "m3": dict(length=0.13, width=10.0, fingers=5, rfmode=1, vds=0.51, vsb=0.44),
+    "m4": dict(length=0.13, width=30.0, fingers=15, rfmode=1, vds=0.67, vsb=0.53),
+    "m5": dict(length=0.13, width=40.0, fingers=8, rfmode=1, vds=0.44, vsb=0.0),
     "m6": dict(length=0.13, width=40.0, fingers=8, rfmode=1, vds=0.35, vsb=0.0),   # replica diode, VDS near its VGS
-    "m7": dict(length=0.26, width=40.0, fingers=10, rfmode=0, vds=0.54, vsb=0.0),
+    "m7": dict(length=0.26, width=40.0, fingers=10, rfmode=0, vds=0.53, vsb=0.0),
 }
 MODEL = "sg13_lv_nmos"
 
 # RESISTORS
 RESISTORS = {
-    "r1": dict(width=2.0, length=200.0),  # CG tank, XR1 in cg_stage
+    "r1": dict(width=2.0, length=300.0),  # CG tank, XR1 in cg_stage
     "r2": dict(width=4.0, length=22.0),   # shunt-peaked load, XR2 in gain_stage
     "rb": dict(width=1.0, length=700.0),  # gate bias resistors, all w=1u
 }
@@ -62,7 +62,7 @@ CAP_FREQ = 1e8
 RF_FREQ = 4e9
 NOISE_FREQ = 4e9
 TERMINALS = ["g", "d", "s"]
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = 1
 
 OP_VARIABLES = ["gm", "gds", "gmb", "sid", "vth"]
 

@@ -1,4 +1,4 @@
-.subckt bias iref vb_cg vb_main vn vdd vss
+.subckt bias iref vb_cg vb_main vb_cas vn vdd vss
 
 * REFERENCE DIODE
 XMD1 iref iref vss vss sg13_lv_nmos w=1u l=0.26u ng=1  ; 10 units take the 100 uA reference
@@ -73,6 +73,15 @@ XPM12 main pg rail rail sg13_lv_pmos w=16u l=1u ng=8
 XPM13 main pg rail rail sg13_lv_pmos w=16u l=1u ng=8
 XMMAIN main main vss vss sg13_lv_nmos w=3u l=0.13u ng=1  ; 1/40 of M2
 
+* CASCODE GATE
+* The cascode gate is fed from the bias rail and clamped by a copy of an M3 finger
+* stacked on a diode near the replica's density. At 1.08 V the clamp is off and the
+* gate sits near the rail as before, and above that it holds the gate down, so mid
+* no longer rises with vdd into M3's headroom and M5's drain stays near M6's.
+XRKF rail kc vss rsil w=1u l=1400u  ; 10 kohm, a few uA into the clamp at tt
+XMK1 kc kc ka vss sg13_lv_nmos w=1u l=0.13u ng=1  ; copy of an M3 finger
+XMK2 ka ka vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; narrow, so the clamp leaves M2 about 0.1 V at 85 C
+
 * OUTPUT FILTERS
 XRVN iref vn vss rsil w=0.5u l=146u  ; 2 kohm
 XCVN vn vss cap_cmim w=75u l=75u  ; 8.4 pF, 17 ns
@@ -80,5 +89,8 @@ XRCG cg vb_cg vss rsil w=0.5u l=146u  ; 2 kohm
 XCCG vb_cg vss cap_cmim w=75u l=75u  ; 8.4 pF, 17 ns
 XRMAIN main vb_main vss rsil w=0.5u l=146u  ; 2 kohm
 XCMAIN vb_main vss cap_cmim w=75u l=75u  ; 8.4 pF, 17 ns
+
+XRK kc vb_cas vss rsil w=0.5u l=146u  ; 2 kohm
+XCK vb_cas vss cap_cmim w=75u l=75u  ; 8.4 pF, 17 ns
 
 .ends bias

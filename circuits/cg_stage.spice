@@ -16,6 +16,6 @@ XCwg gate vss cparasitic c=20f
 
 * LOAD TANK
 XL1 vddf out lumped_inductor l=2.8n                    ; carries the DC, resonates the drain and interstage
-XR1 vddf out vss rsil w=2u l=200u                      ; 700 ohm, CG gain sets the NF ahead of the gain stage
+XR1 vddf out vss rsil w=2u l=300u                      ; 1.05 kohm, CG gain sets the NF ahead of the gain stage
 XCwo out vss cparasitic c=30f
 .ends cg_stage

@@ -1,4 +1,4 @@
-.subckt gain_stage in out vb_main rep vddf vss
+.subckt gain_stage in out vb_main vb_cas rep vddf vss
 
 * RIPPLE TRAP
 * The series capacitor and shunt coil turn the interstage into a high-pass, so that supply
@@ -11,12 +11,12 @@ XCc2 hp g_main cap_cmim w=36u l=36u                   ; 2 pF, large against Cgs2
 XRb g_main vb_main vss rsil w=1u l=700u               ; 4.9 kohm, 10 ns with Cc2
 
 * AUX GATE
-XCc5 hp g_aux cap_cmim w=36.5u l=36.5u                    ; 2 pF, drives the aux gate near the main swing
+XCc5 hp g_aux cap_cmim w=52u l=52u                    ; 4 pF, twice Cc2, so the aux gate swings as far as the main gate
 XRa g_aux rep vss rsil w=1u l=2800u                   ; 20 kohm, no DC flows so VGS copies the replica
 XCra rep vss cap_cmim w=30u l=30u                     ; 1.35 pF holds rep quiet
 
 * CASCODE GATE
-XRcas vddf g_cas vss rsil w=1u l=300u                 ; 2.1 kohm
+XRcas vb_cas g_cas vss rsil w=1u l=300u               ; 2.1 kohm
 XCcas g_cas vss cap_cmim w=82u l=82u                  ; 10 pF, 21 ns, holds M3 gate at RF ground
 
 * SHUNT-PEAKED LOAD

@@ -10,8 +10,8 @@ XCf vddf vss cap_cmim w=200u l=200u                   ; 60 pF
 
 * BLOCKS
 Xcg rfin cg_out vb_cg vddf vss cg_stage
-Xgain cg_out gain_out vb_main rep vddf vss gain_stage
+Xgain cg_out gain_out vb_main vb_cas rep vddf vss gain_stage
 Xbuf gain_out rfout vn vdd vss buffer
 Xdac rep vn trim0 trim1 trim2 trim3 vdd vss trim_dac
-Xbias iref vb_cg vb_main vn vdd vss bias
+Xbias iref vb_cg vb_main vb_cas vn vdd vss bias
 .ends lna

@@ -27,9 +27,4 @@ XM6h rep rep vss vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 * CASCODE
 XM3 out g_cas mid vss sg13_lv_nmos w=10u l=0.13u ng=5 m=16 rfmode=1  ; 160 um, low VGS keeps M2 saturated at 1.08 V
 
-* WIRE LOADS
-XCwm mid vss cparasitic c=25f
-XCwo out vss cparasitic c=20f
-XCwg g_main vss cparasitic c=15f
-XCwa g_aux vss cparasitic c=10f
 .ends lna_core
