@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CONFIG := signoff/lna.toml
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all venv test budget lna trim floor signoff datasheet clean
+.PHONY: all venv test budget lna trim floor signoff datasheet layout layout-plot rules units crossings mismatch aux-off clean
 
 all: budget test
 
@@ -27,11 +27,35 @@ lna: venv
 	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) twotone --corner tt --samples 0
 
+layout: venv
+	$(PYTHON) layout/lna_core.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py
+
+rules: layout
+	$(PYTHON) layout/rules.py
+
+# Aux and replica fingers in Magic's netlist of the core
+units: layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) layout/units.py
+
 trim: venv
 	$(PYTHON) scripts/trim.py
 
 floor: venv
 	signoff sim $(CONFIG) floor --corner tt --samples 0 | tee runs/floor_tt.txt
+
+# Records in runs/, made outside CI
+crossings: venv
+	$(PYTHON) scripts/crossings.py
+
+mismatch: venv
+	$(PYTHON) scripts/mismatch.py
+
+aux-off: venv
+	$(PYTHON) scripts/aux_off.py
 
 signoff: venv
 	signoff run $(CONFIG)
