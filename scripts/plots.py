@@ -32,19 +32,25 @@ def sparameters(run, out):
     figure.savefig(out / "sparam.png", dpi=90)
 
 
-def trim(out):
+def trim_record(name):
     codes, iip3 = [], []
-    with open(ROOT / "runs" / "trim_tt.csv") as handle:
+    with open(ROOT / "runs" / name) as handle:
         rows = csv.DictReader(line for line in handle if not line.startswith("#"))
         for row in rows:
             if row["status"] == "ok":
                 codes.append(int(row["code"]))
                 iip3.append(float(row["iip3_dbm"]))
+    return codes, iip3
+
+
+def trim(out):
     figure, axis = plt.subplots(figsize=(4, 3), constrained_layout=True)
-    axis.plot(codes, iip3, "o-")
+    for name, label in [("trim_tt.csv", "core extracted"), ("trim_tt_schematic.csv", "schematic")]:
+        axis.plot(*trim_record(name), "o-", markersize=3, label=label)
     axis.axhline(-5, color="k", linewidth=0.8, linestyle="--")
     axis.set_xlabel("trim code")
     axis.set_ylabel("IIP3 at tt (dBm)")
+    axis.legend(fontsize=8)
     axis.grid(True, linewidth=0.3)
     figure.savefig(out / "trim.png", dpi=90)
 
