@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reviewers who had only the
-requirements and the plan. Each finding below was worked as a concrete case and
-the plan was fixed where it held. The last column names the test or run that
-covers it, or says that the part is not built yet. Figures quoted here come
-from the schematic sign-off run named in the README.
+requirements and the plan, and the whole LNA was reviewed again on its
+schematic at every corner (V1 to V5). Each finding below was worked as a
+concrete case and the design was fixed where it held. The last column names the
+test or run that covers it, or says that the part is not built yet. Figures
+quoted here come from the runs named in the README and in ``runs/``.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +23,7 @@ from the schematic sign-off run named in the README.
        converges.
      - Serious
      - M4 biased from vdd through an rsil, wide (720 um) for low VGS, L-match
-       from about 25 ohm, sink sized for its vdsat plus swing.
+       from about 40 ohm at 17.6 mA, sink sized for its vdsat plus swing.
      - ``headroom`` row (function bench) at every corner.
    * - R2
      - NF at ss_hot has no margin once gm1 falls with temperature and device
@@ -30,7 +31,7 @@ from the schematic sign-off run named in the README.
      - Serious
      - M1 widened to 180 um as ten RF devices (4 ohm gate) at about 3.8 mA,
        noise bench with a 290 K source and a noiseless load, R1 raised to
-       700 ohm. NF at ss_hot is 4.83 dB.
+       1.05 kohm (see V3).
      - ``nf`` row at every corner, budget NF beside it (``doc/budget.md``).
    * - R3
      - A model fitted on DC gm3 misses the transistors by 2 to 5 dB near the
@@ -52,9 +53,11 @@ from the schematic sign-off run named in the README.
      - The kit draws a length offset for each instance, so a single aux/replica
        pair mismatches by about 20 %.
      - Serious
-     - M5 and M6 are eight separate instances each, never ``m=``.
-     - ``iip3_mismatch`` row, 8 samples (met on the schematic). Extracted
-       device count not built yet.
+     - M5 and M6 are eight separate instances each, never ``m=``, drawn in
+       common centroid. Magic's netlist keeps every finger as its own device.
+     - ``iip3_mismatch`` row, 8 samples on the extracted core, and
+       ``make units`` in CI, which counts 64 aux and 64 replica fingers of
+       5 um in the extracted netlist. ``make mismatch`` records 30 samples.
    * - R6
      - A two-tone floor shown on a resistive attenuator proves nothing, since
        ngspice never cuts its step there.
@@ -79,8 +82,8 @@ from the schematic sign-off run named in the README.
    * - R9
      - The aux cubic drifts by about x2 over temperature at a fixed code.
      - Moderate
-     - Budget gives the cancellation left at each corner. With one code held
-       at every corner, ``iip3`` is -4.0 dBm at ss_hot, the worst corner.
+     - Budget gives the aux current and the cancellation left at each corner
+       (see V2).
      - ``iip3`` row at every corner.
    * - R10
      - Ground is ideal while vdd has 0.5 nH.
@@ -111,8 +114,10 @@ from the schematic sign-off run named in the README.
      - A delta-VGS/R PTAT share follows T/R with R in rsil, so it moves the
        aux current the wrong way at ff_cold and ss_hot.
      - Serious
-     - No PTAT branch is built. A replica current in which rsil cancels is
-       the rule for any temperature share added later.
+     - No PTAT branch is built. At the hot corners more replica current was
+       measured not to raise IIP3 (V2), so a temperature share would not help.
+       A replica current in which rsil cancels stays the rule for any share
+       added later.
      - ``iip3`` row at every corner with the fixed replica current.
    * - S3
      - IIP3 read from one IM3 product can hide a product several dB larger on
@@ -128,3 +133,61 @@ from the schematic sign-off run named in the README.
        uA/um, gm/ID from 25 to 33 over the corners), sized by the 4 GHz
        two-tone, since 14 uA in 20 um is too slow to cancel at 4 GHz.
      - Own ``aux_weak`` row (gm/ID of one unit at least 20) at every corner.
+   * - V1
+     - At code 6 the two-tone gave -1.55 dBm at tt, the 16-code record spanned
+       0.3 dB, and with the aux biased off it gave -4.32 dBm. The follower set
+       the residue (IM3 of -56 dBc at its source against -67 dBc at its gate),
+       and the aux gate swung only 24 mV against 28 mV at the main gate.
+     - Serious
+     - Cc5 raised to 4 pF so the aux swings with the main gate, the follower
+       moved to an L-match from about 40 ohm at 17.6 mA, R1 raised to
+       1.05 kohm, and the DAC rescaled to about 20 uA plus 17 uA a code. The
+       aux now over-cancels the main device and pre-distorts against the
+       follower. Attempts are in ``doc/failures/flat_trim.md``.
+     - ``runs/trim_tt.csv`` (core extracted): best code 4 at +1.27 dBm,
+       3.96 dB above code 0 and 2.88 dB above code 15.
+       ``runs/aux_off_tt.txt`` beside it. ``iip3`` row at every corner.
+   * - V2
+     - The aux current moves against the cancellation over temperature and
+       supply, and M5's drain sits higher than the replica's by an amount that
+       follows vdd.
+     - Serious
+     - The cascode gate is fed from the bias block and clamped near 1.1 V
+       (``vb_cas``), so ``mid`` stops rising with vdd above 1.08 V. This also
+       mended a fast-hot crossing where M3 ran with 55 mV of headroom
+       (``doc/failures/m3_headroom_ff_hot.md``). At 1.08 V the clamp is off,
+       so the aux to replica ratio still runs from 0.80 (ss_cold) to 1.41
+       (ff_cold). No temperature share was built, because at ss_hot and at
+       the fast-hot crossing more replica current did not raise IIP3
+       (schematic, 97 uA against 177 uA: ss_hot -3.04 and -2.56 dBm,
+       fast-hot -3.96 and -4.22 dBm). The residue there is set by the
+       follower and the CG stage.
+     - ``iip3`` row at every corner including ``ss_hot_bcs``, the crossings
+       in ``runs/crossings.txt``, and the aux and replica currents at each
+       corner in ``doc/budget.md``.
+   * - V3
+     - NF was 5.25 dB at ss devices, 85 C and 1.08 V with bcs passives, and
+       the margin at the locked corners was 0.21 dB.
+     - Serious
+     - R1 raised from 700 ohm to 1.05 kohm, so the CG gain ahead of the gain
+       stage rises and R1's own noise falls. The crossing is kept as the
+       fifth corner ``ss_hot_bcs`` of ``signoff/lna.toml``.
+     - ``nf`` row at every corner including ``ss_hot_bcs`` (4.77 dB there in
+       the CI run of 2026-12-24, ``doc/failures/nf_crossing.md``), and the
+       crossings in ``runs/crossings.txt``.
+   * - V4
+     - ``signoff/pending`` said that the passives-against-transistors
+       crossings could not be run.
+     - Moderate
+     - ``runs/crossings.toml`` includes ``signoff/lna.toml`` and adds the
+       crossings as corners, and ``make crossings`` runs every bench but
+       ``ripple`` and ``floor`` there. The pending row is gone.
+     - ``runs/crossings.txt``.
+   * - V5
+     - The two-tone is not purely cubic at -30 dBm a tone, so a model cubic
+       fitted at small signal misses the specified level.
+     - Moderate
+     - The model is to take its cubic from block runs at -30 dBm a tone, or
+       carry a fifth-order term. Not built yet.
+     - ``model_iip3`` row and the ``model`` item, both listed in
+       ``signoff/pending``.

@@ -1,6 +1,6 @@
 # pommel-front
 
-pommel-front is a single-ended 3.1 to 4.8 GHz low-noise amplifier for a UWB receiver on IHP SG13G2. It runs from the 1.2 V rail that it shares with the digital baseband (1.08 to 1.32 V, -20 to 85 C) and is built for an input third-order intercept of -5 dBm at every corner. Its linearity comes from derivative superposition in the gain stage: an auxiliary device in weak inversion (gm3 > 0) sits beside the main device in strong inversion (gm3 < 0) and their drain currents are summed. A diode-connected replica of the auxiliary device sets its gate bias, and a 4-bit trim on pins sets the replica current. Inductors are lumped models with a Q of 10 at 4 GHz and lie outside the layout.
+pommel-front is a single-ended 3.1 to 4.8 GHz low-noise amplifier for a UWB receiver on IHP SG13G2. It runs from the 1.2 V rail that it shares with the digital baseband (1.08 to 1.32 V, -20 to 85 C) and is built for an input third-order intercept of -5 dBm at every corner. Its linearity comes from derivative superposition in the gain stage: an auxiliary device in weak inversion (gm3 > 0) sits beside the main device in strong inversion (gm3 < 0) and their drain currents are summed. The aux device is driven hard enough to cancel the main device's cubic and to pre-distort against the follower's. A diode-connected replica of the aux device sets its gate bias, and a 4-bit trim on pins sets the replica current. The core (M2, M3, M5 and M6) is drawn, checked and extracted. Inductors are lumped models with a Q of 10 at 4 GHz and lie outside the layout.
 
 ```
 rfin - Cin -+- M1 (CG) -+- L1 || R1 to vddf
@@ -8,40 +8,52 @@ rfin - Cin -+- M1 (CG) -+- L1 || R1 to vddf
             Ls          Cs -+- Lh (ripple trap)
                             +- Cc2 - M2 main --+
                             +- Cc5 - M5 aux ---+- M3 cascode - R2 + L2 to vddf
-                                     ^         |
-       trim[3:0] - trim DAC - M6 replica       Cc4 - M4 follower - Cout -+- rfout
-                                                            M7 sink   Lout
-iref - bias (mirrors, RC-filtered lines) - vb_cg, vb_main, vn
+                                     ^         |       ^
+       trim[3:0] - trim DAC - M6 replica       |       vb_cas (clamped)
+                                               Cc4 - M4 follower - Cout -+- rfout
+                                                          M7 sink   Lout
+iref - bias (mirrors, RC-filtered lines, cascode clamp) - vb_cg, vb_main, vb_cas, vn
 ```
 
 ## Results
 
-Every figure below is from the schematic: transistors with estimated wire loads, and no layout yet. They come from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-23, trim code 6), and the table was written from that run's `spec/values.csv` by `scripts/results_table.py`. A range is the spread over mismatch samples or ripple frequencies. Every binding row is met except `model_iip3`, whose Verilog-A model is not built yet. The rows marked as extracted in the specification (`s21`, `iip3`, `iip3_mismatch`) are held on the schematic until the core is drawn. The rows `headroom`, `aux_weak`, `ripple_sideband` and `iip3_ripple` are the project's own.
+The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-24 on commit 5843bbd, trim code 4), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple frequencies. `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. The rows `headroom`, `aux_weak`, `ripple_sideband` and `iip3_ripple` are the project's own. `model_iip3` has no figure, because the Verilog-A model is not built yet.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| `s21` | >= 7 dB | 11.09 | 10.46 | 9.14 | 12.44 |
-| `iip3` | >= -5 dBm | -1.55 | -3.27 | -4.04 | -1.65 |
-| `iip3_mismatch` | >= -5 dBm | -3.01 to 0.26 |  |  |  |
-| `nf` | <= 5 dB | 4.27 | 3.83 | 4.79 | 3.93 |
-| `s11` | <= -8 dB | -9.49 | -9.44 | -9.46 | -9.57 |
-| `psr` | >= 25 dB | 41.91 | 41.20 | 41.92 | 42.38 |
-| `power` | <= 32 mW | 28.54 |  |  |  |
-| `model_iip3` | <= 1.5 dB |  |  |  |  |
-| `function_tt` | >= 7 dB | 14.96 |  |  |  |
-| `function` | >= 7 dB | 14.96 | 15.03 | 13.04 | 16.08 |
-| `stability_k` | >= 1 | 69.12 | 82.21 | 89.70 | 60.72 |
-| `stability_b1` | >= 0 | 0.35 | 0.34 | 0.34 | 0.36 |
-| `iip3_stretch` | >= 3 dBm (stretch) | -1.55 |  |  |  |
-| `nf_stretch` | <= 4 dB (stretch) | 4.27 |  |  |  |
-| `headroom` | >= 50 mV | 212.10 | 105.96 | 97.19 | 213.61 |
-| `aux_weak` | >= 20 1/V | 25.99 | 33.11 | 24.66 | 27.93 |
-| `ripple_sideband` | <= -50 dBc | -52.76 to -51.92 | -52.38 to -51.13 | -52.75 to -51.53 | -52.43 to -51.39 |
-| `iip3_ripple` | >= -5 dBm | -1.75 to -1.58 | -3.47 to -3.31 | -4.18 to -4.06 | -1.77 to -1.68 |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| `s21` | >= 7 dB | 11.33 | 10.89 | 9.44 | 12.64 | 9.93 |
+| `iip3` | >= -5 dBm | 1.27 | -3.62 | -3.76 | 0.26 | -1.88 |
+| `iip3_mismatch` | >= -5 dBm | -2.29 to 8.27 |  |  |  |  |
+| `nf` | <= 5 dB | 3.89 | 3.47 | 4.39 | 3.55 | 4.77 |
+| `s11` | <= -8 dB | -9.43 | -9.38 | -9.41 | -9.49 | -10.47 |
+| `psr` | >= 25 dB | 28.74 | 28.03 | 28.75 | 29.22 | 29.74 |
+| `power` | <= 32 mW | 31.30 |  |  |  |  |
+| `model_iip3` | <= 1.5 dB |  |  |  |  |  |
+| `function_tt` | >= 7 dB | 16.06 |  |  |  |  |
+| `function` | >= 7 dB | 16.06 | 16.20 | 14.01 | 17.40 | 13.68 |
+| `stability_k` | >= 1 | 42.53 | 49.86 | 56.72 | 35.78 | 51.02 |
+| `stability_b1` | >= 0 | 0.31 | 0.30 | 0.30 | 0.32 | 0.30 |
+| `iip3_stretch` | >= 3 dBm (stretch) | 1.27 |  |  |  |  |
+| `nf_stretch` | <= 4 dB (stretch) | 3.89 |  |  |  |  |
+| `headroom` | >= 50 mV | 198.92 | 100.84 | 85.98 | 272.46 | 102.77 |
+| `aux_weak` | >= 20 1/V | 26.10 | 33.23 | 24.71 | 28.15 | 24.70 |
+| `ripple_sideband` | <= -50 dBc | -53.55 to -51.99 | -52.46 to -50.84 | -52.07 to -51.64 | -53.83 to -52.10 | -52.45 to -51.58 |
+| `iip3_ripple` | >= -5 dBm | 1.10 to 1.23 | -3.68 to -3.63 | -3.80 to -3.77 | 0.16 to 0.24 | -1.98 to -1.90 |
 
-![S21 and S11 at the four corners](doc/plots/sparam.png) ![IIP3 against trim code at tt](doc/plots/trim.png)
+Stretch rows at tt: `iip3_stretch` 1.27 dBm against +3 dBm, missed on the extracted core (+4.19 dBm on the schematic, `runs/trim_tt_schematic.csv`), and `nf_stretch` 3.89 dB against 4 dB, met.
 
-The plots are written by `scripts/plots.py` from the same run and from `runs/trim_tt.csv`.
+`signoff run signoff/lna_core.toml` on the same run found no DRC violation, an LVS match, and `s21_core` at least 9.44 dB at every corner on the extracted core. signoff still lists that row as open, because it refuses a row of an analog configuration while undrawn cells sit in its bench (`signoff/pending`). The layout is 45.5 x 29.3 um. LU.b is 3.5 um against 20 um, and the least space beside a wide line is 0.40 um on Metal1, 0.45 um on Metal2 and 0.40 um on Metal3 (`make rules`, `doc/layout.md`).
+
+Records outside CI, all with the core extracted and at trim code 4:
+
+- Trim search (`runs/trim_tt.csv`): best code 4 at +1.27 dBm, 3.96 dB above code 0 and 2.88 dB above code 15. With the aux gate returned to vss in a copy, IIP3 at tt falls to -5.25 dBm (`runs/aux_off_tt.txt`).
+- Mismatch (`runs/mismatch_tt.txt`): 30 fixed-seed samples of the two-tone at tt give IIP3 from -2.36 dBm (least) with a mean of +1.53 dBm and a standard deviation of 2.87 dB. The spread is large because mismatch moves the aux current and with it the cancellation, but every sample holds -5 dBm.
+- Crossings (`runs/crossings.txt`): every binding row is met at the five crossings. The closest is IIP3 at ff devices, 85 C and 1.08 V with wcs passives, -4.88 dBm.
+- What extraction moved against the schematic is in `doc/extraction.md`.
+
+![S21 and S11 at the five corners](doc/plots/sparam.png) ![IIP3 against trim code at tt](doc/plots/trim.png) ![core layout](doc/plots/layout.png)
+
+The S21 and trim plots are written by `scripts/plots.py` from the same run and from the two trim records, and the layout plot by `make layout-plot`.
 
 ## Using the design
 
@@ -54,7 +66,7 @@ The plots are written by `scripts/plots.py` from the same run and from `runs/tri
 | `iref` | in | 100 uA reference current into the chip |
 | `trim0` to `trim3` | in | trim code, static CMOS levels, trim0 is the LSB |
 
-The trim code is chosen once at typical by `make trim` (transistor two-tone over all 16 codes, recorded in `runs/trim_tt.csv`) and committed in `benches/trim.inc`, which every bench includes. Ground is taken as the radio chip's ground plane, with Lout and the load returned to it. The supply is fed through 0.5 nH and 0.2 ohm in the RF benches.
+The trim code is chosen once at typical by `make trim` (transistor two-tone over all 16 codes with the core extracted, recorded in `runs/trim_tt.csv`) and committed in `benches/trim.inc`, which every bench includes. The replica current is about 20 uA plus 17 uA a code at tt, so code 0 leaves the aux nearly off. Ground is taken as the radio chip's ground plane, with Lout and the load returned to it. The supply is fed through 0.5 nH and 0.2 ohm in the RF benches.
 
 ## Commands
 
@@ -66,25 +78,34 @@ On a fresh machine, from the project root:
 | Tests, as CI runs them | `bash .ci/run` |
 | Measurement tests alone | `make test` |
 | Budget tables | `make budget` |
-| Trim search at tt | `make trim` |
+| Trim search at tt, core extracted, commits the code | `make trim` |
+| Same search with every block on its schematic | `.venv/bin/python scripts/trim.py --schematic` |
+| Two-tone at tt with the aux biased off in a copy | `make aux-off` |
+| 30 fixed-seed mismatch samples of the two-tone at tt | `make mismatch` |
+| Every bench at the crossings | `make crossings` |
 | Two-tone floor on the passive networks | `make floor` |
+| Core layout into `build/gds/lna_core.gds` | `make layout` |
+| LU.b and wide-metal spacing measured on the GDS | `make rules` |
+| Aux and replica fingers counted in the extracted core | `make units` |
+| Layout plot | `make layout-plot` |
 
-The project needs these tools of the machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command of this workplace. `signoff` judges every row of the specification at every corner. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed into `.venv` by the Makefile and by `.ci/run`.
+The project needs these tools of the machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command of this workplace. `signoff` judges every row of the specification at every corner. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, gdstk) are installed into `.venv` by the Makefile and by `.ci/run`.
 
 ## Sign-off
 
-`.ci/run` installs what it uses, builds the budget tables, runs the measurement tests (`pytest tests`), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. A clean-clone run of `.ci/run` on this machine (8 cores) took 396 s (run of 2026-12-23, with an empty HOME), most of it in the two-tone transients and the planted-fault reruns.
+`.ci/run` installs what it uses, builds the budget tables, runs the tests (`pytest tests`: measurements, rule measurements, records and the unit count), draws the core (`make layout`), measures its rules (`make rules`), counts the aux and replica fingers in its extracted netlist (`make units`), then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `signoff/lna.toml` (kind models) holds every row of the specification at the five corners, with the core extracted. `signoff/lna_core.toml` (kind analog) checks the drawn core with KLayout DRC and netgen LVS, extracts it and holds `s21_core`, and plants the layout fault. A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME) took 4665 s (run of 2026-12-24 on commit 5843bbd, with a 4-core mismatch record running beside it for its first 40 minutes), most of it in the two-tone transients on the extracted core, whose 276 finger devices make each run several times slower than on the schematic.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE |
+| `layout/` | gdstk script of the core, PCell writer, rule measurements, unit count, plot |
 | `benches/` | ngspice decks, `trim.inc` |
 | `measure/` | measurements run after each bench |
 | `budget/` | gm/ID sweeps and the cascade budget |
 | `scripts/` | trim search, results table, plots |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design notes, benches, review table, failure notes, plots |
-| `runs/` | records of runs made outside CI (trim search, floor, step check, crossings) |
-| `tests/` | measurement tests and their inputs |
+| `runs/` | records of runs made outside CI (trim searches, aux-off, mismatch, crossings, floor, step check) |
+| `tests/` | measurement, rule, record and unit-count tests, their inputs, planted faults |

@@ -13,16 +13,27 @@ Every bench is a plain ngspice deck in `benches/` that includes `circuits/lna.sp
 | `floor` | the two-tone on the passive networks alone | IM3 of the method | none (`make floor`) |
 | `bias_dc` | operating points of the bias block and DAC over all 16 codes | currents, DNL, saturation margins | none (`doc/bias.md`) |
 
-Transients start from the operating point. The headroom figure is the least value over the window of vds - vdsat for M1, M2, M3, M4, M5 and M7, with vdsat taken from the operating point. The spur figure is the largest line of the output spectrum that is neither DC nor a harmonic of 4 GHz.
+Transients start from the operating point. The headroom figure is the least value over the window of vds - vdsat for M1, M2, M3, M4, M5 and M7, with vdsat taken from the operating point. The core is simulated as Magic's flat netlist, whose devices are single fingers with new names, so the bench reads vdsat and gm/ID of M2, M3 and one aux unit from copies of them that ideal behavioural sources drive with the core's node voltages. The copies load nothing in the LNA. The spur figure is the largest line of the output spectrum that is neither DC nor a harmonic of 4 GHz.
 
 ## Two-tone method
 
-IM3 sits 52 to 60 dB under the tones, so the two-tone runs at reltol 1e-5 with the step held at 4 ps. The deck raises trtol to 100 so that truncation error never cuts the step, and the measurement refuses any window whose grid is not uniform. ngspice still lands on tstop with one short step, and that end point is dropped, never interpolated. We checked the method in three runs of 2026-12-23 at tt, all recorded in `runs/`:
+IM3 sits 52 to 70 dB under the tones, so the two-tone runs at reltol 1e-5 with the step held at 4 ps. The deck raises trtol to 100 so that truncation error never cuts the step, and the measurement refuses any window whose grid is not uniform. ngspice still lands on tstop with one short step, and that end point is dropped, never interpolated. We checked the method in three runs of 2026-12-23 at tt, all recorded in `runs/`:
 
-- On the LNA's own passive networks (`make floor`, `runs/floor_tt.txt`) the IM3 of the method is near -200 dBc, far under the -57 dBc that the LNA makes.
-- Halving the step to 2 ps moves the LNA's IIP3 by 0.016 dB (`runs/step_check.txt`).
+- On the LNA's own passive networks (`make floor`, `runs/floor_tt.txt`) the IM3 of the method is near -200 dBc, far under the -55 to -70 dBc that the LNA makes. The floor run was repeated on 2026-12-24 with the present R1, Cout and Lout (-199.5 dBc).
+- Halving the step to 2 ps moved the LNA's IIP3 by 0.016 dB (`runs/step_check.txt`). This check was made on the circuit of 2026-12-23 and was not repeated on the present one.
 - At reltol 1e-6, Newton failures cut the step, and the measurement refused the grid, as it must.
 
 ## Crossings
 
-The crossings that the specification's ranges allow were run once outside CI on 2026-12-23 and are recorded in `runs/crossings.txt`. Fast silicon at 85 C and 1.08 V gives NF 4.96 dB, S21 9.9 dB and IIP3 -3.2 dBm, so NF has under 0.1 dB of margin there. Slow silicon at -20 C and 1.32 V draws 32.6 mW, which no row bounds because the power limit applies at tt. Fast and cold at 1.08 V holds every figure. Passives against transistors (slow devices with best-case passives and the reverse) were not run, because the sign-off tool takes the resistor and capacitor corners only from the locked corners.
+The crossings that the specification's ranges allow are run outside CI by `make crossings`, which runs every bench but `ripple` and `floor` at each crossing through `runs/crossings.toml` (it includes `signoff/lna.toml` and adds the crossings as corners). The record is `runs/crossings.txt`. Slow devices at 85 C and 1.08 V with bcs passives gave the highest NF of the crossings, so that case is kept as a fifth corner (`ss_hot_bcs`) of `signoff/lna.toml`, where every row is judged in CI. The figures of the last run are summed up in the README.
+
+## Records
+
+| Target | Record | What it holds |
+|---|---|---|
+| `make trim` | `runs/trim_tt.csv` | two-tone at tt over the 16 codes with the core extracted, and the committed code in `benches/trim.inc` |
+| `scripts/trim.py --schematic` | `runs/trim_tt_schematic.csv` | the same search with every block on its schematic |
+| `make aux-off` | `runs/aux_off_tt.txt` | two-tone at tt at the committed code, with the aux biased and with its gate resistor returned to vss in a copy |
+| `make mismatch` | `runs/mismatch_tt.csv`, `runs/mismatch_tt.txt` | two-tone at tt over 30 fixed-seed mismatch samples |
+| `make crossings` | `runs/crossings.txt` | every bench but `ripple` and `floor` at each crossing |
+| `make floor` | `runs/floor_tt.txt` | IM3 of the method on the passive networks |

@@ -2,7 +2,7 @@
 
 ## Bias
 
-The bias block turns the 100 uA reference into three NMOS gate bias lines referred to vss. The reference lands on a diode of 10 NMOS units (`sg13_lv_nmos w=1u l=0.26u ng=1`), so `vn` is the gate voltage at which one unit sinks 10 uA. The follower sink and the trim DAC are built from the same unit and take `vn` directly.
+The bias block turns the 100 uA reference into three NMOS gate bias lines referred to vss, and it sets the cascode gate of the gain stage. The reference lands on a diode of 10 NMOS units (`sg13_lv_nmos w=1u l=0.26u ng=1`), so `vn` is the gate voltage at which one unit sinks 10 uA. The follower sink and the trim DAC are built from the same unit and take `vn` directly.
 
 The gate biases of the common-gate device M1 and the main device M2 come from diode-connected replicas. The replica of M1 (XMCG) has two 2.5 um fingers and is 1/36 of the 180 um M1. M1 has the lumped Ls (10 nH) in its source, whose Q = 10 model also puts 25 ohm in series at DC. XMCG therefore returns to vss through an rsil of 36 times that value (XRCGS, w=1u l=129u), so its VGS copies M1 under the source drop. The replica of M2 (XMMAIN) is a single 3 um finger, 1/40 of the 120 um M2. A PMOS mirror feeds each replica a fixed multiple of the reference, so the core currents follow the reference over process and temperature.
 
@@ -16,6 +16,7 @@ The replica currents are not exactly 1/36 and 1/40 of the core currents, because
 | `vn` | out | gate bias of the NMOS unit |
 | `vb_cg` | out | gate bias of M1 (about 3.8 mA) |
 | `vb_main` | out | gate bias of M2 (4.0 mA) |
+| `vb_cas` | out | cascode gate of M3, clamped near 1.1 V |
 | `vdd` | supply | 1.08 V to 1.32 V |
 | `vss` | supply | ground |
 
@@ -26,8 +27,13 @@ The replica currents are not exactly 1/36 and 1/40 of the core currents, because
 | Mirror reference | 4 units under XMC, 4 PMOS units | 35 uA |
 | M1 replica | 11 PMOS units into XMCG and XRCGS | 98 uA |
 | M2 replica | 13 PMOS units into XMMAIN | 116 uA |
+| Cascode gate clamp | XRKF into XMK1 on XMK2 | about 5 uA |
 
 The block draws 0.27 mA from `vdd` at tt and 0.28 mA at most over the corners. This figure counts every branch except the reference itself, and with the reference it is 0.37 mA.
+
+### Cascode gate
+
+The cascode gate used to sit at `vddf` through its rsil, so `mid` (M2's drain and M3's source) rose with the supply. At the fast-hot crossing with wcs passives that left M3 with 55 mV of saturation margin (`doc/failures/m3_headroom_ff_hot.md`), and it moved M5's drain against the replica's, so the aux current at one code followed the supply. `vb_cas` is now fed from the bias rail through 10 kohm (XRKF) and clamped by a copy of one M3 finger (XMK1, 1 um) stacked on a narrow diode (XMK2, 0.5 um). At 1.08 V the clamp carries almost nothing and the gate sits near the rail, as before. At 1.2 V and 1.32 V the clamp holds it at 1.12 V and 1.20 V, so `mid` no longer follows vdd. The line leaves through the same 2 kohm and 8.4 pF filter as the others, and the gain stage adds its own 2.1 kohm and 10 pF.
 
 ### Filtering
 
@@ -46,7 +52,7 @@ Each output leaves through a 2 kohm rsil and an 8.4 pF cap_cmim to vss. The line
 
 The trim DAC sets the current into `rep`, the diode-connected replica M6 of the auxiliary device (8 instances of `sg13_lv_nmos w=40u l=0.13u ng=8`, 320 um in all, placed in the core). The current is I_rep = I0 + code * dI, with code = trim3..trim0 and trim0 as the LSB.
 
-The DAC is built from `vn` units. A base branch of 10 units is always on, and the binary branches of 1, 2, 4 and 8 units each pass through a series NMOS switch gated by their pin. Every unit has its own switch (`w=2u l=0.13u`), so all branches see the same drop. The summed current is pulled from a PMOS diode of 40 units (`w=2u l=1u`), and 22 more units of the same PMOS source I_rep into `rep`. The PMOS units are narrow on purpose. Their large VSG holds the sum node between 0.58 V and 0.68 V at tt, not far above `vn`, so the NMOS units run close to 10 uA, and it still leaves them more than 200 mV in saturation at 1.08 V.
+The DAC is built from `vn` units. A base branch of one unit is always on, and the binary branches of 1, 2, 4 and 8 units each pass through a series NMOS switch gated by their pin. Every unit has its own switch (`w=2u l=0.13u`), so all branches see the same drop. The summed current is pulled from a PMOS diode of 24 units (`w=2u l=1u`), and 40 more units of the same PMOS source I_rep into `rep`, a gain of 5/3. The PMOS units are narrow on purpose. Their large VSG holds the sum node not far above `vn`, so the NMOS units run close to 10 uA.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -56,7 +62,7 @@ The DAC is built from `vn` units. A base branch of 10 units is always on, and th
 | `vdd` | supply | 1.08 V to 1.32 V |
 | `vss` | supply | ground |
 
-At tt, I0 is 62.9 uA, dI is 5.56 uA (5.3 % of the centre current) and the centre (code 7.5) is 105.1 uA. With every bit set, the DAC draws 0.41 mA at tt and 0.45 mA at ff_cold. At ff_cold the input branch takes 0.29 mA of this and `rep` the other 0.16 mA.
+At tt, I0 is 20.4 uA and dI is 17.3 uA. The range runs from an aux device that is nearly off at code 0 to almost three times the optimum at code 15, so the 4 GHz two-tone has a clear peak inside it (`runs/trim_tt.csv`). With every bit set, the DAC draws 0.45 mA at tt and 0.50 mA at ff_cold.
 
 ## Verification
 
@@ -64,7 +70,7 @@ The testbench `benches/bias_dc.sp` drives `iref` with an ideal 100 uA source and
 
 Saturation is checked as vds - vdsat for one instance of every group of identical devices. The bias devices are checked at code 0 and the DAC devices at code 15, where the sum node is lowest. The DAC switches run in triode by design and are left out. `op_valid` is 0 if any of the 17 operating points has a bias line or `rep` outside 0.2 V to vdd.
 
-We ran the four corners from the project root on 2026-12-23 with `signoff sim signoff/lna.toml bias_dc --corner tt,ss_cold,ss_hot,ff_cold`, which supplies each corner's models, temperature and vdd.
+We ran the four corners from the project root on 2026-12-24 with `signoff sim signoff/lna.toml bias_dc --corner tt,ss_cold,ff_cold,ss_hot --samples 0 -j 4`, which supplies each corner's models, temperature and vdd.
 
 ### Bias results
 
@@ -72,13 +78,14 @@ We ran the four corners from the project root on 2026-12-23 with `signoff sim si
 |---|---|---|---|---|---|
 | `op_valid` | 1 | 1 | 1 | 1 | 1 |
 | `i_m1_ma` | 3.8 +- 15 % | 3.785 | 3.465 | 4.174 | 3.451 |
-| `i_m2_ma` | 4.0 +- 15 % | 3.885 | 3.611 | 3.680 | 4.129 |
-| `i_vdd_ma` | 0.6 or less | 0.272 | 0.259 | 0.260 | 0.284 |
-| `rail_drop_mv` | under 50 | 35.1 | 32.5 | 45.1 | 27.1 |
-| `vn_v` | | 0.470 | 0.546 | 0.501 | 0.436 |
+| `i_m2_ma` | 4.0 +- 15 % | 3.884 | 3.611 | 3.680 | 4.128 |
+| `i_vdd_ma` | 0.6 or less | 0.277 | 0.259 | 0.262 | 0.296 |
+| `rail_drop_mv` | under 50 | 35.8 | 32.5 | 45.3 | 28.3 |
+| `vn_v` | | 0.470 | 0.547 | 0.501 | 0.436 |
 | `vb_cg_v` | | 0.686 | 0.749 | 0.736 | 0.636 |
 | `vb_main_v` | | 0.655 | 0.721 | 0.681 | 0.625 |
-| `sat_margin_min_mv` | over 50 | 132.3 | 74.6 | 105.3 | 145.5 |
+| `vb_cas_v` | | 1.116 | 1.044 | 1.016 | 1.201 |
+| `sat_margin_min_mv` | over 50 | 132.2 | 74.5 | 105.3 | 145.4 |
 
 M1 runs from 3.45 mA (ff_cold) to 4.17 mA (ss_hot), and M2 within -9.7 % to +3.2 % of 4.0 mA. The least saturation margin is at ss_cold, in the PMOS output that feeds the cascode stack.
 
@@ -86,19 +93,19 @@ M1 runs from 3.45 mA (ff_cold) to 4.17 mA (ss_hot), and M2 within -9.7 % to +3.2
 
 | Result | Target | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| `i_rep_code0_ua` | about 64 | 62.88 | 54.26 | 56.86 | 69.53 |
-| `i_rep_code7_ua` | | 102.4 | 88.04 | 92.08 | 113.5 |
-| `i_rep_code8_ua` | | 107.9 | 92.81 | 97.02 | 119.8 |
-| `i_rep_code15_ua` | about 146 | 146.2 | 125.7 | 130.8 | 162.8 |
-| `i_rep_lsb_ua` | about 5.5 | 5.557 | 4.763 | 4.932 | 6.219 |
-| `i_rep_step_min_ua` | over 0 | 5.402 | 4.638 | 4.750 | 6.086 |
-| `dnl_max_lsb` | under 0.5 | 0.028 | 0.026 | 0.037 | 0.021 |
-| `i_dac_vdd_ma` (code 15) | | 0.409 | 0.355 | 0.368 | 0.453 |
+| `i_rep_code0_ua` | about 20 | 20.44 | 17.68 | 18.68 | 22.47 |
+| `i_rep_code7_ua` | | 145.6 | 124.7 | 131.3 | 161.2 |
+| `i_rep_code8_ua` | | 163.0 | 139.6 | 146.8 | 180.6 |
+| `i_rep_code15_ua` | about 280 | 280.6 | 240.7 | 250.7 | 312.6 |
+| `i_rep_lsb_ua` | about 17 | 17.34 | 14.87 | 15.47 | 19.34 |
+| `i_rep_step_min_ua` | over 0 | 16.36 | 14.08 | 14.36 | 18.47 |
+| `dnl_max_lsb` | under 0.5 | 0.056 | 0.054 | 0.072 | 0.045 |
+| `i_dac_vdd_ma` (code 15) | | 0.447 | 0.386 | 0.401 | 0.497 |
 
 ## Notes
 
 - The reference node is driven by a current source into a diode that is off at the first guess. Without help, Newton can run `iref` and `vn` to absurd voltages and still report convergence, which we saw with an earlier sizing at ff_cold. The testbench therefore sets `.nodeset v(iref)=0.45 v(vn)=0.45` and reports `op_valid`. A testbench of the whole LNA should do the same.
-- The absolute I_rep moves from -14 % to +11 % of typical over the corners, because the DAC units are not cascoded and the sum node follows vdd. The trim code absorbs this, and the step stays at 5 % of the centre current at every corner.
+- The absolute I_rep moves from -14 % to +11 % of typical over the corners, because the DAC units are not cascoded and the sum node follows vdd. The trim code absorbs this, and the step stays near 17 uA at every corner.
 - The testbench is nominal. Mismatch between the units, which sets the real DNL at the step from code 7 to code 8, is not simulated here.
 - XRCGS follows the rsil corner (421 ohm at ff_cold, 768 ohm at ss_hot), while RLS in the testbench is a fixed 25.1 ohm. The replica therefore matches the source drop of M1 only near tt, and M1's current moves more over the corners than M2's.
 - The testbench holds the M1 drain at 1.1 V at every corner, including those at 1.08 V.
