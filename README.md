@@ -17,7 +17,7 @@ iref - bias (mirrors, RC-filtered lines, cascode clamp) - vb_cg, vb_main, vb_cas
 
 ## Results
 
-The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-24 on commit 5843bbd, trim code 4), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple frequencies. `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. The rows `headroom`, `aux_weak`, `ripple_sideband` and `iip3_ripple` are the project's own. `model_iip3` has no figure, because the Verilog-A model is not built yet.
+The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-24 on commit 50dc241, trim code 4), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple frequencies. `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. The rows `headroom`, `aux_weak`, `ripple_sideband` and `iip3_ripple` are the project's own. `model_iip3` has no figure, because the Verilog-A model is not built yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The project needs these tools of the machine: ngspice 45 with the kit's OSDI mod
 
 ## Sign-off
 
-`.ci/run` installs what it uses, builds the budget tables, runs the tests (`pytest tests`: measurements, rule measurements, records and the unit count), draws the core (`make layout`), measures its rules (`make rules`), counts the aux and replica fingers in its extracted netlist (`make units`), then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `signoff/lna.toml` (kind models) holds every row of the specification at the five corners, with the core extracted. `signoff/lna_core.toml` (kind analog) checks the drawn core with KLayout DRC and netgen LVS, extracts it and holds `s21_core`, and plants the layout fault. A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME) took 4665 s (run of 2026-12-24 on commit 5843bbd, with a 4-core mismatch record running beside it for its first 40 minutes), most of it in the two-tone transients on the extracted core, whose 276 finger devices make each run several times slower than on the schematic.
+`.ci/run` installs what it uses, builds the budget tables, runs the tests (`pytest tests`: measurements, rule measurements, records and the unit count), draws the core (`make layout`), measures its rules (`make rules`), counts the aux and replica fingers in its extracted netlist (`make units`), then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `signoff/lna.toml` (kind models) holds every row of the specification at the five corners, with the core extracted. `signoff/lna_core.toml` (kind analog) checks the drawn core with KLayout DRC and netgen LVS, extracts it and holds `s21_core`, and plants the layout fault. A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME) took 4010 s (run of 2026-12-24 on commit 50dc241, with nothing else running), most of it in the two-tone transients on the extracted core, whose 276 finger devices make each run several times slower than on the schematic. Each two-tone run there took about 10 minutes of one core. An earlier clean-clone run of the same day on commit 85b120a, with the aux-off, crossing and mismatch records running beside it on the same 8 cores, failed: every two-tone run that it started in its first half hour ran past signoff's time-out of 30 minutes, so `iip3` had no value. CI wants the machine to itself.
 
 ## Layout of the repository
 
