@@ -21,4 +21,4 @@ In attempt 3 an ideal current sink in place of M7 gave another 2.2 dB and 1.2 dB
 ## Aims left
 
 - The stretch IIP3 of +3 dBm at tt is met on the schematic (+4.19 dBm, `runs/trim_tt_schematic.csv`) and missed with the core extracted (+1.27 dBm, `runs/trim_tt.csv`). The row is judged on the extracted core.
-- The aim of -3 dBm at every corner and crossing, which keeps 2 dB for extraction, is missed at the hot corners. With the core extracted the fast-hot crossing with wcs passives gives -4.88 dBm (`runs/crossings.txt`). The hot corners are limited by the follower and the CG stage, not by the aux current (V2 in `doc/design_review.rst`).
+- The aim of -3 dBm at every corner and crossing, which keeps 2 dB for extraction, is missed. With the core extracted it is missed at ss_cold (-3.62 dBm) and ss_hot (-3.76 dBm) in the CI run named in the README, and at the slow-cold crossing at 1.32 V (-3.45 dBm) and the fast-hot crossing with wcs passives (-4.88 dBm) in `runs/crossings.txt`. Every other corner and crossing holds it, and all of them hold the -5 dBm limit. The hot corners are limited by the follower and the CG stage, not by the aux current (V2 in `doc/design_review.rst`).
