@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CONFIG := signoff/lna.toml
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all venv test budget lna trim floor signoff datasheet layout layout-plot rules units crossings mismatch aux-off clean
+.PHONY: all venv test budget lna trim floor signoff datasheet layout layout-plot rules units crossings mismatch aux-off levels spot model model-sweep clean
 
 all: budget test
 
@@ -57,8 +57,30 @@ mismatch: venv
 aux-off: venv
 	$(PYTHON) scripts/aux_off.py
 
+# Transistor two-tone at tt: IIP3 and IM3 slope at -35, -30 and -25 dBm a tone
+levels: venv
+	$(PYTHON) scripts/levels.py
+
+# Transistor two-tone at tt at 3.1, 4.0 and 4.8 GHz
+spot: venv
+	$(PYTHON) scripts/spot.py
+
+# Verilog-A model for ngspice (pre_osdi build/model/lna.osdi)
+model:
+	mkdir -p build/model
+	openvaf model/lna.va -o build/model/lna.osdi
+
+# Model fitted at every corner, IIP3 over the band and the 16 codes, and its columns
+# beside the transistors' in the spot and level records
+model-sweep: venv
+	$(PYTHON) scripts/model_sweep.py
+
 signoff: venv
 	signoff run $(CONFIG)
+
+# Datasheet from the last sign-off run and the records
+datasheet: venv
+	$(PYTHON) scripts/datasheet.py --signoff build/signoff --out build/datasheet
 
 clean:
 	rm -rf build spec

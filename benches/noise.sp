@@ -1,4 +1,4 @@
-pommel-front noise figure at 4 GHz
+pommel-front noise figure over 3.1 to 4.8 GHz
 .include circuits/lna.spice
 .include circuits/gain_stage.spice
 .include benches/rails.inc
@@ -15,7 +15,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-noise v(rfout) VIN lin 3 3.9e9 4.1e9
+* 50 MHz grid, so 4.0 GHz is the 19th point exactly
+noise v(rfout) VIN lin 35 3.1e9 4.8e9
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
 .endc

@@ -1,12 +1,24 @@
-pommel-front two-tone IIP3, 3.99 and 4.01 GHz at -30 dBm each
+pommel-front two-tone IIP3, two tones about centre_mhz at tone_dbm each
 .include circuits/lna.spice
 .include circuits/gain_stage.spice
 .include benches/rails.inc
 .include benches/trim.inc
 
-* Each tone has 20 mV of EMF, -30 dBm available from 50 ohm.
-VTONE1 tone1 0 dc 0 sin(0 0.02 3.99e9)
-VTONE2 tone2 tone1 dc 0 sin(0 0.02 4.01e9)
+* TONES
+* Set per run with --at centre_mhz=..., spacing_mhz=... or tone_dbm=... . The defaults
+* give 3.99 and 4.01 GHz with 20 mV of EMF a tone, -30 dBm available from 50 ohm. The
+* 100 ns window holds whole cycles of both tones and both IM3 products only while the
+* tones sit on a 10 MHz grid: keep centre_mhz on that grid and spacing_mhz at 20.
+.param centre_mhz=4000 spacing_mhz=20 tone_dbm=-30
+.param tone1_hz={(centre_mhz-spacing_mhz/2)*1e6} tone2_hz={(centre_mhz+spacing_mhz/2)*1e6}
+.param tone_emf_v={0.02*pow(10,(tone_dbm+30)/20)}
+.csparam tone1_hz={tone1_hz}
+.csparam tone2_hz={tone2_hz}
+.csparam tone_dbm={tone_dbm}
+.csparam tone_emf_v={tone_emf_v}
+
+VTONE1 tone1 0 dc 0 sin(0 {tone_emf_v} {tone1_hz})
+VTONE2 tone2 tone1 dc 0 sin(0 {tone_emf_v} {tone2_hz})
 RSRC tone2 rfin 50
 Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna
 RLOAD rfout 0 50
@@ -14,13 +26,26 @@ RLOAD rfout 0 50
 * IM3 sits 50 to 70 dB under the tones. The step is held at 4 ps and trtol is
 * raised so that truncation error never cuts it, which keeps the grid uniform
 * for the coherent 100 ns window. Accuracy then rests on reltol and the step.
+* At -25 dBm a tone, trtol=100 still lets truncation error cut steps to 3.6 ps
+* near the envelope peaks, so tran_trtol sets it per run (--at tran_trtol=1000).
+* Its default repeats the .option value, and the runs at it are unchanged.
+.param tran_trtol=100
+.csparam tran_trtol={tran_trtol}
 .option reltol=1e-5 method=gear trtol=100
 
+* The post measures at the tones and level written to tones.txt, never at its own
+* defaults. The file is written before the transient so that a bad parameter shows
+* at once; a run that fails later leaves no twotone.dat, and the post fails on that.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
+echo "tone1_hz $&tone1_hz" > tones.txt
+echo "tone2_hz $&tone2_hz" >> tones.txt
+echo "tone_dbm $&tone_dbm" >> tones.txt
+echo "tone_emf_v $&tone_emf_v" >> tones.txt
+option trtol=$&tran_trtol
 save v(rfout)
 tran 4p 110n 0 4p
 wrdata twotone.dat v(rfout)

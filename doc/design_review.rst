@@ -37,9 +37,12 @@ quoted here come from the runs named in the README and in ``runs/``.
      - A model fitted on DC gm3 misses the transistors by 2 to 5 dB near the
        trimmed null.
      - Serious
-     - Complex cubic of ``gain_stage`` fitted from 4 GHz block runs.
-       Not built yet.
-     - ``model_iip3`` row, listed in ``signoff/pending``.
+     - Complex cubic of the CG and of ``gain_stage`` with the buffer, each
+       from its own two-tone at -30 dBm a tone near 4 GHz, summed as phasors
+       and fitted against the replica current at codes 0, 4 and 15
+       (doc/model.md). The quadrature part is a term of the Verilog-A.
+     - ``model_iip3`` row at every corner, and the model's IIP3 at -35, -30
+       and -25 dBm beside the transistors' in ``runs/levels_tt.csv``.
    * - R4
      - Swapping the DAC's MSB and LSB fails no row.
      - Serious
@@ -187,7 +190,7 @@ quoted here come from the runs named in the README and in ``runs/``.
      - The two-tone is not purely cubic at -30 dBm a tone, so a model cubic
        fitted at small signal misses the specified level.
      - Moderate
-     - The model is to take its cubic from block runs at -30 dBm a tone, or
-       carry a fifth-order term. Not built yet.
-     - ``model_iip3`` row and the ``model`` item, both listed in
-       ``signoff/pending``.
+     - The model takes its cubic from block runs at the level that -30 dBm a
+       tone gives at each block, and carries no fifth-order term.
+     - ``model_iip3`` row at every corner, and ``runs/levels_tt.csv``
+       (make levels, make model-sweep) with the IM3 slope.

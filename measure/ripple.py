@@ -9,7 +9,8 @@ from measure import common, twotone
 def options():
     parser = twotone.options()
     parser.prog = "python3 -m measure.ripple"
-    parser.set_defaults(file="ripple.dat")
+    # benches/ripple.sp holds its tones fixed and writes no tones file.
+    parser.set_defaults(file="ripple.dat", f1=3.99e9, f2=4.01e9, pin_dbm=-30.0)
     parser.add_argument("--ripple-hz", type=float, help="default $SIGNOFF_RIPPLE_MHZ times 1e6")
     return parser
 

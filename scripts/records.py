@@ -148,3 +148,57 @@ def finish(problems, *written):
         print(problem, file=sys.stderr)
     print("wrote " + " and ".join(str(path.relative_to(ROOT)) for path in written))
     return 1 if problems else 0
+
+
+# CSV RECORDS WITH COMMENT HEADERS
+def cell(value, column):
+    if isinstance(value, str):
+        return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RecordError(f"column {column} holds {value!r}, not a finite number or a text")
+    return f"{value:.6g}"
+
+
+def write_csv(path, comments, columns, rows, blank_ok=(), extra=None):
+    # extra: {column: [one value a row, in the order of rows]}, added after the columns, so that
+    # other code (a model's figures at the same points) can rewrite a record with its own column.
+    extra = extra or {}
+    clash = [name for name in extra if name in columns]
+    if clash:
+        raise RecordError(f"extra column {', '.join(clash)} is already a column of the record")
+    for name, values in extra.items():
+        if len(values) != len(rows):
+            raise RecordError(f"extra column {name} has {len(values)} values for {len(rows)} rows")
+    names = [*columns, *extra]
+    lines = []
+    for index, row in enumerate(rows):
+        row = {**row, **{name: values[index] for name, values in extra.items()}}
+        texts = []
+        for name in names:
+            if name not in row or row[name] is None:
+                raise RecordError(f"row {index + 1} has no {name}")
+            text = cell(row[name], name)
+            if text == "" and name not in blank_ok:
+                raise RecordError(f"row {index + 1} has a blank {name}")
+            if "," in text or "\n" in text:
+                raise RecordError(f"row {index + 1} {name} holds a comma or a line break: {text!r}")
+            texts.append(text)
+        lines.append(",".join(texts))
+    text = "".join(f"# {comment}\n" for comment in comments) + ",".join(names) + "\n"
+    Path(path).write_text(text + "".join(f"{line}\n" for line in lines))
+
+
+def read_csv(path):
+    comments, table = [], []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("#"):
+            comments.append(line[1:].strip())
+        elif line.strip():
+            table.append(line.split(","))
+    if not table:
+        raise RecordError(f"{path} has no header row")
+    columns, *body = table
+    for number, fields in enumerate(body, 1):
+        if len(fields) != len(columns):
+            raise RecordError(f"{path} row {number} has {len(fields)} fields, expected {len(columns)}")
+    return comments, columns, [dict(zip(columns, fields)) for fields in body]

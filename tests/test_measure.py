@@ -40,10 +40,19 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 """
 
 
+# What benches/twotone.sp writes at its defaults
+TONES = """tone1_hz 3.99E+09
+tone2_hz 4.01E+09
+tone_dbm -30
+tone_emf_v 0.02
+"""
+
+
 # HELPERS
 @pytest.fixture
 def folder(tmp_path):
     (tmp_path / "run.log").write_text(CLEAN_LOG)
+    (tmp_path / "tones.txt").write_text(TONES)
     return tmp_path
 
 
@@ -134,8 +143,8 @@ def test_cubic_iip3(folder):
 
 def test_tone_order(folder):
     write_cubic(folder, 3.0, -25.0)
-    forward = figures(twotone, folder, "--f1", LOW, "--f2", HIGH)
-    reverse = figures(twotone, folder, "--f1", HIGH, "--f2", LOW)
+    forward = figures(twotone, folder, "--f1", LOW, "--f2", HIGH, "--pin-dbm", -30)
+    reverse = figures(twotone, folder, "--f1", HIGH, "--f2", LOW, "--pin-dbm", -30)
     assert forward.keys() == reverse.keys()
     for name in forward:
         assert reverse[name] == pytest.approx(forward[name], abs=1e-9)
@@ -174,7 +183,7 @@ def test_unequal_products(folder, larger, sign, order):
         + product_high * np.cos(2 * np.pi * (2 * HIGH - LOW) * time)
     )
     write_table(folder / "twotone.dat", [("time", time), ("v(rfout)", output)])
-    result = figures(twotone, folder, "--f1", order[0], "--f2", order[1])
+    result = figures(twotone, folder, "--f1", order[0], "--f2", order[1], "--pin-dbm", -30)
 
     im3_low = -60.0 if larger == "low" else -68.0
     im3_high = -128.0 - im3_low
@@ -236,7 +245,7 @@ def test_uneven_grid_before_window(folder):
 
 def test_incoherent_window(folder):
     write_cubic(folder, 3.0, -25.0)
-    assert "whole number of cycles" in failure(twotone, folder, "--f1", 3.995e9)
+    assert "whole number of cycles" in failure(twotone, folder, "--f1", 3.995e9, "--f2", HIGH, "--pin-dbm", -30)
 
 
 def test_transient_op_fallback(folder):
@@ -547,7 +556,7 @@ def test_command_line(folder):
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     assert names == [
         "iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "im3_low_dbc",
-        "im3_high_dbc", "gain_db", "cubic_sign", "cubic_phase_deg",
+        "im3_high_dbc", "gain_db", "gain_high_db", "cubic_sign", "cubic_phase_deg",
     ]
     for line in done.stdout.splitlines():
         float(line.split(" = ")[1])

@@ -1,0 +1,41 @@
+* LNA SPLIT AT THE CG OUTPUT
+* Each side keeps the top's rails, and a DC sink on vddf stands for the current that
+* the other side draws through XRf, so that both sides see the top's vddf.
+
+.subckt cg_block rfin out vdd vss iref other=0
+XRf vdd vddf vss rsil w=20u l=14u
+XCf vddf vss cap_cmim w=200u l=200u
+Iother vddf vss {other}
+Xcg rfin out vb_cg vddf vss cg_stage
+Xbias iref vb_cg vb_main vb_cas vn vdd vss bias
+.ends cg_block
+
+.subckt gain_block in rfout vdd vss iref trim0 trim1 trim2 trim3 other=0
+XRdec vdd dec vss rsil w=10u l=4u
+XCdec dec vss cap_cmim w=160u l=160u
+XRf vdd vddf vss rsil w=20u l=14u
+XCf vddf vss cap_cmim w=200u l=200u
+Iother vddf vss {other}
+Xgain in gain_out vb_main vb_cas rep vddf vss gain_stage
+Xbuf gain_out rfout vn vdd vss buffer
+Xdac rep vn trim0 trim1 trim2 trim3 vdd vss trim_dac
+Xbias iref vb_cg vb_main vb_cas vn vdd vss bias
+.ends gain_block
+
+* LNA TOP WITH AMMETERS
+* The top of circuits/lna.spice with zero-volt sources in the DAC output and in both
+* branches of vddf.
+.subckt lna_probe rfin rfout vdd vss iref trim0 trim1 trim2 trim3
+XRdec vdd dec vss rsil w=10u l=4u
+XCdec dec vss cap_cmim w=160u l=160u
+XRf vdd vddf vss rsil w=20u l=14u
+XCf vddf vss cap_cmim w=200u l=200u
+Vcgf vddf vddf_cg dc 0
+Vgainf vddf vddf_gain dc 0
+Vrep rep_dac rep dc 0
+Xcg rfin cg_out vb_cg vddf_cg vss cg_stage
+Xgain cg_out gain_out vb_main vb_cas rep vddf_gain vss gain_stage
+Xbuf gain_out rfout vn vdd vss buffer
+Xdac rep_dac vn trim0 trim1 trim2 trim3 vdd vss trim_dac
+Xbias iref vb_cg vb_main vb_cas vn vdd vss bias
+.ends lna_probe

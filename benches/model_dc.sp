@@ -1,0 +1,25 @@
+pommel-front model fit, operating point over the trim codes
+.include circuits/gain_stage.spice
+.include benches/model_blocks.inc
+.include benches/rails.inc
+.include benches/trim.inc
+
+Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna_probe
+RSRC rfin 0 50
+RLOAD rfout 0 50
+
+.control
+set num_threads=1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam trim_code = $code
+  reset
+  op
+  let idd = -vdd#branch - 100e-6
+  let irep = v.xdut.vrep#branch
+  let icg = v.xdut.vcgf#branch
+  let igain = v.xdut.vgainf#branch
+  let viref = v(iref)
+  echo "model_dc $code $&idd $&irep $&icg $&igain $&viref"
+end
+.endc
+.end

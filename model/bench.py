@@ -1,0 +1,427 @@
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from measure import common, noise, twotone
+from model import fit
+
+ROOT = Path(__file__).resolve().parents[1]
+BAND = (3.1e9, 4.8e9)
+TONE_EMF = 0.02  # -30 dBm available from 50 ohm
+TONES = (3.99e9, 4.01e9)
+BLOCK_TONES = (3.95e9, 4.05e9)
+BLOCK_WINDOW = 20e-9
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECKS
+def compose(deck, folder, header, params=None, variables=None, model=False, overrides=None):
+    """Writes folder/run.sp from a project deck with the corner's header in front.
+
+    params are new .param lines. overrides replace values of .param lines that the deck
+    or its included fixtures under benches/ already hold, which those fixtures are
+    copied in for.
+    """
+    overrides = dict(overrides or {})
+    lines = (ROOT / deck).read_text().splitlines()
+    out = [lines[0], f".include {header}"]
+    out += [f".param {name}={value:.12g}" for name, value in (params or {}).items()]
+    expanded = []
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(benches/\S+\.inc)\s*$", line, re.IGNORECASE)
+        if match and overrides:
+            expanded += (ROOT / match.group(1)).read_text().splitlines()
+        else:
+            expanded.append(line)
+    for line in expanded:
+        if line.lower().startswith(".param"):
+            for name in list(overrides):
+                line, count = re.subn(rf"\b{name}\s*=\s*[^\s]+", f"{name}={overrides[name]:.12g}", line)
+                if count:
+                    overrides.pop(name)
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            path = match.group(1)
+            if model and path == "circuits/lna.spice":
+                line = f".include {ROOT / 'model' / 'lna_model.spice'}\n.include lna_fit.inc"
+            elif model and path == "circuits/gain_stage.spice":
+                continue
+            elif not Path(path).is_absolute():
+                line = f".include {ROOT / path}"
+        out.append(line)
+        if line.strip().lower() == ".control":
+            if model:
+                out.append("pre_osdi lna.osdi")
+            for name, values in (variables or {}).items():
+                out.append(f"set {name} = ( {' '.join(str(value) for value in values)} )")
+    if overrides:
+        raise BenchError(f"{deck} holds no .param for {', '.join(overrides)}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join(out) + "\n")
+
+
+def simulate(folder, outputs):
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed in {folder} (exit {done.returncode})")
+    for number, line in enumerate(text.splitlines(), 1):
+        if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line:
+            raise BenchError(f"{folder}/run.log line {number}: {line.strip()}")
+    try:
+        common.check_log(folder)
+    except common.MeasureError as error:
+        raise BenchError(f"{folder}: {error}") from None
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise BenchError(f"{folder} wrote no {name}")
+    return text
+
+
+def transistor_header(folder):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise BenchError(f"{path} is missing")
+    combined = folder / "transistors.spice"
+    combined.write_text(f".include {header}\n.include {netlist}\n")
+    return combined
+
+
+def model_header(folder, vdd, temperature):
+    path = folder / "model_header.spice"
+    path.write_text(f".param vdd={vdd:.6g}\n.temp {temperature:.6g}\n")
+    return path
+
+
+# BLOCK RUNS
+def operating_points(folder, header):
+    step = folder / "dc"
+    compose("benches/model_dc.sp", step, header)
+    log = simulate(step, [])
+    rows = {}
+    for line in log.splitlines():
+        if line.startswith("model_dc "):
+            fields = line.split()
+            if len(fields) != 7:
+                raise BenchError(f"model_dc line does not parse: {line}")
+            try:
+                values = [float(field) for field in fields[1:]]
+            except ValueError:
+                raise BenchError(f"model_dc line does not parse: {line}") from None
+            rows[int(values[0])] = values[1:]
+    if sorted(rows) != list(range(16)):
+        raise BenchError(f"operating points for codes {sorted(rows)}, expected 0 to 15")
+    table = np.array([rows[code] for code in range(16)])
+    return {
+        "code": np.arange(16),
+        "idd": table[:, 0],
+        "irep": table[:, 1],
+        "cg_current": table[:, 2],
+        "gain_current": table[:, 3],
+        "viref": table[:, 4],
+    }
+
+
+def sparameters(folder, header, model=False):
+    step = folder / ("model_sparam" if model else "sparam")
+    compose("benches/sparam.sp", step, header, model=model)
+    simulate(step, ["sparam.s2p"])
+    network = skrf.Network(str(step / "sparam.s2p"))
+    inside = common.band(network.f, *BAND, "band")
+    return network.f[inside], network.s[inside]
+
+
+def noise_figure(folder, header, model=False):
+    step = folder / ("model_noise" if model else "noise")
+    compose("benches/noise.sp", step, header, model=model)
+    simulate(step, ["noise.dat"])
+    args = noise.options().parse_args(["--dir", str(step)])
+    return noise.measure(args, step)["nf_db"]
+
+
+def whole_twotone(folder, header, model=False, overrides=None, name=None):
+    step = folder / (name or ("model_twotone" if model else "twotone"))
+    if model:
+        # Truncation error of the model's internal states cuts the 4 ps step, which breaks
+        # the uniform grid that the window needs. The model is smooth at that step.
+        overrides = {"tran_trtol": 1e7, **(overrides or {})}
+    compose("benches/twotone.sp", step, header, model=model, overrides=overrides)
+    simulate(step, ["twotone.dat"])
+    args = twotone.options().parse_args(["--dir", str(step)])
+    return twotone.measure(args, step)
+
+
+def split_impedances(folder, header, currents):
+    step = folder / "port"
+    compose("benches/model_port.sp", step, header, params=currents)
+    simulate(step, ["cg_open.dat", "cg_output.dat", "gain_input.dat"])
+    frequency, open_voltage = common.read_table(step / "cg_open.dat", "frequency", complex=["v(cg_out)"])
+    _, output = common.read_table(step / "cg_output.dat", "frequency", complex=["v(cg_out)"])
+    _, admittance = common.read_table(step / "gain_input.dat", "frequency", complex=["yin"])
+    return frequency, open_voltage["v(cg_out)"], output["v(cg_out)"], admittance["yin"]
+
+
+def block_phasors(path, node):
+    time, vectors = common.read_table(path, "time", real=[node])
+    samples = vectors[node][common.last_window(time, BLOCK_WINDOW)]
+    low, high = BLOCK_TONES
+    return common.phasors(samples, BLOCK_WINDOW, [low, high, 2 * low - high, 2 * high - low])
+
+
+def cg_cubic(folder, header, load, currents):
+    step = folder / "cg"
+    params = {"tone_emf": TONE_EMF, "load_r": load["r"], "load_l": load["l"], "load_c": load["c"], **currents}
+    compose("benches/model_cg.sp", step, header, params=params)
+    simulate(step, ["cg_twotone.dat"])
+    return fit.cubic(*block_phasors(step / "cg_twotone.dat", "v(cg_out)"), TONE_EMF)
+
+
+def gain_cubics(folder, header, source, norton, currents, codes):
+    step = folder / "gain"
+    params = {"norton_amp": norton, "source_r": source["r"], "source_l": source["l"], "source_c": source["c"], **currents}
+    compose("benches/model_gain.sp", step, header, params=params, variables={"fit_codes": codes})
+    simulate(step, [f"gain_twotone_{code}.dat" for code in codes])
+
+    # The drive of each tone is the Norton source's open-circuit voltage.
+    drive = norton * abs(1 / fit.parallel_rlc_admittance(4e9, **source))
+    return {code: fit.cubic(*block_phasors(step / f"gain_twotone_{code}.dat", "v(rfout)"), drive) for code in codes}
+
+
+# FIT
+def fit_model(folder, header, code, fit_codes):
+    dc = operating_points(folder, header)
+    committed = int(np.flatnonzero(dc["code"] == code)[0])
+    currents = {"cg_current": dc["cg_current"][committed], "gain_current": dc["gain_current"][committed]}
+
+    frequency, s = sparameters(folder, header)
+    z_in = 50 * (1 + s[:, 0, 0]) / (1 - s[:, 0, 0])
+    z_out = 50 * (1 + s[:, 1, 1]) / (1 - s[:, 1, 1])
+    port_in = fit.port_network(frequency, z_in)
+    port_out = fit.port_network(frequency, z_out)
+
+    # Open-circuit gain behind the output network, from rfin, taken through the fitted
+    # port networks, so that the model's S21 carries no error of the port fits
+    shape = ("series", "shunt", "coil", "capacitor")
+    z_in_fit = fit.port_impedance(frequency, *(port_in[key] for key in shape))
+    z_out_fit = fit.port_impedance(frequency, *(port_out[key] for key in shape))
+    response = s[:, 1, 0] * (50 + z_out_fit) * (z_in_fit + 50) / (2 * 50 * z_in_fit)
+    poles = fit.band_poles(frequency, response)
+
+    nf_db = noise_figure(folder, header)
+    z_in_4g = fit.port_impedance(4e9, *(port_in[key] for key in shape))
+
+    # Split at the CG output
+    port_frequency, open_voltage, output_impedance, gain_admittance = split_impedances(folder, header, currents)
+    source = fit.parallel_rlc(port_frequency, 1 / output_impedance)
+    load = fit.parallel_rlc(port_frequency, gain_admittance)
+    centre = int(np.argmin(abs(port_frequency - 4e9)))
+    open_gain = abs(open_voltage[centre])
+    norton = TONE_EMF * open_gain * abs(fit.parallel_rlc_admittance(4e9, **source))
+
+    k3_cg = cg_cubic(folder, header, load, currents)
+    k3_gain = gain_cubics(folder, header, source, norton, currents, fit_codes)
+
+    # Cubic referred to the source EMF, then to the model's input pin. Near the null the
+    # residue moves fast with frequency, so the cubics of the block products (3.85 and
+    # 4.15 GHz) are carried along a line to the products of the 3.99 and 4.01 GHz tones.
+    irep = [dc["irep"][c] for c in fit_codes]
+    degree = min(2, len(fit_codes) - 1)
+    low, high = BLOCK_TONES
+    blocks = (2 * low - high, 2 * high - low)
+    laws = {}
+    for side, product in (("low", 2 * TONES[0] - TONES[1]), ("high", 2 * TONES[1] - TONES[0])):
+        share = (product - blocks[0]) / (blocks[1] - blocks[0])
+        total = []
+        for c in fit_codes:
+            at_low = k3_cg[0] + open_gain**2 * k3_gain[c][0]
+            at_high = k3_cg[1] + open_gain**2 * k3_gain[c][1]
+            total.append(at_low + (at_high - at_low) * share)
+        laws[side] = fit.polynomial(irep, np.array(total), degree)
+    at_code = {side: fit.evaluate(laws[side], dc["irep"][committed]) for side in laws}
+    side = max(at_code, key=lambda name: abs(at_code[name]))
+    pin = abs(z_in_4g / (z_in_4g + 50)) ** 2
+    k3 = np.concatenate([laws[side], np.zeros(3 - len(laws[side]))]) / pin
+
+    dac = np.polyfit(dc["code"], dc["irep"], 1)
+    supply = np.polyfit(dc["code"], dc["idd"], 1)
+    params = {
+        "rin_series": port_in["series"],
+        "rin_shunt": port_in["shunt"],
+        "lin_shunt": port_in["coil"],
+        "cin_shunt": port_in["capacitor"],
+        "rout_series": port_out["series"],
+        "rout_shunt": port_out["shunt"],
+        "lout_shunt": port_out["coil"],
+        "cout_shunt": port_out["capacitor"],
+        "gain": poles["gain"],
+        "f_low": poles["f_low"],
+        "q_low": poles["q_low"],
+        "f_high": poles["f_high"],
+        "q_high": poles["q_high"],
+        "k3_real0": k3[0].real,
+        "k3_real1": k3[1].real,
+        "k3_real2": k3[2].real,
+        "k3_quad0": k3[0].imag,
+        "k3_quad1": k3[1].imag,
+        "k3_quad2": k3[2].imag,
+        "irep_base": dac[1],
+        "irep_step": dac[0],
+        "noise_density": fit.noise_density(nf_db, z_in_4g),
+        "noise_target_db": nf_db,
+        "idd_base": supply[1],
+        "idd_step": supply[0],
+        "riref": dc["viref"][committed] / 100e-6,
+    }
+    details = {
+        "fit_codes": list(fit_codes),
+        "cubic_side": side,
+        "predicted_iip3_dbm": {name: float(fit.iip3_dbm(value)) for name, value in at_code.items()},
+        "cg_k3": [k3_cg[0].real, k3_cg[0].imag, k3_cg[1].real, k3_cg[1].imag],
+        "gain_k3": {str(c): [k3_gain[c][0].real, k3_gain[c][0].imag, k3_gain[c][1].real, k3_gain[c][1].imag] for c in fit_codes},
+        "cg_open_gain": open_gain,
+        "cg_source": source,
+        "gain_load": load,
+        "port_in_error_ohm": port_in["max_error_ohm"],
+        "port_out_error_ohm": port_out["max_error_ohm"],
+        "band_error_db": poles["max_error_db"],
+        "dac_error_a": float(np.abs(np.polyval(dac, dc["code"]) - dc["irep"]).max()),
+        "idd_error_a": float(np.abs(np.polyval(supply, dc["code"]) - dc["idd"]).max()),
+        "irep": dc["irep"].tolist(),
+        "idd": dc["idd"].tolist(),
+    }
+    transistor = {
+        "s21_db": float(20 * np.log10(abs(s[:, 1, 0])).min()),
+        "s11_db": float(20 * np.log10(abs(s[:, 0, 0])).max()),
+        "s22_db": float(20 * np.log10(abs(s[:, 1, 1])).max()),
+        "nf_db": nf_db,
+    }
+    return params, details, transistor
+
+
+def model_card(params):
+    values = " ".join(f"{name}={value:.10g}" for name, value in params.items())
+    return f".model lna_fit lna {values}\n"
+
+
+def place_model(folder, params):
+    """Compiles the Verilog-A model into the run folder and writes its card."""
+    folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("openvaf") is None:
+        raise BenchError("openvaf is not on PATH")
+    osdi = folder / "lna.osdi"
+    done = subprocess.run(
+        ["openvaf", str(ROOT / "model" / "lna.va"), "-o", str(osdi)], capture_output=True, text=True
+    )
+    if done.returncode != 0 or not osdi.is_file():
+        raise BenchError(f"openvaf failed: {done.stderr.strip() or done.stdout.strip()}")
+    (folder / "lna_fit.inc").write_text(model_card(params))
+
+
+def run_model(folder, params, vdd, temperature):
+    """The model's own S-parameters, noise and two-tone, each in its own folder."""
+    params = dict(params)
+    target = params.pop("noise_target_db")
+    header = model_header(folder, vdd, temperature)
+    for name in ("model_sparam", "model_noise", "model_twotone"):
+        place_model(folder / name, params)
+    frequency, s = sparameters(folder, header, model=True)
+
+    # The density from the formula misses the model's own NF by a few percent, so one
+    # model run scales it, as F - 1 is proportional to the density.
+    first = noise_figure(folder, header, model=True)
+    params["noise_density"] *= (10 ** (target / 10) - 1) / (10 ** (first / 10) - 1)
+    for name in ("model_noise", "model_twotone"):
+        place_model(folder / name, params)
+    return {
+        "s21_db": float(20 * np.log10(abs(s[:, 1, 0])).min()),
+        "s11_db": float(20 * np.log10(abs(s[:, 0, 0])).max()),
+        "s22_db": float(20 * np.log10(abs(s[:, 1, 1])).max()),
+        "nf_db": noise_figure(folder, header, model=True),
+        "iip3_dbm": whole_twotone(folder, header, model=True)["iip3_dbm"],
+        "params": params,
+    }
+
+
+def committed_code():
+    text = (ROOT / "benches" / "trim.inc").read_text()
+    match = re.search(r"^\.param\s+trim_code\s*=\s*(\d+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise BenchError("benches/trim.inc has no '.param trim_code=N' line")
+    return int(match.group(1))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
+    parser.add_argument("--compare", action="store_true", help="run the transistors' two-tone beside the model's")
+    parser.add_argument("--codes", default="0,4,15", help="trim codes of the gain-stage two-tone fit")
+    args = parser.parse_args(argv)
+
+    try:
+        folder = Path(os.environ.get("SIGNOFF_DIR") or "")
+        if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+            raise BenchError("SIGNOFF_DIR is not a folder")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        code = committed_code()
+        fit_codes = sorted({int(value) for value in args.codes.split(",")})
+        header = transistor_header(folder)
+
+        params, details, transistor = fit_model(folder, header, code, fit_codes)
+        model = run_model(folder, params, vdd, temperature)
+        params = model.pop("params")
+        figures = {
+            "model_iip3_dbm": model["iip3_dbm"],
+            "model_s21_db": model["s21_db"],
+            "transistor_s21_db": transistor["s21_db"],
+            "model_s11_db": model["s11_db"],
+            "transistor_s11_db": transistor["s11_db"],
+            "model_s22_db": model["s22_db"],
+            "transistor_s22_db": transistor["s22_db"],
+            "model_nf_db": model["nf_db"],
+            "transistor_nf_db": transistor["nf_db"],
+        }
+        if args.compare:
+            figures["transistor_iip3_dbm"] = whole_twotone(folder, header)["iip3_dbm"]
+            figures["iip3_error_db"] = abs(figures["model_iip3_dbm"] - figures["transistor_iip3_dbm"])
+        for name, value in figures.items():
+            if not np.isfinite(value):
+                raise BenchError(f"{name} is not finite")
+    except (BenchError, fit.FitError, common.MeasureError, KeyError, ValueError) as error:
+        print(f"model.bench: {error}", file=sys.stderr)
+        return 1
+
+    record = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "vdd": vdd,
+        "temp": temperature,
+        "code": code,
+        "params": {name: float(value) for name, value in params.items()},
+        "figures": {name: float(value) for name, value in figures.items()},
+        "fit": details,
+    }
+    (folder / "model_params.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
+    (folder / "lna_fit.inc").write_text(model_card(params))
+    for name, value in figures.items():
+        print(f"{name} = {value:.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

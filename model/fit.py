@@ -1,0 +1,165 @@
+import numpy as np
+from scipy.constants import k as boltzmann
+from scipy.optimize import least_squares
+
+
+class FitError(ValueError):
+    pass
+
+
+def _finite(name, *arrays):
+    for array in arrays:
+        if np.size(array) == 0:
+            raise FitError(f"{name}: no data")
+        if not np.all(np.isfinite(array)):
+            raise FitError(f"{name}: data holds a NaN or infinite value")
+
+
+# PARALLEL R, L, C
+def parallel_rlc(frequency, admittance):
+    """Least-squares G + j(wC - 1/(wL)) through a measured admittance."""
+    frequency = np.asarray(frequency, float)
+    admittance = np.asarray(admittance, complex)
+    _finite("parallel R, L, C", frequency, admittance)
+    omega = 2 * np.pi * frequency
+    centre = np.sqrt(omega.min() * omega.max())
+    scaled = np.linalg.lstsq(np.column_stack([omega / centre, -centre / omega]), admittance.imag, rcond=None)[0]
+    conductance = admittance.real.mean()
+    capacitance, inverse_inductance = scaled[0] / centre, scaled[1] * centre
+    if conductance <= 0 or capacitance <= 0 or inverse_inductance <= 0:
+        raise FitError(
+            f"parallel R, L, C is not passive: G {conductance:.4g} S, C {capacitance:.4g} F, 1/L {inverse_inductance:.4g} 1/H"
+        )
+    return {"r": 1 / conductance, "l": 1 / inverse_inductance, "c": capacitance}
+
+
+def parallel_rlc_admittance(frequency, r, l, c):
+    omega = 2 * np.pi * np.asarray(frequency, float)
+    return 1 / r + 1j * omega * c + 1 / (1j * omega * l)
+
+
+# PORT IMPEDANCE
+def port_impedance(frequency, series, shunt, coil, capacitor):
+    return series + 1 / parallel_rlc_admittance(frequency, shunt, coil, capacitor)
+
+
+def port_network(frequency, impedance):
+    """Series R, then a parallel R, L, C, through a measured port impedance."""
+    frequency = np.asarray(frequency, float)
+    impedance = np.asarray(impedance, complex)
+    _finite("port network", frequency, impedance)
+    if frequency.size < 4:
+        raise FitError("port network: fewer than four frequencies")
+
+    def residual(x):
+        error = port_impedance(frequency, *np.exp(x)) - impedance
+        return np.concatenate([error.real, error.imag])
+
+    # Starts spread the tank's resonance over the band, since the cost has local minima.
+    best = None
+    low = max(impedance.real.min() * 0.8, 0.1)
+    for centre in np.linspace(frequency[0], frequency[-1], 5):
+        for peak in (0.3, 1.0, 3.0):
+            shunt = max(impedance.real.max() - low, 1.0) * peak
+            coil = shunt / (2 * np.pi * centre * 1.5)
+            capacitor = 1 / ((2 * np.pi * centre) ** 2 * coil)
+            start = np.log([low, shunt, coil, capacitor])
+            result = least_squares(residual, start, method="lm", max_nfev=4000)
+            if best is None or result.cost < best.cost:
+                best = result
+    series, shunt, coil, capacitor = np.exp(best.x)
+    error = np.abs(port_impedance(frequency, series, shunt, coil, capacitor) - impedance).max()
+    return {"series": series, "shunt": shunt, "coil": coil, "capacitor": capacitor, "max_error_ohm": error}
+
+
+# BAND-EDGE POLE PAIRS
+def bandpass(frequency, gain, f_low, q_low, f_high, q_high):
+    s = 2j * np.pi * np.asarray(frequency, float)
+
+    def pair(centre, quality):
+        omega = 2 * np.pi * centre
+        return (s * omega / quality) / (s * s + s * omega / quality + omega * omega)
+
+    return gain * pair(f_low, q_low) * pair(f_high, q_high)
+
+
+def band_poles(frequency, response):
+    """Gain and two pole pairs fitted to the magnitude of a band-pass response."""
+    frequency = np.asarray(frequency, float)
+    magnitude = np.abs(np.asarray(response, complex))
+    _finite("band poles", frequency, magnitude)
+    if frequency.size < 6:
+        raise FitError("band poles: fewer than six frequencies")
+    if np.any(magnitude <= 0):
+        raise FitError("band poles: a response of zero")
+    target = 20 * np.log10(magnitude)
+    low, high = frequency[0], frequency[-1]
+
+    def residual(x):
+        gain, f_low, q_low, f_high, q_high = np.exp(np.clip(x, -60, 60))
+        return 20 * np.log10(np.abs(bandpass(frequency, gain, f_low, q_low, f_high, q_high))) - target
+
+    best = None
+    for q_start in (0.7, 1.5, 3.0):
+        for spread in (0.0, 0.3, 0.6):
+            centre = np.sqrt(low * high)
+            f_low, f_high = centre * (low / centre) ** spread, centre * (high / centre) ** spread
+            start = np.log([magnitude.max(), f_low, q_start, f_high * 1.0001, q_start])
+            result = least_squares(residual, start, method="lm", max_nfev=4000)
+            if best is None or result.cost < best.cost:
+                best = result
+    gain, f_low, q_low, f_high, q_high = np.exp(best.x)
+    if f_low > f_high:
+        f_low, q_low, f_high, q_high = f_high, q_high, f_low, q_low
+    error = np.abs(residual(np.log([gain, f_low, q_low, f_high, q_high]))).max()
+    return {"gain": gain, "f_low": f_low, "q_low": q_low, "f_high": f_high, "q_high": q_high, "max_error_db": error}
+
+
+# COMPLEX CUBIC FROM A TWO-TONE
+def cubic(tone_low, tone_high, product_low, product_high, drive):
+    """Cubic k3 of y = G (x + k3 x^3), referred to the drive amplitude of each tone.
+
+    The output phasors of the tones and of the products at 2 f1 - f2 and 2 f2 - f1 give
+    one complex k3 for each product. G is taken equal at the four frequencies, which
+    holds within a few percent over 200 MHz around 4 GHz.
+    """
+    values = np.array([tone_low, tone_high, product_low, product_high], complex)
+    _finite("cubic", values, np.asarray(drive, float))
+    if drive <= 0 or abs(tone_low) == 0 or abs(tone_high) == 0:
+        raise FitError("cubic: a tone or the drive is zero")
+    gain_squared = abs(tone_low) * abs(tone_high) / drive**2
+    low = 4 / 3 * product_low / (tone_low**2 * np.conj(tone_high)) * gain_squared
+    high = 4 / 3 * product_high / (tone_high**2 * np.conj(tone_low)) * gain_squared
+    return low, high
+
+
+def iip3_dbm(k3, resistance=50.0):
+    """Input intercept of available power for a cubic referred to the source EMF."""
+    amplitude_squared = 4 / (3 * abs(k3))
+    return 10 * np.log10(amplitude_squared / (8 * resistance) / 1e-3)
+
+
+# LAWS OVER THE TRIM CODE
+def polynomial(x, y, degree):
+    x = np.asarray(x, float)
+    y = np.asarray(y)
+    _finite("polynomial", x, np.abs(y))
+    if x.size <= degree or np.unique(x).size <= degree:
+        raise FitError(f"polynomial of degree {degree} needs {degree + 1} distinct points, got {np.unique(x).size}")
+    real = np.polyfit(x, y.real, degree)[::-1]
+    imaginary = np.polyfit(x, np.imag(y), degree)[::-1] if np.iscomplexobj(y) else np.zeros(degree + 1)
+    return real + 1j * imaginary
+
+
+def evaluate(coefficients, x):
+    return sum(c * np.asarray(x, float) ** n for n, c in enumerate(coefficients))
+
+
+# INPUT NOISE
+def noise_density(nf_db, input_impedance, source=50.0, temperature=290.0):
+    """Voltage noise density at the input pin that gives nf_db from the source."""
+    factor = 10 ** (nf_db / 10)
+    if factor < 1:
+        raise FitError(f"noise figure {nf_db:.4g} dB is below 0 dB")
+    divider = abs(input_impedance / (input_impedance + source)) ** 2
+    return (factor - 1) * 4 * boltzmann * temperature * source * divider

@@ -49,6 +49,8 @@ Records outside CI, all with the core extracted and at trim code 4:
 - Trim search (`runs/trim_tt.csv`): best code 4 at +1.27 dBm, 3.96 dB above code 0 and 2.88 dB above code 15. With the aux gate returned to vss in a copy, IIP3 at tt falls to -5.25 dBm (`runs/aux_off_tt.txt`).
 - Mismatch (`runs/mismatch_tt.txt`): 30 fixed-seed samples of the two-tone at tt give IIP3 from -2.36 dBm (least) with a mean of +1.53 dBm and a standard deviation of 2.87 dB. The spread is large because mismatch moves the aux current and with it the cancellation, but every sample holds -5 dBm.
 - Crossings (`runs/crossings.txt`): every binding row is met at the five crossings. The closest is IIP3 at ff devices, 85 C and 1.08 V with wcs passives, -4.88 dBm.
+- Tone level (`runs/levels_tt.csv`, `make levels`): at 3.99 and 4.01 GHz, IIP3 is +1.81, +1.27 and -1.94 dBm at -35, -30 and -25 dBm a tone. The worse IM3 product (the upper one at every level) rises 3.21 dB/dB from -35 to -30 dBm and 4.27 dB/dB from -30 to -25 dBm, against 3 for a pure cubic (2.22 and 3.28 dB/dB against its tone, against 2). With the cubic cancelled, higher odd orders grow with level, so the IIP3 taken at -30 dBm is not an intercept that holds at higher drive. These runs hold the time step with `tran_trtol=1000`, which moves the -30 dBm figure from 1.2661 to 1.2662 dBm.
+- Band spot check (`runs/spot_tt.csv`, `make spot`): at -30 dBm a tone, with the tones 10 MHz either side of the centre, IIP3 is +5.05 dBm at 3.1 GHz, +1.27 dBm at 4.0 GHz and +1.48 dBm at 4.8 GHz, with a gain of 12.33, 16.04 and 11.18 dB. The 4 GHz point of the trim search is the lowest of the three.
 - What extraction moved against the schematic is in `doc/extraction.md`.
 
 ![S21 and S11 at the five corners](doc/plots/sparam.png) ![IIP3 against trim code at tt](doc/plots/trim.png) ![core layout](doc/plots/layout.png)
@@ -68,6 +70,21 @@ The S21 and trim plots are written by `scripts/plots.py` from the same run and f
 
 The trim code is chosen once at typical by `make trim` (transistor two-tone over all 16 codes with the core extracted, recorded in `runs/trim_tt.csv`) and committed in `benches/trim.inc`, which every bench includes. The replica current is about 20 uA plus 17 uA a code at tt, so code 0 leaves the aux nearly off. Ground is taken as the radio chip's ground plane, with Lout and the load returned to it. The supply is fed through 0.5 nH and 0.2 ohm in the RF benches.
 
+### Behavioural model
+
+`model/lna.va` is a Verilog-A model with the same pins, for receiver benches (doc/model.md). It is fitted at each corner from block runs by the `model` bench, which writes the corner's `.model` card to `lna_fit.inc` and every parameter to `model_params.json` in its run folder (`build/signoff/lna/spec/model/CORNER/`), and the datasheet lists them. To use it in a bench:
+
+```
+.include model/lna_model.spice      * subcircuit lna around the Verilog-A instance
+.include lna_fit.inc                * .model lna_fit lna ... of one corner
+Xlna rfin rfout vdd vss iref trim0 trim1 trim2 trim3 lna
+.control
+pre_osdi build/model/lna.osdi       * from make model
+...
+```
+
+The model follows the transistors' ports, gain, band shape, 4 GHz noise, supply current and IIP3 at 4 GHz and -30 dBm a tone for any trim code. It does not follow the transistors' IIP3 away from 4 GHz, nor their IM3 slope above -30 dBm, and it rejects no supply ripple. `make model-sweep` fits it at every corner and records its IIP3 over the band and the 16 codes in `runs/model_sweep.csv`, with its figures beside the transistors' in `runs/spot_tt.csv` and `runs/levels_tt.csv`.
+
 ## Commands
 
 On a fresh machine, from the project root:
@@ -82,14 +99,21 @@ On a fresh machine, from the project root:
 | Same search with every block on its schematic | `.venv/bin/python scripts/trim.py --schematic` |
 | Two-tone at tt with the aux biased off in a copy | `make aux-off` |
 | 30 fixed-seed mismatch samples of the two-tone at tt | `make mismatch` |
+| Two-tone at tt at -35, -30 and -25 dBm a tone, with IM3 slopes | `make levels` |
+| Two-tone at tt at 3.1, 4.0 and 4.8 GHz | `make spot` |
 | Every bench at the crossings | `make crossings` |
 | Two-tone floor on the passive networks | `make floor` |
 | Core layout into `build/gds/lna_core.gds` | `make layout` |
 | LU.b and wide-metal spacing measured on the GDS | `make rules` |
 | Aux and replica fingers counted in the extracted core | `make units` |
 | Layout plot | `make layout-plot` |
+| Verilog-A model into `build/model/lna.osdi` | `make model` |
+| Model fitted at every corner, its IIP3 over the band and 16 codes | `make model-sweep` |
+| Datasheet and its plots from `build/signoff` and the records, into `build/datasheet` | `make datasheet` |
 
-The project needs these tools of the machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command of this workplace. `signoff` judges every row of the specification at every corner. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, gdstk) are installed into `.venv` by the Makefile and by `.ci/run`.
+The two-tone bench takes four parameters through `--at`: `centre_mhz` (default 4000), `spacing_mhz` (20), `tone_dbm`, the available power of each tone from 50 ohm (-30, which is 20 mV of EMF), and `tran_trtol` (100), the truncation tolerance, which `make levels` raises to 1000 so that the step stays at 4 ps at -25 dBm. For example, `signoff sim signoff/lna.toml twotone --corner tt --samples 0 --at tone_dbm=-35,-25` runs two levels. The deck writes the tones and level that it ran into `tones.txt` in its run folder, and the post measures at those values. Without that file, or with a garbled one, the post fails. The 100 ns window is coherent only while the tones sit on a 10 MHz grid, so keep `centre_mhz` on that grid and `spacing_mhz` at 20.
+
+The project needs these tools of the machine: ngspice 45 with the kit's OSDI models, OpenVAF for the model, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command of this workplace. `signoff` judges every row of the specification at every corner. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, gdstk) are installed into `.venv` by the Makefile and by `.ci/run`.
 
 ## Sign-off
 
@@ -104,8 +128,9 @@ The project needs these tools of the machine: ngspice 45 with the kit's OSDI mod
 | `benches/` | ngspice decks, `trim.inc` |
 | `measure/` | measurements run after each bench |
 | `budget/` | gm/ID sweeps and the cascade budget |
-| `scripts/` | trim search, results table, plots |
+| `model/` | Verilog-A model, its wrapper, the block-run fit and the model bench |
+| `scripts/` | trim search, results table, plots, model sweep, datasheet generator |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design notes, benches, review table, failure notes, plots |
-| `runs/` | records of runs made outside CI (trim searches, aux-off, mismatch, crossings, floor, step check) |
+| `runs/` | records of runs made outside CI (trim searches, aux-off, mismatch, crossings, floor, step check, tone levels, band spot check) |
 | `tests/` | measurement, rule, record and unit-count tests, their inputs, planted faults |

@@ -6,12 +6,16 @@ Every bench is a plain ngspice deck in `benches/` that includes `circuits/lna.sp
 |---|---|---|---|
 | `sparam` | `.sp`, 0.1 to 20 GHz in 50 MHz steps, Touchstone written by `wrs2p` | `s21_min_db`, `s11_max_db` (3.1 to 4.8 GHz), `k_min`, `b1_min` | `s21`, `s11`, `stability_k`, `stability_b1` |
 | `twotone` | transient, 3.99 and 4.01 GHz at -30 dBm each, 100 ns coherent window after 10 ns | `iip3_dbm` (worse of the two IM3 products), `cubic_sign` | `iip3`, `iip3_mismatch`, `iip3_stretch` |
-| `noise` | `.noise` at 4 GHz, source resistor at 290 K, load noiseless | `nf_db` | `nf`, `nf_stretch` |
+| `noise` | `.noise`, 3.1 to 4.8 GHz in 50 MHz steps, source resistor at 290 K, load noiseless | `nf_db` (at 4 GHz) | `nf`, `nf_stretch` |
 | `supply` | AC, 10 mV on the vdd pin, 1 to 200 MHz | `rejection_db`, `ripple_mv` | `psr` |
 | `function` | transient, 4 GHz at -30 dBm, 20 ns window after 10 ns | `gain_db`, `power_mw`, `headroom_mv`, `aux_gm_id`, `spur_dbc` | `function_tt`, `function`, `power`, `headroom`, `aux_weak` |
 | `ripple` | the two-tone with 10 mV on vdd at 30, 50 and 200 MHz | `sideband_dbc`, `iip3_dbm` | `ripple_sideband`, `iip3_ripple` |
 | `floor` | the two-tone on the passive networks alone | IM3 of the method | none (`make floor`) |
 | `bias_dc` | operating points of the bias block and DAC over all 16 codes | currents, DNL, saturation margins | none (`doc/bias.md`) |
+| `model` | command: block runs, model fit, the model's `sparam`, `noise` and `twotone`, and the transistors' `twotone` | `iip3_error_db`, the model's and the transistors' IIP3, S21, S11, S22 and NF | `model_iip3` |
+| `modelfit` | command: block runs, model fit and the model's own benches | the same without the transistors' two-tone | `model_iip3_floor` (own row, tt) |
+
+The two model benches are one script, `python3 -m model.bench`, which includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in its block decks (`benches/model_*.sp`) and swaps `circuits/lna.spice` for the Verilog-A wrapper to run the model through the same `sparam`, `noise` and `twotone` decks. Each step runs in its own folder under the bench's run folder. The model's two-tone runs at `tran_trtol=1e7`, because truncation error of its internal states would otherwise cut the 4 ps step. doc/model.md gives the fit.
 
 Transients start from the operating point. The headroom figure is the least value over the window of vds - vdsat for M1, M2, M3, M4, M5 and M7, with vdsat taken from the operating point. The core is simulated as Magic's flat netlist, whose devices are single fingers with new names, so the bench reads vdsat and gm/ID of M2, M3 and one aux unit from copies of them that ideal behavioural sources drive with the core's node voltages. The copies load nothing in the LNA. The spur figure is the largest line of the output spectrum that is neither DC nor a harmonic of 4 GHz.
 
