@@ -3,6 +3,11 @@ from scipy.constants import k as boltzmann
 from scipy.optimize import least_squares
 
 
+# A series resistor left to fall toward zero makes the model's transient stiff enough that
+# ngspice cuts the step, so the port fits keep it above half an ohm.
+SERIES_FLOOR = 0.5
+
+
 class FitError(ValueError):
     pass
 
@@ -56,6 +61,7 @@ def port_network(frequency, impedance):
         return np.concatenate([error.real, error.imag])
 
     # Starts spread the tank's resonance over the band, since the cost has local minima.
+    lower = np.array([np.log(SERIES_FLOOR), -np.inf, -np.inf, -np.inf])
     best = None
     low = max(impedance.real.min() * 0.8, 0.1)
     for centre in np.linspace(frequency[0], frequency[-1], 5):
@@ -63,8 +69,8 @@ def port_network(frequency, impedance):
             shunt = max(impedance.real.max() - low, 1.0) * peak
             coil = shunt / (2 * np.pi * centre * 1.5)
             capacitor = 1 / ((2 * np.pi * centre) ** 2 * coil)
-            start = np.log([low, shunt, coil, capacitor])
-            result = least_squares(residual, start, method="lm", max_nfev=4000)
+            start = np.log([max(low, 2 * SERIES_FLOOR), shunt, coil, capacitor])
+            result = least_squares(residual, start, bounds=(lower, np.inf), method="trf", max_nfev=4000)
             if best is None or result.cost < best.cost:
                 best = result
     series, shunt, coil, capacitor = np.exp(best.x)
