@@ -53,6 +53,8 @@ class DatasheetError(Exception):
 
 # FORMATTING
 def fmt(value):
+    if value is None:
+        return ""
     return f"{value:.2f}" if abs(value) >= 0.01 or value == 0 else f"{value:.2g}"
 
 
@@ -172,8 +174,10 @@ def read_record(path, numeric, text=(), extra=None):
         raise DatasheetError(f"{shown(path)} has no column line")
     columns = [name.strip() for name in next(csv.reader([body[0][1]]))]
     wanted = list(numeric)
+    blank_ok = []
     if extra:
         found = [name for name in columns if re.search(extra, name) and name not in wanted]
+        blank_ok = found
         if not found:
             raise DatasheetError(f"{shown(path)} has no column matching '{extra}'")
         wanted += found
@@ -192,7 +196,8 @@ def read_record(path, numeric, text=(), extra=None):
             skipped.append(row)
             continue
         for name in wanted:
-            row[name] = finite(row[name], where)
+            # A slope has no level below the lowest one, so its cell there is blank.
+            row[name] = None if name in blank_ok and row[name] == "" else finite(row[name], where)
         rows.append(row)
     if not rows:
         raise DatasheetError(f"{shown(path)} holds no row with figures")

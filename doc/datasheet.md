@@ -1,0 +1,253 @@
+# pommel-front datasheet
+
+pommel-front is a single-ended 3.1 to 4.8 GHz low-noise amplifier for a UWB receiver on IHP SG13G2. It runs from the 1.2 V rail that it shares with the digital baseband (1.08 to 1.32 V, -20 to 85 C) and is built for an input third-order intercept of -5 dBm at every corner. Its linearity comes from derivative superposition in the gain stage: an auxiliary device in weak inversion (gm3 > 0) sits beside the main device in strong inversion (gm3 < 0) and their drain currents are summed. The aux device is driven hard enough to cancel the main device's cubic and to pre-distort against the follower's. A diode-connected replica of the aux device sets its gate bias, and a 4-bit trim on pins sets the replica current. The core (M2, M3, M5 and M6) is drawn, checked and extracted. Inductors are lumped models with a Q of 10 at 4 GHz and lie outside the layout.
+
+```
+rfin - Cin -+- M1 (CG) -+- L1 || R1 to vddf
+            |           |
+            Ls          Cs -+- Lh (ripple trap)
+                            +- Cc2 - M2 main --+
+                            +- Cc5 - M5 aux ---+- M3 cascode - R2 + L2 to vddf
+                                     ^         |       ^
+       trim[3:0] - trim DAC - M6 replica       |       vb_cas (clamped)
+                                               Cc4 - M4 follower - Cout -+- rfout
+                                                          M7 sink   Lout
+iref - bias (mirrors, RC-filtered lines, cascode clamp) - vb_cg, vb_main, vb_cas, vn
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `rfin` | in | RF input, 50 ohm, AC-coupled |
+| `rfout` | out | RF output, 50 ohm, DC at ground through Lout |
+| `vdd` | supply | 1.08 to 1.32 V |
+| `vss` | ground | ground plane of the radio chip |
+| `iref` | in | reference current, 100 uA into the pin |
+| `trim0` | in | trim code bit 0 (LSB), static CMOS level, low at code 4 |
+| `trim1` | in | trim code bit 1, static CMOS level, low at code 4 |
+| `trim2` | in | trim code bit 2, static CMOS level, high at code 4 |
+| `trim3` | in | trim code bit 3, static CMOS level, low at code 4 |
+
+The trim code is set once and held. Code 4 is the committed code (`benches/trim.inc`), chosen by the transistor two-tone at tt over all 16 codes with the core extracted.
+
+## Operating conditions
+
+The part works from 1.08 to 1.32 V and from -20 to 85 C. Every row is judged at the corners below, and the passives column gives the kit's resistor, capacitor and HBT corners.
+
+| Corner | Process | VDD (V) | Temp (C) | res / cap / hbt |
+|---|---|---|---|---|
+| `tt` | tt | 1.2 | 27 | typ / typ / typ |
+| `ss_cold` | ss | 1.08 | -20 | wcs / wcs / wcs |
+| `ss_hot` | ss | 1.08 | 85 | wcs / wcs / wcs |
+| `ff_cold` | ff | 1.32 | -20 | bcs / bcs / bcs |
+| `ss_hot_bcs` | ss | 1.08 | 85 | bcs / bcs / bcs |
+
+## Specification
+
+The figures come from the sign-off run in `/tmp/ci/main/build/signoff` (lna FAIL, lna_core OPEN, signoff 1.6c), at trim code 4. Least and greatest are taken over every corner, mismatch sample and swept parameter of the row. The netlist column says whether the figure is taken with the core (M2, M3, M5, M6) extracted by Magic and the other blocks on their schematics, on the schematic alone, or on the Verilog-A model.
+
+| Row | What | Limit | Least | Greatest | Over | Netlist | Verdict |
+|---|---|---|---|---|---|---|---|
+| `s21` | S21, least from 3.1 to 4.8 GHz (extracted core) | >= 7 dB | 9.44 | 12.64 | 5 corners | core extracted | met |
+| `iip3` | IIP3, two tones at 3.99 and 4.01 GHz of -30 dBm each, 50 ohm source (extracted core) | >= -5 dBm | -3.76 | 1.27 | 5 corners | core extracted | met |
+| `iip3_mismatch` | IIP3 in each mismatch sample at typical (extracted core) | >= -5 dBm | -2.29 | 8.27 | 8 samples at tt | core extracted | met |
+| `nf` | noise figure at 4 GHz from .noise, 290 K source | <= 5 dB | 3.47 | 4.77 | 5 corners | core extracted | met |
+| `s11` | S11, greatest from 3.1 to 4.8 GHz | <= -8 dB | -10.47 | -9.38 | 5 corners | core extracted | met |
+| `psr` | supply rejection, 10 mV tone on VDD from 1 to 200 MHz against the 50 ohm load | >= 25 dB | 28.03 | 29.74 | 5 corners | core extracted | met |
+| `power` | supply power, from a transient | <= 32 mW | 31.30 | 31.30 | tt | core extracted | met |
+| `model_iip3` | Verilog-A model IIP3 against the transistors at 4 GHz | <= 1.5 dB | 0.27 | 0.83 | 5 corners | model | met |
+| `function_tt` | whole LNA in transient, 4 GHz tone through 50 ohm, gain to the 50 ohm load | >= 7 dB | 16.06 | 16.06 | tt | core extracted | met |
+| `function` | whole LNA in transient at every corner | >= 7 dB | 13.68 | 17.40 | 5 corners | core extracted | met |
+| `stability_k` | Rollett factor K, least from 0.1 to 20 GHz | >= 1 | 35.78 | 56.72 | 5 corners | core extracted | met |
+| `stability_b1` | stability measure B1, least from 0.1 to 20 GHz | >= 0 | 0.30 | 0.32 | 5 corners | core extracted | met |
+| `iip3_stretch` | IIP3 at typical (extracted core) | >= 3 dBm (stretch) | 1.27 | 1.27 | tt | core extracted | missed |
+| `nf_stretch` | noise figure at typical | <= 4 dB (stretch) | 3.89 | 3.89 | tt | core extracted | met |
+| `headroom` | least vds - vdsat of M1, M2, M3, M4, M5 and M7 over the 4 GHz transient | >= 50 mV | 85.98 | 272.46 | 5 corners | core extracted | met |
+| `aux_weak` | gm/ID of one aux unit at the operating point, which holds M5 in weak inversion | >= 20 1/V | 24.70 | 33.23 | 5 corners | core extracted | met |
+| `ripple_sideband` | largest sideband of the 3.99 and 4.01 GHz tones with 10 mV on vdd | <= -50 dBc | -53.83 | -50.84 | 5 corners x 3 `ripple_mhz` | core extracted | met |
+| `iip3_ripple` | IIP3 with 10 mV on vdd | >= -5 dBm | -3.80 | 1.23 | 5 corners x 3 `ripple_mhz` | core extracted | met |
+| `model_iip3_floor` | IIP3 of the model fitted from block runs, at 4 GHz and the committed code | >= -5 dBm | 0.63 | 0.63 | tt | model | met |
+| `s21_core` (lna_core) | S21, least from 3.1 to 4.8 GHz, with the core drawn and extracted and the other blocks on their schematics | >= 7 dB | 9.44 | 12.64 | 4 corners | core extracted | open |
+
+Rows not met in this run:
+
+- `s21_core` (lna_core), open: cg_stage, buffer, trim_dac, bias has no layout yet; met on the schematic. Pending: tool: signoff fails every row of an analog configuration whose bench holds a cell with layout = "" ("has no layout yet; met on the schematic"), although the figure is taken on the extracted lna_core and the other four blocks are never drawn (their inductors lie outside the layout); the figure itself is printed by the same run, and the lna run takes s21 on the extracted core at every corner
+
+## Curves
+
+S21, S11 and S22 at every corner, with the band shaded and the limits dashed:
+
+![S-parameters at every corner](plots/sparam_corners.png)
+
+Noise figure over the band from `.noise` with a 290 K source (the `nf` row is the 4 GHz point):
+
+![Noise figure at every corner](plots/nf_band.png)
+
+## Linearity
+
+IIP3 at tt and 4 GHz against the trim code, from the transistor two-tone with the core extracted (`runs/trim_tt.csv`) and from the model (`runs/model_sweep.csv`). The best transistor code is 4 at 1.27 dBm, and the dotted line marks the committed code 4.
+
+![IIP3 against trim code](plots/iip3_trim.png)
+
+IIP3 of the model across the band at every corner, with the committed code as the line and the spread over all codes shaded. The triangles are the transistor spot checks at tt (`runs/spot_tt.csv`).
+
+![IIP3 across the band](plots/iip3_band.png)
+
+## Mismatch
+
+The two-tone at tt over 30 fixed-seed mismatch samples with the core extracted (`runs/mismatch_tt.csv`). The summary is the record's own (`runs/mismatch_tt.txt`).
+
+![IIP3 over mismatch samples](plots/iip3_mismatch.png)
+
+| Figure | Value |
+|---|---|
+| samples with a figure | 30 of 30 |
+| seeds | 1 to 30, one a sample, read from each run's deck |
+| least iip3_dbm | -2.36 dBm (sample 30) |
+| mean iip3_dbm | 1.53 dBm |
+| standard deviation of iip3_dbm | 2.865 dB (n - 1) |
+| iip3_dbm without mismatch | 1.27 dBm |
+
+## Crossings
+
+Crossings of process, supply, temperature and passives outside the sign-off corners, from `runs/crossings.txt` with the core extracted. They are records and gate nothing.
+
+| Crossing | Process | VDD (V) | Temp (C) | res | cap | hbt |
+|---|---|---|---|---|---|---|
+| ss_cold_1v32 | ss | 1.32 | -20 | wcs | wcs | wcs |
+| ff_hot_bcs | ff | 1.08 | 85 | bcs | bcs | bcs |
+| ff_hot_wcs | ff | 1.08 | 85 | wcs | wcs | wcs |
+| ss_cold_bcs | ss | 1.08 | -20 | bcs | bcs | bcs |
+| ff_cold_wcs | ff | 1.32 | -20 | wcs | wcs | wcs |
+
+| Row | Limit | ss_cold_1v32 | ff_hot_bcs | ff_hot_wcs | ss_cold_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|
+| `s21` | >= 7 dB | 12.74 | 9.95 | 9.39 | 11.14 | 12.30 |
+| `iip3` | >= -5 dBm | -3.45 | -2.30 | -4.88 | -1.77 | -1.46 |
+| `nf` | <= 5 dB | 3.34 | 4.52 | 4.16 | 3.81 | 3.24 |
+| `s11` | <= -8 dB | -8.86 | -9.97 | -8.96 | -10.31 | -8.63 |
+| `psr` | >= 25 dB | 27.83 | 29.70 | 28.72 | 29.41 | 27.83 |
+| `function` | >= 7 dB | 17.98 | 14.16 | 14.46 | 15.63 | 17.99 |
+| `stability_k` | >= 1 | 41.83 | 43.55 | 48.22 | 46.42 | 38.35 |
+| `stability_b1` | >= 0 | 0.32 | 0.31 | 0.31 | 0.30 | 0.33 |
+| `headroom` | >= 50 mV | 270.71 | 127.59 | 103.37 | 112.75 | 238.11 |
+| `aux_weak` | >= 20 1/V | 32.46 | 22.04 | 22.05 | 33.21 | 28.19 |
+
+Every row bound at every corner is met at the 5 crossings.
+Rows bound at tt alone and the stretch rows are left out.
+
+## Tone level and band spot checks
+
+The transistor two-tone at tt at three tone levels (`runs/levels_tt.csv`), with the low and high IM3 products, the IM3 slopes between levels and the model's IIP3 beside it:
+
+| Tone (dBm) | IIP3 (dBm) | IIP3 low (dBm) | IIP3 high (dBm) | IM3 (dBc) | `im3_slope_db_per_db` | `im3_tone_slope_db_per_db` | Model IIP3 (dBm) |
+|---|---|---|---|---|---|---|---|
+| -35.00 | 1.81 | 3.04 | 1.81 | -73.61 |  |  | 0.64 |
+| -30.00 | 1.27 | 2.27 | 1.27 | -62.53 | 3.21 | 2.22 | 0.63 |
+| -25.00 | -1.94 | -1.73 | -1.94 | -46.11 | 4.27 | 3.28 | 0.61 |
+
+The transistor two-tone at tt at spot frequencies across the band (`runs/spot_tt.csv`), with the model's IIP3 at each:
+
+| Frequency (GHz) | IIP3 (dBm) | IIP3 low (dBm) | IIP3 high (dBm) | Gain (dB) | Model IIP3 (dBm) |
+|---|---|---|---|---|---|
+| 3.10 | 5.05 | 5.71 | 5.05 | 12.33 | 2.07 |
+| 4.00 | 1.27 | 2.27 | 1.27 | 16.04 | 0.63 |
+| 4.80 | 1.48 | 1.48 | 1.99 | 11.18 | 0.91 |
+
+## Layout
+
+Only the core (M2, M3, M5 and M6) is drawn. The cell is 45.5 x 29.3 um with its substrate ring, 1335 um2 by signoff's count.
+
+![lna_core layout](plots/layout.png)
+
+| Check | Status | Result |
+|---|---|---|
+| KLayout DRC | pass | no violation |
+| netgen LVS | pass | 18 devices and 6 ports match |
+| Magic extraction | pass | 276.7 fF and 0 resistors of wiring in build/signoff/lna_core/netlists/lna_core.spice |
+
+The two rule measurements of `layout/rules.py` on the same GDS:
+
+| Rule | Measured | Limit |
+|---|---|---|
+| LU.b, N+ active to the nearest p+ tap | 3.50 um | at most 20 um |
+| M1.e, Metal1 wider than 0.3 um | 0.40 um | at least 0.22 um |
+| M2.e, Metal2 wider than 0.39 um | 0.45 um | at least 0.24 um |
+| M3.e, Metal3 wider than 0.39 um | 0.40 um | at least 0.24 um |
+
+The rules M1.f, M2.f, M3.f, M4.e, M4.f, M5.e, M5.f, TM2.bR find no line wide enough to measure.
+Extraction found 276.7 fF of wiring capacitance.
+Note that `/tmp/ci/main/build/gds/lna_core.gds` is not the GDS that the sign-off run read, so the plot and the rule figures may differ from the run's layout.
+
+## Behavioural model
+
+The Verilog-A model is fitted at every corner to the transistor benches at code 4 (`spec/model/CORNER/model_params.json` of the run). The model and the transistors at 4 GHz:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|
+| IIP3 (dBm), model | 0.63 | -4.00 | -4.32 | -0.01 | -2.71 |
+| IIP3 (dBm), transistors | 1.27 | -3.62 | -3.76 | 0.26 | -1.88 |
+| S21 (dB), model | 11.44 | 10.99 | 9.53 | 12.75 | 10.00 |
+| S21 (dB), transistors | 11.33 | 10.89 | 9.44 | 12.64 | 9.93 |
+| NF (dB), model | 3.90 | 3.49 | 4.40 | 3.56 | 4.77 |
+| NF (dB), transistors | 3.89 | 3.47 | 4.39 | 3.55 | 4.77 |
+| IIP3 error (dB) | 0.63 | 0.38 | 0.56 | 0.27 | 0.83 |
+
+Fitted parameters, SI units:
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|
+| `rin_series` | 26.24 | 25.89 | 25.9 | 26.71 | 28.8 |
+| `rin_shunt` | 11.74 | 10.67 | 13.19 | 10.06 | 12.93 |
+| `lin_shunt` | 6.829e-11 | 6.424e-11 | 7.794e-11 | 5.608e-11 | 7.086e-11 |
+| `cin_shunt` | 2.026e-11 | 2.182e-11 | 1.777e-11 | 2.452e-11 | 1.888e-11 |
+| `rout_series` | 5.312e-13 | 2.747e-11 | 4.095e-09 | 5.213e-12 | 2.596e-11 |
+| `rout_shunt` | 20.16 | 18.35 | 19.11 | 22.22 | 22.54 |
+| `lout_shunt` | 2.363e-08 | 1.267e-08 | 1.446 | 5.67e-09 | 2500 |
+| `cout_shunt` | 1.509e-12 | 1.565e-12 | 1.352e-12 | 1.753e-12 | 1.348e-12 |
+| `gain` | 17.96 | 15.87 | 2506 | 23.28 | 1.673e+04 |
+| `f_low` | 2.181e+09 | 2.611e+09 | 5.752e+08 | 2.403e+09 | 1.05e+09 |
+| `q_low` | 1.141 | 1.336 | 46.54 | 1.554 | 616.5 |
+| `f_high` | 4.081e+09 | 4.076e+09 | 4.09e+09 | 4.077e+09 | 4.125e+09 |
+| `q_high` | 2.641 | 2.776 | 2.746 | 2.523 | 2.568 |
+| `k3_real0` | -54.81 | -93.03 | -95.22 | -31.71 | -69.6 |
+| `k3_real1` | 6.1e+05 | 9.567e+05 | 6.953e+05 | 3.953e+05 | 5.514e+05 |
+| `k3_real2` | -1.922e+09 | -3.188e+09 | -2.105e+09 | -1.43e+09 | -1.664e+09 |
+| `k3_quad0` | 6.937 | -3.25 | 10.68 | -4.124 | 4.518 |
+| `k3_quad1` | -2.417e+05 | -5.816e+05 | -2.286e+05 | -2.334e+05 | -1.295e+05 |
+| `k3_quad2` | 7.246e+08 | 2.159e+09 | 6.957e+08 | 7.423e+08 | 3.9e+08 |
+| `irep_base` | 2.272e-05 | 1.936e-05 | 2.125e-05 | 2.457e-05 | 2.125e-05 |
+| `irep_step` | 1.731e-05 | 1.485e-05 | 1.544e-05 | 1.931e-05 | 1.544e-05 |
+| `noise_density` | 1.766e-19 | 1.454e-19 | 2.214e-19 | 1.471e-19 | 2.621e-19 |
+| `idd_base` | 0.02576 | 0.02381 | 0.02432 | 0.02702 | 0.02387 |
+| `idd_step` | 4.465e-05 | 3.428e-05 | 3.687e-05 | 5.345e-05 | 3.726e-05 |
+| `riref` | 4697 | 5465 | 5005 | 4355 | 5005 |
+
+## Assumptions
+
+- Ground is the radio chip's ground plane, and the load and Lout are returned to it.
+- Every inductor is a lumped model with a Q of 10 at 4 GHz and lies outside the layout.
+- The supply is fed through 0.5 nH and 0.2 ohm in the RF benches, and the source and load are 50 ohm.
+- Only the core is extracted, with capacitance only. The other four blocks are on their schematics.
+
+## Source of this datasheet
+
+Written by `scripts/datasheet.py` on 2026-12-24 16:56 UTC from `/tmp/ci/main/build/signoff`, tree: commit 073c7bc, no uncommitted change in circuits, benches, measure or signoff.
+
+Verdicts of the run:
+
+- `lna`: FAIL (signoff 1.6c; lock pass, spec pass, faults fail)
+- `lna_core`: OPEN (signoff 1.6c; lock pass, drc pass, lvs pass, pex pass, spec open, faults pass)
+
+These inputs of the run differ from the tree: `build/gds/lna_core.gds`.
+
+Records read:
+
+- `runs/trim_tt.csv`, first line `# written by scripts/trim.py on 2026-12-24, lna_core extracted, the other blocks on their schematics, from:`
+- `runs/model_sweep.csv`, first line `# Model two-tone IIP3 across the band and the 16 trim codes at every corner, -30 dBm a tone, 2026-12-24 15:13 UTC`
+- `runs/mismatch_tt.csv`, first line `# Two-tone at tt over mismatch, lna_core extracted, trim code 4, 2026-12-24 07:02 UTC`
+- `runs/mismatch_tt.txt`, first line `# Two-tone IIP3 at tt over mismatch, lna_core extracted, trim code 4, 2026-12-24 07:02 UTC`
+- `runs/crossings.txt`, first line `# Crossings with lna_core extracted, trim code 4, 2026-12-24 07:15 UTC`
+- `runs/levels_tt.csv`, first line `# Transistor two-tone at tt against tone level, lna_core extracted, trim code 4, 3.99 and 4.01 GHz, 2026-12-24 14:05 UTC`
+- `runs/spot_tt.csv`, first line `# Transistor two-tone at tt across the band, lna_core extracted, trim code 4, -30 dBm available a tone, 2026-12-24 14:18 UTC`
