@@ -13,7 +13,7 @@ Every bench is a plain ngspice deck in `benches/` that includes `circuits/lna.sp
 | `floor` | the two-tone on the passive networks alone | IM3 of the method | none (`make floor`) |
 | `bias_dc` | operating points of the bias block and DAC over all 16 codes | currents, DNL, saturation margins | none (`doc/bias.md`) |
 | `model` | command: block runs, model fit, the model's `sparam`, `noise` and `twotone`, and the transistors' `twotone` | `iip3_error_db`, the model's and the transistors' IIP3, S21, S11, S22 and NF | `model_iip3` |
-| `modelfit` | command: block runs, model fit and the model's own benches | the same without the transistors' two-tone | `model_iip3_floor` (own row, tt) |
+| `modelfit` | command: block runs, model fit and the model's own benches | the same without the transistors' two-tone | `model_iip3_floor` (own row) |
 
 The two model benches are one script, `python3 -m model.bench`, which includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in its block decks (`benches/model_*.sp`) and swaps `circuits/lna.spice` for the Verilog-A wrapper to run the model through the same `sparam`, `noise` and `twotone` decks. Each step runs in its own folder under the bench's run folder. The model's two-tone runs at `tran_trtol=1e7`, because truncation error of its internal states would otherwise cut the 4 ps step. doc/model.md gives the fit.
 
