@@ -19,7 +19,6 @@ TONE_EMF = 0.02  # -30 dBm available from 50 ohm
 TONES = (3.99e9, 4.01e9)
 BLOCK_TONES = (3.95e9, 4.05e9)
 BLOCK_WINDOW = 20e-9
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class BenchError(RuntimeError):
