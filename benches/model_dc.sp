@@ -19,7 +19,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let icg = v.xdut.vcgf#branch
   let igain = v.xdut.vgainf#branch
   let viref = v(iref)
-  echo "model_dc $code $&idd $&irep $&icg $&igain $&viref"
+  * Written to a file because ngspice flushes stdout in blocks and a note on stderr can split a log line
+  echo "$code $&idd $&irep $&icg $&igain $&viref" >> model_dc.txt
 end
 .endc
 .end

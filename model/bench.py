@@ -113,18 +113,22 @@ def model_header(folder, vdd, temperature):
 def operating_points(folder, header):
     step = folder / "dc"
     compose("benches/model_dc.sp", step, header)
-    log = simulate(step, [])
+    table_path = step / "model_dc.txt"
+    table_path.unlink(missing_ok=True)  # the deck appends, one line a code
+    simulate(step, ["model_dc.txt"])
     rows = {}
-    for line in log.splitlines():
-        if line.startswith("model_dc "):
-            fields = line.split()
-            if len(fields) != 7:
-                raise BenchError(f"model_dc line does not parse: {line}")
-            try:
-                values = [float(field) for field in fields[1:]]
-            except ValueError:
-                raise BenchError(f"model_dc line does not parse: {line}") from None
-            rows[int(values[0])] = values[1:]
+    for number, line in enumerate(table_path.read_text(errors="replace").splitlines(), 1):
+        fields = line.split()
+        try:
+            if len(fields) != 6:
+                raise ValueError
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"model_dc.txt line {number} does not parse: {line}") from None
+        code = int(values[0])
+        if code in rows:
+            raise BenchError(f"model_dc.txt holds code {code} twice")
+        rows[code] = values[1:]
     if sorted(rows) != list(range(16)):
         raise BenchError(f"operating points for codes {sorted(rows)}, expected 0 to 15")
     table = np.array([rows[code] for code in range(16)])

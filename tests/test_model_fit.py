@@ -104,11 +104,29 @@ def test_garbled_block_run_fails(tmp_path):
         bench.block_phasors(path, "v(cg_out)")
 
 
-def test_short_operating_point_log_fails(tmp_path, monkeypatch):
+def operating_point_table(tmp_path, monkeypatch, text):
     def fake(folder, outputs):
-        return "model_dc 0 0.025 2e-05 0.0038 0.0039 0.47\n"
+        (folder / "model_dc.txt").write_text(text)
 
+    (tmp_path / "dc").mkdir()
     monkeypatch.setattr(bench, "simulate", fake)
     monkeypatch.setattr(bench, "compose", lambda *args, **kwargs: None)
+    return bench.operating_points(tmp_path, tmp_path / "header.spice")
+
+
+def test_short_operating_point_table_fails(tmp_path, monkeypatch):
     with pytest.raises(bench.BenchError):
-        bench.operating_points(tmp_path, tmp_path / "header.spice")
+        operating_point_table(tmp_path, monkeypatch, "0 0.025 2e-05 0.0038 0.0039 0.47\n")
+
+
+def test_garbled_operating_point_line_fails(tmp_path, monkeypatch):
+    rows = "".join(f"{code} 0.025 2e-05 0.0038 0.0039 0.47\n" for code in range(16))
+    rows = rows.replace("5 0.025", "5 Note: Starting dynamic gmin stepping")
+    with pytest.raises(bench.BenchError):
+        operating_point_table(tmp_path, monkeypatch, rows)
+
+
+def test_full_operating_point_table_reads(tmp_path, monkeypatch):
+    rows = "".join(f"{code} 0.025 {2e-5 + code * 1.7e-5:.6g} 0.0038 0.0039 0.47\n" for code in range(16))
+    table = operating_point_table(tmp_path, monkeypatch, rows)
+    assert table["irep"][15] == pytest.approx(2e-5 + 15 * 1.7e-5)

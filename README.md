@@ -17,7 +17,7 @@ iref - bias (mirrors, RC-filtered lines, cascode clamp) - vb_cg, vb_main, vb_cas
 
 ## Results
 
-The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-24 on commit 6d22563, trim code 4, whose `spec` group passed and whose faults check failed, see Sign-off), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple frequencies. `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. The rows `headroom`, `aux_weak`, `ripple_sideband` and `iip3_ripple` are the project's own. `model_iip3` is the gap between the Verilog-A model's IIP3 and the transistors' at 3.99 and 4.01 GHz, with the model fitted at each corner from block runs (doc/model.md). `model_iip3_floor` is the project's own row on the model alone. It was held at tt in that run and is held at every corner since, because with the aux-gate fault planted the model and the transistors both stay near -1.2 dBm at tt (`runs/model_fault_tt.txt`).
+The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-24 on commit 6d22563, trim code 4, whose `spec` group passed and whose faults check failed, see Sign-off), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple frequencies. `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. The rows `headroom`, `aux_weak`, `ripple_sideband` and `iip3_ripple` are the project's own. `model_iip3` is the gap between the Verilog-A model's IIP3 and the transistors' at 3.99 and 4.01 GHz, with the model fitted at each corner from block runs (doc/model.md). `model_iip3_floor` is the project's own row on the model alone. It was held at tt in that run and is held at every corner since, because with the aux-gate fault planted the model and the transistors both stay near -1.2 dBm at tt (`runs/model_fault.txt`).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|
@@ -119,7 +119,7 @@ The project needs these tools of the machine: ngspice 45 with the kit's OSDI mod
 
 ## Sign-off
 
-`.ci/run` installs what it uses, builds the budget tables, runs the tests (`pytest tests`: measurements, rule measurements, records, the unit count, the model fit and the datasheet reader), compiles the Verilog-A model (`make model`), draws the core (`make layout`), measures its rules (`make rules`), counts the aux and replica fingers in its extracted netlist (`make units`), runs `signoff run` on every configuration in `signoff/`, writes the datasheet of that run into `build/datasheet` and prints `signoff/pending`. `signoff/lna.toml` (kind models) holds every row of the specification at the five corners, with the core extracted, and the model's rows through the `model` and `modelfit` benches. `signoff/lna_core.toml` (kind analog) checks the drawn core with KLayout DRC and netgen LVS, extracts it and holds `s21_core`, and plants the layout fault. A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, nothing else running) took 5951 s (run of 2026-12-24 on commit 6d22563) and ended with exit 1. Every row of `signoff/lna.toml` passed (`spec` 17 of 17), and `lna_core` was OPEN on its `tool:` row only, but the faults check of `lna` failed: with the aux-gate fault planted, the model fit let the input network's series resistor fall to 1e-9 ohm, the model's two-tone cut its step, and `modelfit` exited with an error instead of a low IIP3, which is no catch. Commit 073c7bc keeps the series resistors above 0.5 ohm, and the faulted fit then runs, but at tt it reads -1.19 dBm, as the transistors do (`runs/model_fault_tt.txt`), so the row now holds at every corner, where the transistors with the fault fall to -14.23 dBm at ss_cold. The full CI was not run again after these changes. The datasheet step of that run also failed on the blank slope cells of `runs/levels_tt.csv`, which the generator now accepts. The `spec` group alone took 3952 s, most of it in the two-tone, ripple and model transients on the extracted core, whose 276 finger devices make each run several times slower than on the schematic. Each whole-LNA two-tone takes about 10 minutes of one core, and the `model` bench about 23 minutes at each corner in that run (block runs and fit about 12, the transistors' two-tone 10). This is far over the 30 minutes that CI should take. An earlier clean-clone run on commit 85b120a, with records running beside it on the same 8 cores, failed because two-tone runs passed signoff's time-out of 30 minutes, so CI wants the machine to itself.
+`.ci/run` installs what it uses, builds the budget tables, runs the tests (`pytest tests`: measurements, rule measurements, records, the unit count, the model fit and the datasheet reader), compiles the Verilog-A model (`make model`), draws the core (`make layout`), measures its rules (`make rules`), counts the aux and replica fingers in its extracted netlist (`make units`), runs `signoff run` on every configuration in `signoff/`, writes the datasheet of that run into `build/datasheet` and prints `signoff/pending`. `signoff/lna.toml` (kind models) holds every row of the specification at the five corners, with the core extracted, and the model's rows through the `model` and `modelfit` benches. `signoff/lna_core.toml` (kind analog) checks the drawn core with KLayout DRC and netgen LVS, extracts it and holds `s21_core`, and plants the layout fault. A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, nothing else running) took 5951 s (run of 2026-12-24 on commit 6d22563) and ended with exit 1. Every row of `signoff/lna.toml` passed (`spec` 17 of 17), and `lna_core` was OPEN on its `tool:` row only, but the faults check of `lna` failed: with the aux-gate fault planted, the model fit let the input network's series resistor fall to 1e-9 ohm, the model's two-tone cut its step, and `modelfit` exited with an error instead of a low IIP3, which is no catch. Commit 073c7bc keeps the series resistors above 0.5 ohm, and the faulted fit then runs, but at tt it reads -1.19 dBm, as the transistors do (`runs/model_fault.txt`), so the row now holds at every corner, where the transistors with the fault fall to -14.23 dBm at ss_cold. The full CI was not run again after these changes. The datasheet step of that run also failed on the blank slope cells of `runs/levels_tt.csv`, which the generator now accepts. The `spec` group alone took 3952 s, most of it in the two-tone, ripple and model transients on the extracted core, whose 276 finger devices make each run several times slower than on the schematic. Each whole-LNA two-tone takes about 10 minutes of one core, and the `model` bench about 23 minutes at each corner in that run (block runs and fit about 12, the transistors' two-tone 10). This is far over the 30 minutes that CI should take. An earlier clean-clone run on commit 85b120a, with records running beside it on the same 8 cores, failed because two-tone runs passed signoff's time-out of 30 minutes, so CI wants the machine to itself.
 
 ## Layout of the repository
 
