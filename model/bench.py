@@ -15,6 +15,7 @@ from model import fit
 
 ROOT = Path(__file__).resolve().parents[1]
 BAND = (3.1e9, 4.8e9)
+POLE_SPAN = (1e9, 12e9)
 TONE_EMF = 0.02  # -30 dBm available from 50 ohm
 TONES = (3.99e9, 4.01e9)
 BLOCK_TONES = (3.95e9, 4.05e9)
@@ -148,7 +149,7 @@ def sparameters(folder, header, model=False):
     simulate(step, ["sparam.s2p"])
     network = skrf.Network(str(step / "sparam.s2p"))
     inside = common.band(network.f, *BAND, "band")
-    return network.f[inside], network.s[inside]
+    return network.f[inside], network.s[inside], network
 
 
 def noise_figure(folder, header, model=False):
@@ -213,19 +214,21 @@ def fit_model(folder, header, code, fit_codes):
     committed = int(np.flatnonzero(dc["code"] == code)[0])
     currents = {"cg_current": dc["cg_current"][committed], "gain_current": dc["gain_current"][committed]}
 
-    frequency, s = sparameters(folder, header)
+    frequency, s, network = sparameters(folder, header)
     z_in = 50 * (1 + s[:, 0, 0]) / (1 - s[:, 0, 0])
     z_out = 50 * (1 + s[:, 1, 1]) / (1 - s[:, 1, 1])
     port_in = fit.port_network(frequency, z_in)
     port_out = fit.port_network(frequency, z_out)
 
     # Open-circuit gain behind the output network, from rfin, taken through the fitted
-    # port networks, so that the model's S21 carries no error of the port fits
+    # port networks, so that the model's S21 carries no error of the port fits. The span
+    # around the band only keeps the pole pairs from peaking out of band.
     shape = ("series", "shunt", "coil", "capacitor")
-    z_in_fit = fit.port_impedance(frequency, *(port_in[key] for key in shape))
-    z_out_fit = fit.port_impedance(frequency, *(port_out[key] for key in shape))
-    response = s[:, 1, 0] * (50 + z_out_fit) * (z_in_fit + 50) / (2 * 50 * z_in_fit)
-    poles = fit.band_poles(frequency, response)
+    span = common.band(network.f, *POLE_SPAN, "pole span")
+    z_in_fit = fit.port_impedance(network.f[span], *(port_in[key] for key in shape))
+    z_out_fit = fit.port_impedance(network.f[span], *(port_out[key] for key in shape))
+    response = network.s[span, 1, 0] * (50 + z_out_fit) * (z_in_fit + 50) / (2 * 50 * z_in_fit)
+    poles = fit.band_poles(network.f[span], response, BAND)
 
     nf_db = noise_figure(folder, header)
     z_in_4g = fit.port_impedance(4e9, *(port_in[key] for key in shape))
@@ -344,7 +347,7 @@ def run_model(folder, params, vdd, temperature):
     header = model_header(folder, vdd, temperature)
     for name in ("model_sparam", "model_noise", "model_twotone"):
         place_model(folder / name, params)
-    frequency, s = sparameters(folder, header, model=True)
+    frequency, s, _ = sparameters(folder, header, model=True)
 
     # The density from the formula misses the model's own NF by a few percent, so one
     # model run scales it, as F - 1 is proportional to the density.

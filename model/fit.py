@@ -6,6 +6,8 @@ from scipy.optimize import least_squares
 # A series resistor left to fall toward zero makes the model's transient stiff enough that
 # ngspice cuts the step, so the port fits keep it above half an ohm.
 SERIES_FLOOR = 0.5
+Q_RANGE = (0.3, 5.0)       # loaded Q of a band-edge pole pair
+OUTSIDE_WEIGHT = 0.01      # pole fit, out of band against in band
 
 
 class FitError(ValueError):
@@ -89,35 +91,45 @@ def bandpass(frequency, gain, f_low, q_low, f_high, q_high):
     return gain * pair(f_low, q_low) * pair(f_high, q_high)
 
 
-def band_poles(frequency, response):
-    """Gain and two pole pairs fitted to the magnitude of a band-pass response."""
+def band_poles(frequency, response, band=None):
+    """Gain and two pole pairs fitted to the magnitude of a band-pass response. Points outside
+    band (low, high) weigh OUTSIDE_WEIGHT of those inside."""
     frequency = np.asarray(frequency, float)
     magnitude = np.abs(np.asarray(response, complex))
     _finite("band poles", frequency, magnitude)
-    if frequency.size < 6:
-        raise FitError("band poles: fewer than six frequencies")
+    low, high = band if band else (frequency[0], frequency[-1])
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    if inside.sum() < 6:
+        raise FitError("band poles: fewer than six frequencies in the band")
     if np.any(magnitude <= 0):
         raise FitError("band poles: a response of zero")
     target = 20 * np.log10(magnitude)
-    low, high = frequency[0], frequency[-1]
+    weight = np.where(inside, 1.0, OUTSIDE_WEIGHT)
 
     def residual(x):
-        gain, f_low, q_low, f_high, q_high = np.exp(np.clip(x, -60, 60))
-        return 20 * np.log10(np.abs(bandpass(frequency, gain, f_low, q_low, f_high, q_high))) - target
+        gain, f_low, q_low, f_high, q_high = np.exp(x)
+        return weight * (20 * np.log10(np.abs(bandpass(frequency, gain, f_low, q_low, f_high, q_high))) - target)
 
+    # Pole pairs held near the band and at a loaded Q that lumped coils of Q 10 can give.
+    # Left free, a fit on the band alone has put a pair of Q 690 at 1 GHz, 42 dB over the
+    # transistors there.
+    lower = np.log([1e-3, low / 2, Q_RANGE[0], low / 2, Q_RANGE[0]])
+    upper = np.log([1e6, high * 2, Q_RANGE[1], high * 2, Q_RANGE[1]])
     best = None
     for q_start in (0.7, 1.5, 3.0):
         for spread in (0.0, 0.3, 0.6):
             centre = np.sqrt(low * high)
             f_low, f_high = centre * (low / centre) ** spread, centre * (high / centre) ** spread
-            start = np.log([magnitude.max(), f_low, q_start, f_high * 1.0001, q_start])
-            result = least_squares(residual, start, method="lm", max_nfev=4000)
+            start = np.log([magnitude[inside].max(), f_low, q_start, f_high * 1.0001, q_start])
+            start = np.clip(start, lower + 1e-9, upper - 1e-9)
+            result = least_squares(residual, start, bounds=(lower, upper), method="trf", max_nfev=4000)
             if best is None or result.cost < best.cost:
                 best = result
     gain, f_low, q_low, f_high, q_high = np.exp(best.x)
     if f_low > f_high:
         f_low, q_low, f_high, q_high = f_high, q_high, f_low, q_low
-    error = np.abs(residual(np.log([gain, f_low, q_low, f_high, q_high]))).max()
+    fitted = 20 * np.log10(np.abs(bandpass(frequency, gain, f_low, q_low, f_high, q_high)))
+    error = np.abs(fitted - target)[inside].max()
     return {"gain": gain, "f_low": f_low, "q_low": q_low, "f_high": f_high, "q_high": q_high, "max_error_db": error}
 
 

@@ -15,6 +15,29 @@ def test_band_poles_come_back():
         assert result[name] == pytest.approx(value, rel=0.01)
 
 
+def test_band_poles_come_back_over_a_span():
+    span = np.linspace(1e9, 12e9, 221)
+    truth = {"gain": 18.0, "f_low": 2.4e9, "q_low": 1.2, "f_high": 4.1e9, "q_high": 2.6}
+    result = fit.band_poles(span, fit.bandpass(span, **truth), (3.1e9, 4.8e9))
+    assert result["max_error_db"] < 0.01
+    for name, value in truth.items():
+        assert result[name] == pytest.approx(value, rel=0.01)
+
+
+def test_band_poles_stay_near_the_band():
+    # a narrow pair at 1 GHz under a broad one, which a free fit on the band alone follows
+    span = np.linspace(1e9, 12e9, 221)
+    sharp = {"gain": 1.85e4, "f_low": 1.06e9, "q_low": 690.0, "f_high": 4.12e9, "q_high": 2.57}
+    response = fit.bandpass(span, **sharp)
+    result = fit.band_poles(span, response, (3.1e9, 4.8e9))
+    for name in ("q_low", "q_high"):
+        assert fit.Q_RANGE[0] <= result[name] <= fit.Q_RANGE[1] * (1 + 1e-6)
+    assert result["f_low"] >= 3.1e9 / 2 * (1 - 1e-6)
+    fitted = np.abs(fit.bandpass(span, *(result[key] for key in ("gain", "f_low", "q_low", "f_high", "q_high"))))
+    inside = (span >= 3.1e9) & (span <= 4.8e9)
+    assert fitted[~inside].max() < fitted[inside].max()
+
+
 def test_port_network_comes_back():
     truth = (22.0, 15.0, 0.4e-9, 3.2e-12)
     result = fit.port_network(BAND, fit.port_impedance(BAND, *truth))

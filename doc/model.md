@@ -24,7 +24,7 @@ The quadrature term is the cubic turned by 90 degrees at f_cubic, because the au
 
 The `model` bench (`python3 -m model.bench --compare`) fits the parameters at each corner from block runs through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with `lna_core` extracted:
 
-- S-parameters and `.noise` of the whole LNA (`benches/sparam.sp`, `benches/noise.sp`) give the port networks, the band poles and the input noise at 4 GHz.
+- S-parameters and `.noise` of the whole LNA (`benches/sparam.sp`, `benches/noise.sp`) give the port networks, the band poles and the input noise at 4 GHz. The port networks are fitted from 3.1 to 4.8 GHz. The pole pairs are fitted to the open-circuit gain from 1 to 12 GHz, with points outside the band at a hundredth of the weight, each centre between 1.55 and 9.6 GHz and each Q between 0.3 and 5. Fitted on the band alone they had put a pair of Q 687 at 1.06 GHz (doc/failures/model_pole_peak.md).
 - The operating point over the 16 codes (`benches/model_dc.sp`) gives the DAC's replica current, the supply current and the reference voltage.
 - The LNA is split at the CG output (`benches/model_blocks.inc`). `benches/model_port.sp` gives the CG's open-circuit gain and output impedance, and the input admittance of the gain stage with the buffer. Both are fitted as a parallel R, L and C.
 - `benches/model_cg.sp` drives the CG at -30 dBm a tone into the gain stage's linear admittance, and `benches/model_gain.sp` drives the gain stage and buffer from the CG's Norton source at the level that -30 dBm a tone gives there, at codes 0, 4 and 15. Both use tones at 3.95 and 4.05 GHz and a 20 ns window.
@@ -37,5 +37,6 @@ The model is never fitted on the whole-LNA two-tone. The bench runs that two-ton
 ## Limits of the model
 
 - The cubic is fitted at 4 GHz and does not follow the transistors across the band, where their IIP3 rises toward 3.1 GHz (`runs/spot_tt.csv` against `runs/model_sweep.csv`).
+- Outside the band the model's S21 is at most 1.3 dB over the transistors' from 1 to 3.1 GHz and 7.3 dB up to 12 GHz. Below 1 GHz and above 12 GHz it falls off more slowly, by up to 20 dB at 100 MHz and 11 dB at 20 GHz (`runs/model_out_of_band.txt`), so a blocker there sees more gain than in the transistors. The port networks are not fitted outside the band.
 - Noise is white and fitted at 4 GHz only.
 - The supply current does not follow the supply voltage within a corner, and the model rejects no supply ripple.
