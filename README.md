@@ -17,7 +17,7 @@ iref - bias (mirrors, RC-filtered lines, cascode clamp) - vb_cg, vb_main, vb_cas
 
 ## Results
 
-The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-24 on commit 6d22563, trim code 4, whose `spec` group passed and whose faults check failed, see Sign-off), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple frequencies. `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. The rows `headroom`, `aux_weak`, `ripple_sideband` and `iip3_ripple` are the project's own. `model_iip3` is the gap between the Verilog-A model's IIP3 and the transistors' at 3.99 and 4.01 GHz, with the model fitted at each corner from block runs (doc/model.md). `model_iip3_floor` is the project's own row on the model alone. It was held at tt in that run and is held at every corner since, because with the aux-gate fault planted the model and the transistors both stay near -1.2 dBm at tt (`runs/model_fault.txt`).
+The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-24 on commit e2a001b, trim code 4, SIGNOFF PASS, see Sign-off), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple frequencies. `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. The rows `headroom`, `aux_weak`, `ripple_sideband` and `iip3_ripple` are the project's own. `model_iip3` is the gap between the Verilog-A model's IIP3 and the transistors' at 3.99 and 4.01 GHz, with the model fitted at each corner from block runs (doc/model.md). `model_iip3_floor` is the project's own row on the model alone, held at every corner, because with the aux-gate fault planted the model and the transistors both stay near -1.2 dBm at tt and fall to between -11 and -15 dBm at the other corners (`runs/model_fault.txt`).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a cl
 | `s11` | <= -8 dB | -9.43 | -9.38 | -9.41 | -9.49 | -10.47 |
 | `psr` | >= 25 dB | 28.74 | 28.03 | 28.75 | 29.22 | 29.74 |
 | `power` | <= 32 mW | 31.30 |  |  |  |  |
-| `model_iip3` | <= 1.5 dB | 0.63 | 0.38 | 0.56 | 0.27 | 0.83 |
+| `model_iip3` | <= 1.5 dB | 0.63 | 0.38 | 0.48 | 0.27 | 0.79 |
 | `function_tt` | >= 7 dB | 16.06 |  |  |  |  |
 | `function` | >= 7 dB | 16.06 | 16.20 | 14.01 | 17.40 | 13.68 |
 | `stability_k` | >= 1 | 42.53 | 49.86 | 56.72 | 35.78 | 51.02 |
@@ -39,7 +39,7 @@ The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a cl
 | `aux_weak` | >= 20 1/V | 26.10 | 33.23 | 24.71 | 28.15 | 24.70 |
 | `ripple_sideband` | <= -50 dBc | -53.55 to -51.99 | -52.46 to -50.84 | -52.07 to -51.64 | -53.83 to -52.10 | -52.45 to -51.58 |
 | `iip3_ripple` | >= -5 dBm | 1.10 to 1.23 | -3.68 to -3.63 | -3.80 to -3.77 | 0.16 to 0.24 | -1.98 to -1.90 |
-| `model_iip3_floor` | >= -5 dBm | 0.63 |  |  |  |  |
+| `model_iip3_floor` | >= -5 dBm | 0.63 | -4.00 | -4.24 | -0.01 | -2.68 |
 
 Stretch rows at tt: `iip3_stretch` 1.27 dBm against +3 dBm, missed on the extracted core (+4.19 dBm on the schematic, `runs/trim_tt_schematic.csv`), and `nf_stretch` 3.89 dB against 4 dB, met.
 
@@ -53,6 +53,7 @@ Records outside CI, all with the core extracted and at trim code 4:
 - Tone level (`runs/levels_tt.csv`, `make levels`): at 3.99 and 4.01 GHz, IIP3 is +1.81, +1.27 and -1.94 dBm at -35, -30 and -25 dBm a tone. The worse IM3 product (the upper one at every level) rises 3.21 dB/dB from -35 to -30 dBm and 4.27 dB/dB from -30 to -25 dBm, against 3 for a pure cubic (2.22 and 3.28 dB/dB against its tone, against 2). With the cubic cancelled, higher odd orders grow with level, so the IIP3 taken at -30 dBm is not an intercept that holds at higher drive. These runs hold the time step with `tran_trtol=1000`, which moves the -30 dBm figure from 1.2661 to 1.2662 dBm.
 - Band spot check (`runs/spot_tt.csv`, `make spot`): at -30 dBm a tone, with the tones 10 MHz either side of the centre, IIP3 is +5.05 dBm at 3.1 GHz, +1.27 dBm at 4.0 GHz and +1.48 dBm at 4.8 GHz, with a gain of 12.33, 16.04 and 11.18 dB. The 4 GHz point of the trim search is the lowest of the three.
 - Model sweep (`runs/model_sweep.csv`, `make model-sweep`): the model, fitted at each corner, over 3.1 to 4.8 GHz and the 16 codes. At tt the model reads +2.07, +0.63 and +0.91 dBm at 3.1, 4.0 and 4.8 GHz against the transistors' +5.05, +1.27 and +1.48 dBm, and +0.64, +0.63 and +0.61 dBm at -35, -30 and -25 dBm a tone against +1.81, +1.27 and -1.94 dBm. The model is fitted at 4 GHz and -30 dBm and holds no fifth-order term, so it reads low at 3.1 GHz and does not follow the steeper IM3 slope above -30 dBm.
+- Band minimum (`runs/spot_4300.txt`): the model sweep puts the least IIP3 at code 4 near 4.3 GHz at every corner, so the transistors were run there. At 4.29 and 4.31 GHz they give +1.86 dBm at tt, -3.53 dBm at ss_cold and -4.24 dBm at ss_hot, against +1.27, -3.62 and -3.76 dBm at the specified 4 GHz. At ss_hot the band minimum is 0.48 dB under the specified figure and 0.76 dB above -5 dBm. ff_cold and ss_hot_bcs were not run there.
 - What extraction moved against the schematic is in `doc/extraction.md`.
 
 ![S21 and S11 at the five corners](doc/plots/sparam.png) ![IIP3 against trim code at tt](doc/plots/trim.png) ![core layout](doc/plots/layout.png)
@@ -85,7 +86,7 @@ pre_osdi build/model/lna.osdi       * from make model
 ...
 ```
 
-The model follows the transistors' ports, gain, band shape, 4 GHz noise, supply current and IIP3 at 4 GHz and -30 dBm a tone for any trim code. It does not follow the transistors' IIP3 away from 4 GHz, nor their IM3 slope above -30 dBm, and it rejects no supply ripple. `make model-sweep` fits it at every corner and records its IIP3 over the band and the 16 codes in `runs/model_sweep.csv`, with its figures beside the transistors' in `runs/spot_tt.csv` and `runs/levels_tt.csv`.
+The model follows the transistors' ports, gain, band shape, 4 GHz noise, supply current and IIP3 at 4 GHz and -30 dBm a tone for any trim code. It does not follow the transistors' IIP3 away from 4 GHz, nor their IM3 slope above -30 dBm, and it rejects no supply ripple. Its gain peaks in band at every corner, but below 1 GHz and above 12 GHz it falls off more slowly than the transistors (up to 20 dB more gain at 100 MHz, `runs/model_out_of_band.txt`). `make model-sweep` fits it at every corner and records its IIP3 over the band and the 16 codes in `runs/model_sweep.csv`, with its figures beside the transistors' in `runs/spot_tt.csv` and `runs/levels_tt.csv`.
 
 ## Commands
 
@@ -119,7 +120,7 @@ The project needs these tools of the machine: ngspice 45 with the kit's OSDI mod
 
 ## Sign-off
 
-`.ci/run` installs what it uses, builds the budget tables, runs the tests (`pytest tests`: measurements, rule measurements, records, the unit count, the model fit and the datasheet reader), compiles the Verilog-A model (`make model`), draws the core (`make layout`), measures its rules (`make rules`), counts the aux and replica fingers in its extracted netlist (`make units`), runs `signoff run` on every configuration in `signoff/`, writes the datasheet of that run into `build/datasheet` and prints `signoff/pending`. `signoff/lna.toml` (kind models) holds every row of the specification at the five corners, with the core extracted, and the model's rows through the `model` and `modelfit` benches. `signoff/lna_core.toml` (kind analog) checks the drawn core with KLayout DRC and netgen LVS, extracts it and holds `s21_core`, and plants the layout fault. A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, nothing else running) took 5951 s (run of 2026-12-24 on commit 6d22563) and ended with exit 1. Every row of `signoff/lna.toml` passed (`spec` 17 of 17), and `lna_core` was OPEN on its `tool:` row only, but the faults check of `lna` failed: with the aux-gate fault planted, the model fit let the input network's series resistor fall to 1e-9 ohm, the model's two-tone cut its step, and `modelfit` exited with an error instead of a low IIP3, which is no catch. Commit 073c7bc keeps the series resistors above 0.5 ohm, and the faulted fit then runs, but at tt it reads -1.19 dBm, as the transistors do (`runs/model_fault.txt`), so the row now holds at every corner, where the transistors with the fault fall to -14.23 dBm at ss_cold. The full CI was not run again after these changes. The datasheet step of that run also failed on the blank slope cells of `runs/levels_tt.csv`, which the generator now accepts. The `spec` group alone took 3952 s, most of it in the two-tone, ripple and model transients on the extracted core, whose 276 finger devices make each run several times slower than on the schematic. Each whole-LNA two-tone takes about 10 minutes of one core, and the `model` bench about 23 minutes at each corner in that run (block runs and fit about 12, the transistors' two-tone 10). This is far over the 30 minutes that CI should take. An earlier clean-clone run on commit 85b120a, with records running beside it on the same 8 cores, failed because two-tone runs passed signoff's time-out of 30 minutes, so CI wants the machine to itself.
+`.ci/run` installs what it uses, builds the budget tables, runs the tests (`pytest tests`: measurements, rule measurements, records, the unit count, the model fit and the datasheet reader), compiles the Verilog-A model (`make model`), draws the core (`make layout`), measures its rules (`make rules`), counts the aux and replica fingers in its extracted netlist (`make units`), runs `signoff run` on every configuration in `signoff/`, writes the datasheet of that run into `build/datasheet` and prints `signoff/pending`. `signoff/lna.toml` (kind models) holds every row of the specification at the five corners, with the core extracted, and the model's rows through the `model` and `modelfit` benches. `signoff/lna_core.toml` (kind analog) checks the drawn core with KLayout DRC and netgen LVS, extracts it and holds `s21_core`, and plants the layout fault. A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, nothing else running) took 6171 s (run of 2026-12-24 on commit e2a001b) and ended with exit 0. Its last lines for the two configurations were `SIGNOFF PASS lna: 3 passed` (`spec` 17 of 17, faults 3 of 3) and `SIGNOFF OPEN lna_core`, open only on its `tool:` row in `signoff/pending`. Two earlier runs failed on the model fault, once because the fit let the input network's series resistor fall to 1e-9 ohm (doc/failures/model_series_floor.md) and once because a solver note split the operating-point table (doc/failures/model_dc_log_split.md). The `spec` group alone took 4183 s and the faults 1858 s, most of it in the two-tone, ripple and model transients on the extracted core, whose 276 finger devices make each run several times slower than on the schematic. Each whole-LNA two-tone takes about 10 minutes of one core, and the `model` bench about 23 minutes at each corner (block runs and fit about 12, the transistors' two-tone 10). This is far over the 30 minutes that CI should take. An earlier clean-clone run on commit 85b120a, with records running beside it on the same 8 cores, failed because two-tone runs passed signoff's time-out of 30 minutes, so CI wants the machine to itself.
 
 ## Layout of the repository
 

@@ -56,7 +56,7 @@ The figures come from the sign-off run in `/tmp/ci/main/build/signoff` (lna PASS
 | `s11` | S11, greatest from 3.1 to 4.8 GHz | <= -8 dB | -10.47 | -9.38 | 5 corners | core extracted | met |
 | `psr` | supply rejection, 10 mV tone on VDD from 1 to 200 MHz against the 50 ohm load | >= 25 dB | 28.03 | 29.74 | 5 corners | core extracted | met |
 | `power` | supply power, from a transient | <= 32 mW | 31.30 | 31.30 | tt | core extracted | met |
-| `model_iip3` | Verilog-A model IIP3 against the transistors at 4 GHz | <= 1.5 dB | 0.27 | 0.97 | 5 corners | model | met |
+| `model_iip3` | Verilog-A model IIP3 against the transistors at 4 GHz | <= 1.5 dB | 0.27 | 0.79 | 5 corners | model | met |
 | `function_tt` | whole LNA in transient, 4 GHz tone through 50 ohm, gain to the 50 ohm load | >= 7 dB | 16.06 | 16.06 | tt | core extracted | met |
 | `function` | whole LNA in transient at every corner | >= 7 dB | 13.68 | 17.40 | 5 corners | core extracted | met |
 | `stability_k` | Rollett factor K, least from 0.1 to 20 GHz | >= 1 | 35.78 | 56.72 | 5 corners | core extracted | met |
@@ -67,7 +67,7 @@ The figures come from the sign-off run in `/tmp/ci/main/build/signoff` (lna PASS
 | `aux_weak` | gm/ID of one aux unit at the operating point, which holds M5 in weak inversion | >= 20 1/V | 24.70 | 33.23 | 5 corners | core extracted | met |
 | `ripple_sideband` | largest sideband of the 3.99 and 4.01 GHz tones with 10 mV on vdd | <= -50 dBc | -53.83 | -50.84 | 5 corners x 3 `ripple_mhz` | core extracted | met |
 | `iip3_ripple` | IIP3 with 10 mV on vdd | >= -5 dBm | -3.80 | 1.23 | 5 corners x 3 `ripple_mhz` | core extracted | met |
-| `model_iip3_floor` | IIP3 of the model fitted from block runs, at 4 GHz and the committed code | >= -5 dBm | -4.29 | 0.63 | 5 corners | model | met |
+| `model_iip3_floor` | IIP3 of the model fitted from block runs, at 4 GHz and the committed code | >= -5 dBm | -4.24 | 0.63 | 5 corners | model | met |
 | `s21_core` (lna_core) | S21, least from 3.1 to 4.8 GHz, with the core drawn and extracted and the other blocks on their schematics | >= 7 dB | 9.44 | 12.64 | 4 corners | core extracted | open |
 
 Rows not met in this run:
@@ -186,13 +186,13 @@ The Verilog-A model is fitted at every corner to the transistor benches at code 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
-| IIP3 (dBm), model | 0.63 | -4.00 | -4.29 | -0.01 | -2.85 |
+| IIP3 (dBm), model | 0.63 | -4.00 | -4.24 | -0.01 | -2.68 |
 | IIP3 (dBm), transistors | 1.27 | -3.62 | -3.76 | 0.26 | -1.88 |
-| S21 (dB), model | 11.44 | 10.99 | 9.53 | 12.75 | 10.00 |
+| S21 (dB), model | 11.39 | 10.96 | 9.48 | 12.69 | 9.92 |
 | S21 (dB), transistors | 11.33 | 10.89 | 9.44 | 12.64 | 9.93 |
 | NF (dB), model | 3.90 | 3.49 | 4.40 | 3.56 | 4.77 |
 | NF (dB), transistors | 3.89 | 3.47 | 4.39 | 3.55 | 4.77 |
-| IIP3 error (dB) | 0.63 | 0.38 | 0.53 | 0.27 | 0.97 |
+| IIP3 error (dB) | 0.63 | 0.38 | 0.48 | 0.27 | 0.79 |
 
 Fitted parameters, SI units:
 
@@ -206,11 +206,11 @@ Fitted parameters, SI units:
 | `rout_shunt` | 19.92 | 18.06 | 18.82 | 22.03 | 22.32 |
 | `lout_shunt` | 2.53e-08 | 1.317e-08 | 1.767e+74 | 5.68e-09 | 2.861e+06 |
 | `cout_shunt` | 1.578e-12 | 1.64e-12 | 1.425e-12 | 1.819e-12 | 1.409e-12 |
-| `gain` | 17.99 | 15.88 | 2016 | 23.35 | 1.851e+04 |
-| `f_low` | 2.178e+09 | 2.61e+09 | 5.875e+08 | 2.399e+09 | 1.056e+09 |
-| `q_low` | 1.142 | 1.336 | 38.27 | 1.555 | 686.7 |
-| `f_high` | 4.081e+09 | 4.075e+09 | 4.09e+09 | 4.077e+09 | 4.125e+09 |
-| `q_high` | 2.64 | 2.776 | 2.745 | 2.522 | 2.568 |
+| `gain` | 17.38 | 16.79 | 15.31 | 21.96 | 12.93 |
+| `f_low` | 2.362e+09 | 2.527e+09 | 1.889e+09 | 2.583e+09 | 2.393e+09 |
+| `q_low` | 1.262 | 1.352 | 1.001 | 1.677 | 1.251 |
+| `f_high` | 4.101e+09 | 4.078e+09 | 4.11e+09 | 4.105e+09 | 4.168e+09 |
+| `q_high` | 2.684 | 2.822 | 2.791 | 2.564 | 2.623 |
 | `k3_real0` | -54.81 | -93.03 | -95.22 | -31.71 | -69.6 |
 | `k3_real1` | 6.1e+05 | 9.567e+05 | 6.953e+05 | 3.953e+05 | 5.514e+05 |
 | `k3_real2` | -1.922e+09 | -3.188e+09 | -2.105e+09 | -1.43e+09 | -1.664e+09 |
@@ -233,7 +233,7 @@ Fitted parameters, SI units:
 
 ## Source of this datasheet
 
-Written by `scripts/datasheet.py` on 2026-12-24 21:11 UTC from `/tmp/ci/main/build/signoff`, tree: commit 3d923f7, no uncommitted change in circuits, benches, measure or signoff.
+Written by `scripts/datasheet.py` on 2026-12-24 23:30 UTC from `/tmp/ci/main/build/signoff`, tree: commit e2a001b, no uncommitted change in circuits, benches, measure or signoff.
 
 Verdicts of the run:
 
@@ -245,7 +245,7 @@ These inputs of the run differ from the tree: `build/gds/lna_core.gds`.
 Records read:
 
 - `runs/trim_tt.csv`, first line `# written by scripts/trim.py on 2026-12-24, lna_core extracted, the other blocks on their schematics, from:`
-- `runs/model_sweep.csv`, first line `# Model two-tone IIP3 across the band and the 16 trim codes at every corner, -30 dBm a tone, 2026-12-24 21:07 UTC`
+- `runs/model_sweep.csv`, first line `# Model two-tone IIP3 across the band and the 16 trim codes at every corner, -30 dBm a tone, 2026-12-24 23:27 UTC`
 - `runs/mismatch_tt.csv`, first line `# Two-tone at tt over mismatch, lna_core extracted, trim code 4, 2026-12-24 07:02 UTC`
 - `runs/mismatch_tt.txt`, first line `# Two-tone IIP3 at tt over mismatch, lna_core extracted, trim code 4, 2026-12-24 07:02 UTC`
 - `runs/crossings.txt`, first line `# Crossings with lna_core extracted, trim code 4, 2026-12-24 07:15 UTC`
