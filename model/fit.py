@@ -128,8 +128,7 @@ def band_poles(frequency, response, band=None):
     gain, f_low, q_low, f_high, q_high = np.exp(best.x)
     if f_low > f_high:
         f_low, q_low, f_high, q_high = f_high, q_high, f_low, q_low
-    fitted = 20 * np.log10(np.abs(bandpass(frequency, gain, f_low, q_low, f_high, q_high)))
-    error = np.abs(fitted - target)[inside].max()
+    error = np.abs(residual(best.x))[inside].max()  # unit weight in band
     return {"gain": gain, "f_low": f_low, "q_low": q_low, "f_high": f_high, "q_high": q_high, "max_error_db": error}
 
 

@@ -7,18 +7,19 @@ from model import bench, fit
 BAND = np.linspace(3.1e9, 4.8e9, 35)
 
 
-def test_band_poles_come_back():
-    truth = {"gain": 7.5, "f_low": 3.4e9, "q_low": 2.2, "f_high": 4.5e9, "q_high": 1.6}
-    result = fit.band_poles(BAND, fit.bandpass(BAND, **truth))
-    assert result["max_error_db"] < 0.01
-    for name, value in truth.items():
-        assert result[name] == pytest.approx(value, rel=0.01)
-
-
-def test_band_poles_come_back_over_a_span():
-    span = np.linspace(1e9, 12e9, 221)
-    truth = {"gain": 18.0, "f_low": 2.4e9, "q_low": 1.2, "f_high": 4.1e9, "q_high": 2.6}
-    result = fit.band_poles(span, fit.bandpass(span, **truth), (3.1e9, 4.8e9))
+@pytest.mark.parametrize(
+    "frequency, truth, band",
+    [
+        (BAND, {"gain": 7.5, "f_low": 3.4e9, "q_low": 2.2, "f_high": 4.5e9, "q_high": 1.6}, None),
+        (
+            np.linspace(1e9, 12e9, 221),
+            {"gain": 18.0, "f_low": 2.4e9, "q_low": 1.2, "f_high": 4.1e9, "q_high": 2.6},
+            (3.1e9, 4.8e9),
+        ),
+    ],
+)
+def test_band_poles_come_back(frequency, truth, band):
+    result = fit.band_poles(frequency, fit.bandpass(frequency, **truth), band)
     assert result["max_error_db"] < 0.01
     for name, value in truth.items():
         assert result[name] == pytest.approx(value, rel=0.01)
