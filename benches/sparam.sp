@@ -1,6 +1,11 @@
 pommel-front S-parameters, 0.1 to 20 GHz
 .include circuits/lna.spice
 .include circuits/gain_stage.spice
+.include circuits/cg_stage.spice
+.include circuits/buffer.spice
+.include circuits/trim_dac.spice
+.include circuits/bias.spice
+.include circuits/lumped_inductor.spice
 .include benches/rails.inc
 .include benches/trim.inc
 
