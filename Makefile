@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CONFIG := signoff/lna.toml
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all venv test budget lna trim floor signoff datasheet layout layout-plot rules units crossings mismatch aux-off levels spot model model-sweep clean
+.PHONY: all venv test budget lna trim floor signoff datasheet layout layout-plot rules units crossings mismatch aux-off levels spot step-check model model-sweep clean
 
 all: budget test
 
@@ -64,6 +64,10 @@ levels: venv
 # Transistor two-tone at tt at 3.1, 4.0 and 4.8 GHz
 spot: venv
 	$(PYTHON) scripts/spot.py
+
+# Two-tone and ripple at tt and ss_hot, committed step beside the replaced one and a finer one
+step-check: venv
+	$(PYTHON) scripts/step_check.py
 
 # Verilog-A model for ngspice (pre_osdi build/model/lna.osdi)
 model:

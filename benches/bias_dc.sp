@@ -178,5 +178,6 @@ echo i_rep_step_min_ua = $&step_min_ua
 echo dnl_max_lsb = $&dnl_max_lsb
 echo i_dac_vdd_ma = $i_dac_vdd_ma
 echo sat_margin_min_mv = $&sat_margin_min_mv
+rusage all
 .endc
 .end

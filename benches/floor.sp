@@ -27,7 +27,8 @@ XCout src4 rfout cap_cmim w=52u l=52u
 XLout rfout 0 lumped_inductor l=4n
 RLOAD rfout 0 50
 
-.option reltol=1e-5 method=gear trtol=100
+* Step and integration as in benches/twotone.sp
+.option reltol=1e-5 method=trap trtol=1e7 klu
 
 .control
 set num_threads=1
@@ -35,7 +36,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(rfout)
-tran 4p 110n 0 4p
+tran 8p 110n 0 8p
 wrdata twotone.dat v(rfout)
+rusage all
 .endc
 .end

@@ -14,7 +14,8 @@ Rload load 0 {load_r}
 Lload load 0 {load_l}
 Cload load 0 {load_c}
 
-.option reltol=1e-5 method=gear trtol=100
+* Step and integration as in benches/twotone.sp
+.option reltol=1e-5 method=trap trtol=1e7 klu
 
 .control
 set num_threads=1
@@ -22,7 +23,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(cg_out)
-tran 4p 25n 0 4p
+tran 8p 25n 0 8p
 wrdata cg_twotone.dat v(cg_out)
+rusage all
 .endc
 .end

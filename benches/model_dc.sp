@@ -22,5 +22,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * Written to a file because ngspice flushes stdout in blocks and a note on stderr can split a log line
   echo "$code $&idd $&irep $&icg $&igain $&viref" >> model_dc.txt
 end
+rusage all
 .endc
 .end

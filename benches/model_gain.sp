@@ -14,7 +14,8 @@ Csource gain_in 0 {source_c}
 Xdut gain_in rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 gain_block other={cg_current}
 RLOAD rfout 0 50
 
-.option reltol=1e-5 method=gear trtol=100
+* Step and integration as in benches/twotone.sp
+.option reltol=1e-5 method=trap trtol=1e7 klu
 
 .control
 set num_threads=1
@@ -25,8 +26,9 @@ save v(rfout)
 foreach code $fit_codes
   alterparam trim_code = $code
   reset
-  tran 4p 25n 0 4p
+  tran 8p 25n 0 8p
   wrdata gain_twotone_{$code}.dat v(rfout)
 end
+rusage all
 .endc
 .end

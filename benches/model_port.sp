@@ -31,5 +31,6 @@ alter VE ac = 0
 alter ITEST ac = 1
 ac lin 41 3.5e9 4.5e9
 wrdata cg_output.dat v(cg_out)
+rusage all
 .endc
 .end

@@ -19,5 +19,6 @@ set numdgt=15
 noise v(rfout) VIN lin 35 3.1e9 4.8e9
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
+rusage all
 .endc
 .end

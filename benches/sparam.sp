@@ -20,5 +20,6 @@ set num_threads=1
 sp lin 399 0.1e9 20e9
 let Rbase=50
 wrs2p sparam.s2p
+rusage all
 .endc
 .end

@@ -18,5 +18,6 @@ set wr_vecnames
 set numdgt=15
 ac lin 200 1e6 200e6
 wrdata supply.dat v(rfout) v(vdd)
+rusage all
 .endc
 .end

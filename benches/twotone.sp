@@ -23,15 +23,12 @@ RSRC tone2 rfin 50
 Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna
 RLOAD rfout 0 50
 
-* IM3 sits 50 to 70 dB under the tones. The step is held at 4 ps and trtol is
-* raised so that truncation error never cuts it, which keeps the grid uniform
-* for the coherent 100 ns window. Accuracy then rests on reltol and the step.
-* At -25 dBm a tone, trtol=100 still lets truncation error cut steps to 3.6 ps
-* near the envelope peaks, so tran_trtol sets it per run (--at tran_trtol=1000).
-* Its default repeats the .option value, and the runs at it are unchanged.
-.param tran_trtol=100
-.csparam tran_trtol={tran_trtol}
-.option reltol=1e-5 method=gear trtol=100
+* IM3 sits 50 to 70 dB under the tones, and the coherent 100 ns window needs a
+* uniform grid. The step is held at 8 ps with trapezoidal integration, and trtol is
+* raised so far that truncation error never cuts it. Gear at 8 ps damps the tones and
+* reads IIP3 0.55 dB high, while the trapezoidal rule stays within 0.04 dB of the
+* 4 ps Gear runs at a third of their time (runs/step_check.txt).
+.option reltol=1e-5 method=trap trtol=1e7 klu
 
 * The post measures at the tones and level written to tones.txt, never at its own
 * defaults. The file is written before the transient so that a bad parameter shows
@@ -45,9 +42,9 @@ echo "tone1_hz $&tone1_hz" > tones.txt
 echo "tone2_hz $&tone2_hz" >> tones.txt
 echo "tone_dbm $&tone_dbm" >> tones.txt
 echo "tone_emf_v $&tone_emf_v" >> tones.txt
-option trtol=$&tran_trtol
 save v(rfout)
-tran 4p 110n 0 4p
+tran 8p 110n 0 8p
 wrdata twotone.dat v(rfout)
+rusage all
 .endc
 .end

@@ -1,4 +1,4 @@
-import os
+import math
 import sys
 
 import numpy as np
@@ -11,35 +11,74 @@ def options():
     parser.prog = "python3 -m measure.ripple"
     # benches/ripple.sp holds its tones fixed and writes no tones file.
     parser.set_defaults(file="ripple.dat", f1=3.99e9, f2=4.01e9, pin_dbm=-30.0)
-    parser.add_argument("--ripple-hz", type=float, help="default $SIGNOFF_RIPPLE_MHZ times 1e6")
+    parser.add_argument("--ripples", default="ripples.txt", help="file in the run folder with the deck's ripple frequencies")
+    parser.add_argument("--ripple-hz", type=float, action="append", help="in place of the file, once for each ripple tone")
     return parser
 
 
-def ripple_frequency(args):
-    if args.ripple_hz is not None:
-        return args.ripple_hz
-    value = os.environ.get("SIGNOFF_RIPPLE_MHZ")
-    if value is None:
-        raise common.MeasureError("no ripple frequency, give --ripple-hz or set SIGNOFF_RIPPLE_MHZ")
-    try:
-        return float(value) * 1e6
-    except ValueError:
-        raise common.MeasureError(f"SIGNOFF_RIPPLE_MHZ is not a number: {value}") from None
+# RIPPLE FREQUENCIES OF THE RUN
+def read_ripples(path):
+    if not path.is_file():
+        raise common.MeasureError(f"{path.name} is missing, so the ripple frequencies of the run are unknown")
+    found = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] != "ripple_hz":
+            raise common.MeasureError(f"{path.name} line {number} is not 'ripple_hz VALUE': {line.strip()}")
+        try:
+            found.append(float(fields[1]))
+        except ValueError:
+            raise common.MeasureError(f"{path.name} line {number} does not parse: {line.strip()}") from None
+    if not found:
+        raise common.MeasureError(f"{path.name} names no ripple frequency")
+    return found
+
+
+def ripple_frequencies(args, folder):
+    found = args.ripple_hz or read_ripples(folder / args.ripples)
+    for frequency in found:
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise common.MeasureError(f"ripple frequency {frequency!r} is not positive")
+    if len(set(found)) != len(found):
+        raise common.MeasureError("a ripple frequency is given twice")
+    return found
+
+
+# Every line that is read must have a bin of its own, or two of them are summed unseen.
+def check_clear(lines, window):
+    bins = {}
+    for label, frequency in lines:
+        slot = round(frequency * window)
+        if slot in bins:
+            raise common.MeasureError(f"{label} and {bins[slot]} fall on the same line at {frequency / 1e9:.6g} GHz")
+        bins[slot] = label
 
 
 def measure(args, folder):
-    ripple = ripple_frequency(args)
+    ripples = ripple_frequencies(args, folder)
     samples = twotone.output_window(args, folder)
     results = twotone.measure(args, folder, samples)
 
     # SIDEBANDS OF EACH TONE
     low, high = sorted((args.f1, args.f2))
-    tone_low, tone_high, *sides = common.phasors(
-        samples, args.window,
-        [low, high, low - ripple, low + ripple, high - ripple, high + ripple],
-    )
-    levels = [abs(side / tone) for side, tone in zip(sides, [tone_low, tone_low, tone_high, tone_high])]
-    results["sideband_dbc"] = 20 * np.log10(max(levels))
+    lines = [("the lower tone", low), ("the upper tone", high),
+             ("the lower IM3 product", 2 * low - high), ("the upper IM3 product", 2 * high - low)]
+    for ripple in ripples:
+        for tone, side in ((low, "lower"), (high, "upper")):
+            lines += [(f"a {ripple / 1e6:g} MHz sideband of the {side} tone", tone + sign * ripple) for sign in (-1, 1)]
+    check_clear(lines, args.window)
+
+    tone_low, tone_high = common.phasors(samples, args.window, [low, high])
+    worst = []
+    for ripple in ripples:
+        sides = common.phasors(samples, args.window, [low - ripple, low + ripple, high - ripple, high + ripple])
+        levels = [abs(side / tone) for side, tone in zip(sides, [tone_low, tone_low, tone_high, tone_high])]
+        level = 20 * np.log10(max(levels))
+        results[f"sideband_{ripple / 1e6:g}mhz_dbc".replace(".", "p")] = level
+        worst.append(level)
+    results["sideband_dbc"] = max(worst)
     return results
 
 

@@ -162,10 +162,6 @@ def noise_figure(folder, header, model=False):
 
 def whole_twotone(folder, header, model=False, overrides=None, name=None):
     step = folder / (name or ("model_twotone" if model else "twotone"))
-    if model:
-        # Truncation error of the model's internal states cuts the 4 ps step, which breaks
-        # the uniform grid that the window needs. The model is smooth at that step.
-        overrides = {"tran_trtol": 1e7, **(overrides or {})}
     compose("benches/twotone.sp", step, header, model=model, overrides=overrides)
     simulate(step, ["twotone.dat"])
     args = twotone.options().parse_args(["--dir", str(step)])

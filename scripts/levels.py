@@ -7,10 +7,6 @@ from sweep import sweep
 LEVELS = [-35.0, -30.0, -25.0]  # dBm available a tone; the deck scales the 20 mV EMF of -30 dBm
 TONES = (3.99e9, 4.01e9)
 OUT = "build/levels"
-# With the bench's trtol of 100, truncation error cuts the 4 ps step near the envelope
-# peaks at -25 dBm, which breaks the uniform grid; every level runs at 1000 so that all
-# three share one setting.
-FIXED = {"tran_trtol": 1000.0}
 RECORD = ROOT / "runs" / "levels_tt.csv"
 COLUMNS = [
     "tone_dbm", "iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "im3_dbc", "im3_side", "gain_db",
@@ -73,7 +69,7 @@ def main(argv=None):
     stamp, state = today(), tree_state()
     code, trim_problem = trim_label()
     expected = {level: {"tone1_hz": TONES[0], "tone2_hz": TONES[1], "tone_dbm": level} for level in LEVELS}
-    run, output, results, problems = sweep("tone_dbm", expected, args.jobs, OUT, FIXED)
+    run, output, results, problems = sweep("tone_dbm", expected, args.jobs, OUT)
     if trim_problem:
         problems.append(trim_problem)
     if problems or len(results) != len(LEVELS):
@@ -90,8 +86,6 @@ def main(argv=None):
         f"Command: {invocation} (make levels) ran: {' '.join(run)}",
         state,
         "tone_dbm is the available power of each tone from 50 ohm, read back from each run's tones.txt.",
-        "Every level ran at tran_trtol=1000, against the bench's default of 100, which let truncation error cut",
-        "the 4 ps step at -25 dBm. Compare the -30 dBm row with runs/trim_tt.csv (code 4) for what that moves.",
         "im3_dbc is the worse IM3 product against the tone on its side (im3_side), which sets iip3_dbm.",
         "Each slope runs from the level below to this one, on the product that is worse at this level:",
         "im3_slope is that product's output power against tone level (cubic: 3), im3_tone_slope is its dBc",

@@ -577,27 +577,62 @@ def test_command_line_failure(tmp_path):
 
 
 # RIPPLE
-def write_ripple(folder, depth, ripple_hz):
+def write_ripple(folder, depths):
+    # depths: {ripple frequency: AM depth on both tones}
     time = time_grid(120e-9, 1e-11)
-    drive = tones(time) * (1 + depth * np.cos(2 * np.pi * ripple_hz * time + 0.4))
-    write_table(folder / "ripple.dat", [("time", time), ("v(rfout)", 3 * drive)])
+    envelope = 1 + sum(depth * np.cos(2 * np.pi * ripple_hz * time + 0.4) for ripple_hz, depth in depths.items())
+    write_table(folder / "ripple.dat", [("time", time), ("v(rfout)", 3 * tones(time) * envelope)])
+    (folder / "ripples.txt").write_text("".join(f"ripple_hz {ripple_hz:.10g}\n" for ripple_hz in depths))
 
 
 @pytest.mark.parametrize("ripple_hz", [30e6, 50e6, 200e6])
 def test_ripple_sidebands(folder, ripple_hz):
-    write_ripple(folder, 0.02, ripple_hz)
-    result = figures(ripple, folder, "--ripple-hz", ripple_hz)
+    write_ripple(folder, {ripple_hz: 0.02})
+    result = figures(ripple, folder)
     assert result["sideband_dbc"] == pytest.approx(20 * np.log10(0.01), abs=1e-6)
     assert result["gain_db"] == pytest.approx(20 * np.log10(3), abs=1e-6)
 
 
-def test_ripple_frequency_from_environment(folder, monkeypatch):
-    write_ripple(folder, 0.002, 50e6)
-    monkeypatch.setenv("SIGNOFF_RIPPLE_MHZ", "50")
-    assert figures(ripple, folder)["sideband_dbc"] == pytest.approx(20 * np.log10(0.001), abs=1e-6)
+@pytest.mark.parametrize("depths", [{30e6: 0.02, 200e6: 0.002}, {30e6: 0.002, 200e6: 0.02}])
+def test_ripple_pair_worst_in_both_orders(folder, depths):
+    write_ripple(folder, depths)
+    result = figures(ripple, folder)
+    assert result["sideband_30mhz_dbc"] == pytest.approx(20 * np.log10(depths[30e6] / 2), abs=1e-6)
+    assert result["sideband_200mhz_dbc"] == pytest.approx(20 * np.log10(depths[200e6] / 2), abs=1e-6)
+    assert result["sideband_dbc"] == pytest.approx(20 * np.log10(0.01), abs=1e-6)
 
 
-def test_ripple_frequency_missing(folder, monkeypatch):
-    write_ripple(folder, 0.02, 50e6)
-    monkeypatch.delenv("SIGNOFF_RIPPLE_MHZ", raising=False)
-    assert "no ripple frequency" in failure(ripple, folder)
+def test_ripple_frequency_given(folder):
+    write_ripple(folder, {50e6: 0.002})
+    (folder / "ripples.txt").unlink()
+    assert figures(ripple, folder, "--ripple-hz", 50e6)["sideband_dbc"] == pytest.approx(20 * np.log10(0.001), abs=1e-6)
+
+
+def test_ripple_file_missing(folder):
+    write_ripple(folder, {50e6: 0.02})
+    (folder / "ripples.txt").unlink()
+    assert "ripples.txt is missing" in failure(ripple, folder)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "names no ripple frequency"),
+    ("ripple_hz 5e7x\n", "does not parse"),
+    ("ripple 5e7\n", "is not 'ripple_hz VALUE'"),
+    ("ripple_hz -5e7\n", "is not positive"),
+    ("ripple_hz 5e7\nripple_hz 5e7\n", "given twice"),
+])
+def test_ripple_file_garbled(folder, text, message):
+    write_ripple(folder, {50e6: 0.02})
+    (folder / "ripples.txt").write_text(text)
+    assert message in failure(ripple, folder)
+
+
+# 50 - 30 MHz is the tone spacing, so 3.99 GHz + 50 MHz and 4.01 GHz + 30 MHz coincide.
+def test_ripple_sidebands_that_coincide(folder):
+    write_ripple(folder, {30e6: 0.02, 50e6: 0.02})
+    assert "fall on the same line at 4.04 GHz" in failure(ripple, folder)
+
+
+def test_ripple_sideband_on_im3_product(folder):
+    write_ripple(folder, {20e6: 0.02})
+    assert "IM3 product" in failure(ripple, folder)
