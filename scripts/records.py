@@ -1,9 +1,13 @@
+import hashlib
+import itertools
+import json
 import math
 import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from datetime import date
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,6 +19,8 @@ VERDICT = re.compile(
     rf"(?: (?P<unit>\S+))? \(at (?P<bound>least|most) (?P<limit>{NUMBER})\) at (?P<where>.+)$"
 )
 UNMEASURED = re.compile(r"row (?P<row>\w+), not measured: (?P<reason>.+)$")
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+RUN_KEYS = {"date": r"[0-9]{4}-[0-9]{2}-[0-9]{2}", "commit": r"[0-9a-fA-F]{7,40}"}
 
 
 class RecordError(ValueError):
@@ -202,3 +208,173 @@ def read_csv(path):
         if len(fields) != len(columns):
             raise RecordError(f"{path} row {number} has {len(fields)} fields, expected {len(columns)}")
     return comments, columns, [dict(zip(columns, fields)) for fields in body]
+
+
+def read_figures(path, numeric, text=(), optional=None):
+    # optional: a pattern for further numeric columns, whose cells may be blank
+    if not Path(path).is_file():
+        raise RecordError(f"{path} is missing")
+    comments, columns, rows = read_csv(path)
+    blank = [name for name in columns if optional and re.search(optional, name) and name not in numeric]
+    if optional and not blank:
+        raise RecordError(f"{path} has no column matching '{optional}'")
+    missing = [name for name in [*numeric, *text] if name not in columns]
+    if missing:
+        raise RecordError(f"{path} has no column {', '.join(missing)}")
+
+    kept, skipped = [], []
+    for index, row in enumerate(rows, 1):
+        if row.get("status", "ok") != "ok":
+            skipped.append(row)
+            continue
+        for name in [*numeric, *blank]:
+            if name in blank and row[name] == "":
+                row[name] = None
+                continue
+            try:
+                row[name] = number(row[name].strip())
+            except RecordError as error:
+                raise RecordError(f"{path} row {index}, {name}: {error}") from None
+        kept.append(row)
+    if not kept:
+        raise RecordError(f"{path} holds no row with figures")
+    first = f"# {comments[0]}" if comments else ",".join(columns)
+    return {"name": Path(path).name, "first": first, "columns": [*numeric, *blank], "rows": kept, "skipped": skipped}
+
+
+# SIGN-OFF RUN FOLDERS
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise RecordError(f"{path} is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise RecordError(f"{path} can't be read ({error})") from None
+
+
+def read_json(path):
+    try:
+        return json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path}: not valid JSON ({error})") from None
+
+
+def read_report(path):
+    report = read_json(path)
+    if not isinstance(report, dict):
+        raise RecordError(f"{path}: not a signoff report")
+    for key in ("name", "version", "verdict", "figures", "checks", "inputs"):
+        if key not in report:
+            raise RecordError(f"{path}: no '{key}' entry")
+    if not isinstance(report["inputs"], dict):
+        raise RecordError(f"{path}: the inputs entry is not a table of digests")
+    if "spec" not in report["checks"]:
+        raise RecordError(f"{path}: no spec check")
+    return report
+
+
+def read_values(path):
+    if not Path(path).is_file():
+        raise RecordError(f"{path} is missing")
+    comments, columns, rows = read_csv(path)
+    if comments or columns != VALUE_COLUMNS:
+        raise RecordError(f"{path}: the first line is not '{','.join(VALUE_COLUMNS)}'")
+    values = []
+    for index, row in enumerate(rows, 1):
+        row = {name: field.strip() for name, field in row.items()}
+        if not re.fullmatch(r"\w+", row["row"]) or not row["where"] or not row["netlist"]:
+            raise RecordError(f"{path} row {index} is unreadable: {','.join(row.values())!r}")
+        try:
+            row["value"] = number(row["value"])
+        except RecordError as error:
+            raise RecordError(f"{path} row {index}: {error}") from None
+        values.append(row)
+    if not values:
+        raise RecordError(f"{path} holds no figure")
+    return values
+
+
+def read_run(path):
+    found = {}
+    for index, line in enumerate(read_text(path).splitlines(), 1):
+        key, _, value = line.partition(" ")
+        if key not in RUN_KEYS or not re.fullmatch(RUN_KEYS[key], value):
+            raise RecordError(f"{path} line {index} is not a date or commit line: {line!r}")
+        if key in found:
+            raise RecordError(f"{path} line {index} repeats the {key}")
+        found[key] = value
+    missing = [key for key in RUN_KEYS if key not in found]
+    if missing:
+        raise RecordError(f"{path} has no {' or '.join(missing)} line")
+    try:
+        date.fromisoformat(found["date"])
+    except ValueError:
+        raise RecordError(f"{path} gives {found['date']}, which is not a calendar date") from None
+    return found
+
+
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def git_output(repo, *args):
+    done = subprocess.run(["git", "--no-optional-locks", *args], cwd=repo, capture_output=True)
+    return done.stdout if done.returncode == 0 else None
+
+
+def check_commit(reports, commit, where, repo=ROOT):
+    if git_output(repo, "cat-file", "-e", f"{commit}^{{commit}}") is None:
+        raise RecordError(f"{where} names commit {commit}, which git does not know in {repo}")
+    # Inputs that git does not track at the commit, such as the GDS under build/, are left to the caller.
+    tracked = set((git_output(repo, "ls-tree", "-r", "-z", "--name-only", commit) or b"").decode().split("\0"))
+    checked, differ = {}, []
+    for report in reports:
+        for path, digest in report["inputs"].items():
+            if path not in tracked:
+                continue
+            content = git_output(repo, "show", f"{commit}:{path}")
+            if content is None or hashlib.sha256(content).hexdigest() != digest:
+                differ.append(f"{path} ({report['name']})")
+            checked[path] = digest
+    if differ:
+        raise RecordError(f"{where} names commit {commit}, but the run read other versions of {', '.join(differ)}")
+    if not checked:
+        raise RecordError(f"no input of the run is tracked at commit {commit}, so the run can't be tied to it")
+    return checked
+
+
+# TEXT RECORDS
+def table_cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def markdown_table(text, start, path):
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith(start):
+            block = list(itertools.takewhile(lambda line: line.startswith("|"), lines[index:]))
+            if len(block) >= 3:
+                return block
+    raise RecordError(f"{path} has no table starting '{start}'")
+
+
+def read_crossings(text, path):
+    definition = markdown_table(text, "| Crossing |", path)
+    header = table_cells(definition[0])
+    crossings = [dict(zip(header, table_cells(line))) for line in definition[2:]]
+    found = {}
+    try:
+        rows = verdicts(text)
+    except RecordError as error:
+        raise RecordError(f"{path}: {error}") from None
+    for verdict in rows:
+        where = verdict.get("where")
+        if where is None:
+            match = re.search(r"\bat (\w+)", verdict["reason"])
+            if not match:
+                raise RecordError(f"{path}: row {verdict['row']} names no crossing ({verdict['reason']})")
+            where = match.group(1)
+        found[(verdict["row"], where.split()[0])] = verdict
+    if not found:
+        raise RecordError(f"{path} has no row lines")
+    return {"crossings": crossings, "verdicts": found}

@@ -1,5 +1,5 @@
+import hashlib
 import json
-import shutil
 import sys
 from pathlib import Path
 
@@ -9,6 +9,7 @@ from scipy.constants import k as boltzmann
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import datasheet  # noqa: E402
+from records import RecordError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -21,36 +22,8 @@ def write_noise(path, frequency, nf_db):
     return path
 
 
-# VALUES
-def test_values_read():
-    values = datasheet.read_values(CASES / "values.csv")
-    assert [value["row"] for value in values] == ["s21", "iip3_mismatch", "ripple_sideband", "stability_k"]
-    assert values[2]["where"] == "ss_cold ripple_mhz=200"
-    assert values[3]["unit"] == ""
-    assert datasheet.slug(values[2]["where"]) == "ss_cold_ripple_mhz_200"
-
-
-def test_values_garbled_line():
-    with pytest.raises(datasheet.DatasheetError, match=r"line 3: '3.47x' is not a finite number"):
-        datasheet.read_values(CASES / "values_garbled.csv")
-
-
-@pytest.mark.parametrize("text, message", [
-    ("row,where,value,unit,netlist\ns21,tt,11.3,dB\n", "line 2: 4 fields, expected 5"),
-    ("row,where,value,unit,netlist\ns21,tt,nan,dB,schematic\n", "not a finite number"),
-    ("row,where,value,unit\ns21,tt,11.3,dB\n", "first line"),
-    ("row,where,value,unit,netlist\n", "holds no figure"),
-])
-def test_values_malformed(tmp_path, text, message):
-    path = tmp_path / "values.csv"
-    path.write_text(text)
-    with pytest.raises(datasheet.DatasheetError, match=message):
-        datasheet.read_values(path)
-
-
-def test_values_missing(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="values.csv is missing"):
-        datasheet.read_values(tmp_path / "values.csv")
+def test_slug():
+    assert datasheet.slug("ss_cold ripple_mhz=200") == "ss_cold_ripple_mhz_200"
 
 
 # WHOLE RUN
@@ -61,12 +34,48 @@ def test_missing_run_fails(tmp_path, capsys):
     assert not (tmp_path / "out" / "datasheet.md").exists()
 
 
-def test_report_without_spec(tmp_path):
-    path = tmp_path / "report.json"
-    path.write_text(json.dumps({"name": "lna", "version": "1.6c", "verdict": "OPEN", "figures": {},
-                                "checks": {}, "inputs": {}}))
-    with pytest.raises(datasheet.DatasheetError, match="no spec check"):
-        datasheet.read_report(path)
+# GDS OF THE RUN
+def core_report(digest):
+    return {"name": "lna_core", "inputs": {"circuits/lna_core.spice": "0" * 64, "build/gds/lna_core.gds": digest}}
+
+
+def test_gds_of_the_run(tmp_path):
+    gds = tmp_path / "lna_core.gds"
+    gds.write_bytes(b"\x00\x06\x00\x02\x02\x58")
+    datasheet.check_gds(gds, core_report(hashlib.sha256(gds.read_bytes()).hexdigest()))
+
+
+def test_gds_with_other_digest(tmp_path):
+    gds = tmp_path / "lna_core.gds"
+    gds.write_bytes(b"\x00\x06\x00\x02\x02\x58")
+    with pytest.raises(RecordError, match="lna_core.gds is not the GDS that the sign-off run read"):
+        datasheet.check_gds(gds, core_report(hashlib.sha256(b"another layout").hexdigest()))
+
+
+def test_gds_without_digest(tmp_path):
+    gds = tmp_path / "lna_core.gds"
+    gds.write_bytes(b"\x00\x06\x00\x02\x02\x58")
+    report = core_report("")
+    del report["inputs"]["build/gds/lna_core.gds"]
+    with pytest.raises(RecordError, match="records no digest of build/gds/lna_core.gds"):
+        datasheet.check_gds(gds, report)
+
+
+def test_gds_missing(tmp_path):
+    with pytest.raises(RecordError, match="lna_core.gds is missing"):
+        datasheet.check_gds(tmp_path / "lna_core.gds", core_report("0" * 64))
+
+
+# MACHINE FOLDERS
+@pytest.mark.parametrize("text, kept", [
+    ("276.7 fF and 0 resistors of wiring in /tmp/ci/main/build/signoff/lna_core/netlists/lna_core.spice",
+     "276.7 fF and 0 resistors of wiring in the run's lna_core.spice"),
+    ("wiring in build/signoff/lna_core/netlists/lna_core.spice", "wiring in the run's lna_core.spice"),
+    ("18 devices and 6 ports match", "18 devices and 6 ports match"),
+    ("aux_weak >= 20 1/V, res / cap / hbt, plots/layout.png", "aux_weak >= 20 1/V, res / cap / hbt, plots/layout.png"),
+])
+def test_folder_cut(text, kept):
+    assert datasheet.FOLDER.sub("the run's ", text) == kept
 
 
 # NOISE
@@ -79,12 +88,12 @@ def test_noise_band(tmp_path):
 
 def test_noise_three_points_fail(tmp_path):
     path = write_noise(tmp_path / "noise.dat", [3.9e9, 4e9, 4.1e9], [3.9, 3.89, 3.88])
-    with pytest.raises(datasheet.DatasheetError, match="not the band"):
+    with pytest.raises(RecordError, match="not the band"):
         datasheet.read_noise(path)
 
 
 def test_noise_missing(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="noise.dat is missing"):
+    with pytest.raises(RecordError, match="noise.dat is missing"):
         datasheet.read_noise(tmp_path / "noise.dat")
 
 
@@ -105,44 +114,12 @@ def test_model_faults(tmp_path, change, message):
     change(record)
     path = tmp_path / "model_params.json"
     path.write_text(json.dumps(record))
-    with pytest.raises(datasheet.DatasheetError, match=message):
+    with pytest.raises(RecordError, match=message):
         datasheet.read_model(path, "tt", 4)
 
 
 def test_model_not_json(tmp_path):
     path = tmp_path / "model_params.json"
     path.write_text("{\"corner\": \"tt\",")
-    with pytest.raises(datasheet.DatasheetError, match="not valid JSON"):
+    with pytest.raises(RecordError, match="not valid JSON"):
         datasheet.read_model(path, "tt", 4)
-
-
-# RECORDS
-def test_record_sets_aside_failed_rows(tmp_path):
-    path = tmp_path / "trim_tt.csv"
-    shutil.copy(Path(datasheet.ROOT) / "runs" / "trim_tt.csv", path)
-    with open(path, "a") as handle:
-        handle.write("16,timeout,,,,,,\n")
-    found = datasheet.read_record(path, ["code", "iip3_dbm"], ["status"])
-    assert len(found["rows"]) == 16
-    assert [row["code"] for row in found["skipped"]] == ["16"]
-    assert found["header"].startswith("# written by scripts/trim.py")
-
-
-@pytest.mark.parametrize("text, message", [
-    ("corner,code,freq_ghz\ntt,4,4.0\n", "no column iip3_dbm"),
-    ("corner,code,freq_ghz,iip3_dbm\ntt,4,4.0\n", "line 2: 3 fields, expected 4"),
-    ("corner,code,freq_ghz,iip3_dbm\ntt,4,4.0,high\n", "line 2: 'high' is not a finite number"),
-    ("# header only\ncorner,code,freq_ghz,iip3_dbm\n", "holds no row with figures"),
-])
-def test_record_malformed(tmp_path, text, message):
-    path = tmp_path / "model_sweep.csv"
-    path.write_text(text)
-    with pytest.raises(datasheet.DatasheetError, match=message):
-        datasheet.read_record(path, ["code", "freq_ghz", "iip3_dbm"], ["corner"])
-
-
-def test_record_needs_slope_columns(tmp_path):
-    path = tmp_path / "levels_tt.csv"
-    path.write_text("tone_dbm,iip3_dbm\n-30,1.27\n")
-    with pytest.raises(datasheet.DatasheetError, match="no column matching 'slope'"):
-        datasheet.read_record(path, ["tone_dbm", "iip3_dbm"], extra="slope")

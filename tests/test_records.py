@@ -1,3 +1,7 @@
+import hashlib
+import json
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -6,6 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import crossings  # noqa: E402
 import records  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 SPARAM = """sparam ss_hot_bcs: s21_min_db=9.5231, s11_max_db=-10.518, s22_max_db=-7.34, s21_4g_db=12.686, k_min=82.013, b1_min=0.33797
 row s21, met on the schematic: 9.523127 dB (at least 7) at ss_hot_bcs
@@ -100,3 +106,162 @@ def test_worst_over_crossings():
 def test_command_that_cannot_start(tmp_path):
     (code, output), = records.run_all([[str(tmp_path / "absent")]], 1)
     assert code is None and "could not start" in output
+
+
+# SIGN-OFF RUN FOLDERS
+def test_values_read():
+    values = records.read_values(CASES / "values.csv")
+    assert [value["row"] for value in values] == ["s21", "iip3_mismatch", "ripple_sideband", "stability_k"]
+    assert values[2]["where"] == "ss_cold ripple_mhz=200"
+    assert values[2]["value"] == pytest.approx(-50.84292183)
+    assert values[3]["unit"] == ""
+
+
+def test_values_garbled_line():
+    with pytest.raises(records.RecordError, match=r"row 2: not a finite number: '3.47x'"):
+        records.read_values(CASES / "values_garbled.csv")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row,where,value,unit,netlist\ns21,tt,11.3,dB\n", "row 1 has 4 fields, expected 5"),
+    ("row,where,value,unit,netlist\ns21,tt,nan,dB,schematic\n", "not a finite number"),
+    ("row,where,value,unit,netlist\ns21,,11.3,dB,schematic\n", "row 1 is unreadable"),
+    ("row,where,value,unit\ns21,tt,11.3,dB\n", "first line"),
+    ("row,where,value,unit,netlist\n", "holds no figure"),
+])
+def test_values_malformed(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(records.RecordError, match=message):
+        records.read_values(path)
+
+
+def test_values_missing(tmp_path):
+    with pytest.raises(records.RecordError, match="values.csv is missing"):
+        records.read_values(tmp_path / "values.csv")
+
+
+def test_report_without_spec(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"name": "lna", "version": "1.6c", "verdict": "OPEN", "figures": {},
+                                "checks": {}, "inputs": {}}))
+    with pytest.raises(records.RecordError, match="no spec check"):
+        records.read_report(path)
+
+
+def test_run_read():
+    assert records.read_run(CASES / "ci_run.txt") == {"date": "2026-12-25", "commit": "1a2b3c4"}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("date 2026-12-25\n", "no commit line"),
+    ("commit 1a2b3c4\n", "no date line"),
+    ("date 2026-12-25\ncommit: 1a2b3c4\n", "line 2 is not a date or commit line"),
+    ("date 25.12.2026\ncommit 1a2b3c4\n", "line 1 is not a date or commit line"),
+    ("date 2026-12-25\ncommit 1a2b3\n", "line 2 is not a date or commit line"),
+    ("date 2026-12-25\ncommit 1a2b3c4\nhost ci-7\n", "line 3 is not a date or commit line"),
+    ("date 2026-12-25\ncommit 1a2b3c4\n\n", "line 3 is not a date or commit line"),
+    ("date 2026-12-25\ncommit 1a2b3c4\ncommit 5e6f7a8\n", "line 3 repeats the commit"),
+    ("date 2026-13-25\ncommit 1a2b3c4\n", "not a calendar date"),
+])
+def test_run_garbled(tmp_path, text, message):
+    path = tmp_path / "ci_run.txt"
+    path.write_text(text)
+    with pytest.raises(records.RecordError, match=message):
+        records.read_run(path)
+
+
+def test_run_missing(tmp_path):
+    with pytest.raises(records.RecordError, match="ci_run.txt is missing"):
+        records.read_run(tmp_path / "ci_run.txt")
+
+
+def git(repo, *args):
+    identity = ["-c", "user.name=tests", "-c", "user.email=tests@localhost", "-c", "commit.gpgsign=false"]
+    done = subprocess.run(["git", *identity, *args], cwd=repo, capture_output=True, text=True, check=True)
+    return done.stdout.strip()
+
+
+@pytest.fixture
+def repo(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "lna.spice").write_text(".subckt lna rfin rfout vdd vss\n.ends\n")
+    git(tmp_path, "init", "-q")
+    git(tmp_path, "add", "circuits/lna.spice")
+    git(tmp_path, "commit", "-q", "-m", "lna")
+    return tmp_path
+
+
+def report(spice):
+    return {"name": "lna", "inputs": {"circuits/lna.spice": hashlib.sha256(spice).hexdigest(),
+                                      "build/gds/lna_core.gds": "0" * 64}}
+
+
+def test_commit_matches(repo):
+    commit = git(repo, "rev-parse", "--short", "HEAD")
+    found = report((repo / "circuits" / "lna.spice").read_bytes())
+    assert list(records.check_commit([found], commit, "ci_run.txt", repo)) == ["circuits/lna.spice"]
+
+
+def test_commit_with_other_files(repo):
+    commit = git(repo, "rev-parse", "--short", "HEAD")
+    found = report(b".subckt lna rfin rfout vdd vss iref\n.ends\n")
+    message = r"names commit \w+, but the run read other versions of circuits/lna.spice \(lna\)"
+    with pytest.raises(records.RecordError, match=message):
+        records.check_commit([found], commit, "ci_run.txt", repo)
+
+
+def test_commit_unknown(repo):
+    found = report((repo / "circuits" / "lna.spice").read_bytes())
+    with pytest.raises(records.RecordError, match="ci_run.txt names commit 1a2b3c4, which git does not know"):
+        records.check_commit([found], "1a2b3c4", "ci_run.txt", repo)
+
+
+def test_commit_with_no_tracked_input(repo):
+    commit = git(repo, "rev-parse", "--short", "HEAD")
+    found = {"name": "lna", "inputs": {"build/gds/lna_core.gds": "0" * 64}}
+    with pytest.raises(records.RecordError, match="no input of the run is tracked"):
+        records.check_commit([found], commit, "ci_run.txt", repo)
+
+
+# RECORDS OF FIGURES
+def test_figures_set_aside_failed_rows(tmp_path):
+    path = tmp_path / "trim_tt.csv"
+    shutil.copy(records.ROOT / "runs" / "trim_tt.csv", path)
+    with open(path, "a") as handle:
+        handle.write("16,timeout,,,,,,\n")
+    found = records.read_figures(path, ["code", "iip3_dbm"], ["status"])
+    assert len(found["rows"]) == 16
+    assert [row["code"] for row in found["skipped"]] == ["16"]
+    assert found["first"].startswith("# written by scripts/trim.py")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corner,code,freq_ghz\ntt,4,4.0\n", "no column iip3_dbm"),
+    ("corner,code,freq_ghz,iip3_dbm\ntt,4,4.0\n", "row 1 has 3 fields, expected 4"),
+    ("corner,code,freq_ghz,iip3_dbm\ntt,4,4.0,high\n", "row 1, iip3_dbm: not a finite number: 'high'"),
+    ("# header only\ncorner,code,freq_ghz,iip3_dbm\n", "holds no row with figures"),
+])
+def test_figures_malformed(tmp_path, text, message):
+    path = tmp_path / "model_sweep.csv"
+    path.write_text(text)
+    with pytest.raises(records.RecordError, match=message):
+        records.read_figures(path, ["code", "freq_ghz", "iip3_dbm"], ["corner"])
+
+
+def test_figures_need_slope_columns(tmp_path):
+    path = tmp_path / "levels_tt.csv"
+    path.write_text("tone_dbm,iip3_dbm\n-30,1.27\n")
+    with pytest.raises(records.RecordError, match="no column matching 'slope'"):
+        records.read_figures(path, ["tone_dbm", "iip3_dbm"], optional="slope")
+
+
+def test_figures_blank_slope():
+    found = records.read_figures(records.ROOT / "runs" / "levels_tt.csv", ["tone_dbm", "iip3_dbm"], optional="slope")
+    assert found["rows"][0]["im3_slope_db_per_db"] is None
+    assert found["rows"][1]["im3_slope_db_per_db"] == pytest.approx(3.21498)
+
+
+def test_figures_missing(tmp_path):
+    with pytest.raises(records.RecordError, match="spot_tt.csv is missing"):
+        records.read_figures(tmp_path / "spot_tt.csv", ["freq_ghz"])
