@@ -45,7 +45,8 @@ trim: venv
 	$(PYTHON) scripts/trim.py
 
 floor: venv
-	signoff sim $(CONFIG) floor --corner tt --samples 0 | tee runs/floor_tt.txt
+	{ echo "# make floor, $$(date -u +%F) on commit $$(git rev-parse --short HEAD)"; \
+	  signoff sim $(CONFIG) floor --corner tt --samples 0 --out build/floor; } | tee runs/floor_tt.txt
 
 # Records in runs/, made outside CI
 crossings: venv

@@ -37,7 +37,7 @@ DEVICES = {
     "m3": dict(length=0.13, width=10.0, fingers=5, rfmode=1, vds=0.51, vsb=0.44),
     "m4": dict(length=0.13, width=30.0, fingers=15, rfmode=1, vds=0.67, vsb=0.53),
     "m5": dict(length=0.13, width=40.0, fingers=8, rfmode=1, vds=0.44, vsb=0.0),
-    "m6": dict(length=0.13, width=40.0, fingers=8, rfmode=1, vds=0.35, vsb=0.0),   # replica diode, VDS near its VGS
+    "m6": dict(length=0.13, width=40.0, fingers=8, rfmode=0, vds=0.35, vsb=0.0),   # replica diode, VDS near its VGS, DC model
     "m7": dict(length=0.26, width=40.0, fingers=10, rfmode=0, vds=0.53, vsb=0.0),
 }
 MODEL = "sg13_lv_nmos"

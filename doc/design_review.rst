@@ -50,7 +50,10 @@ quoted here come from the runs named in the README and in ``runs/``.
        ``vb_main`` instead. The second circuit fault cuts the CG gate
        decoupling to 6 fF. K stays near 25 with it, because the cascode and
        follower isolate the input, so ``s11`` is the row that catches it.
-     - ``[[fault]]`` entries ``aux_gate_to_vb_main`` (fails ``iip3``) and
+     - ``[[fault]]`` entries ``aux_gate_to_vb_main`` (fails ``aux_weak``,
+       since the aux unit joins M2 in strong inversion with gm/ID near 8; it
+       took IIP3 under -5 dBm as well when it was planted on ``iip3``),
+       ``aux_gate_to_vb_main_model`` (fails ``model_iip3_floor``) and
        ``cg_gate_decoupling_cut`` (fails ``s11``).
    * - R5
      - The kit draws a length offset for each instance, so a single aux/replica
@@ -99,7 +102,8 @@ quoted here come from the runs named in the README and in ``runs/``.
      - Moderate
      - Transients start from the operating point, signal-path time constants
        stay under about 30 ns.
-     - CI time recorded in the README.
+     - CI time recorded in the README and the cost of every run in
+       ``runs/ci_cost.csv`` (see W2).
    * - R12
      - The power table left out the DAC input branch.
      - Moderate
@@ -112,7 +116,8 @@ quoted here come from the runs named in the README and in ``runs/``.
      - A series capacitor and shunt coil between the CG output and Cc2/Cc5
        (ripple trap) short the ripple at the gates.
      - Own rows ``ripple_sideband`` (at most -50 dBc) and ``iip3_ripple``
-       (two-tone with 10 mV on vdd at 30, 50 and 200 MHz) at every corner.
+       (two-tone with 10 mV on vdd at 30, 50 and 200 MHz, two ripple tones a
+       run) at every corner.
    * - S2
      - A delta-VGS/R PTAT share follows T/R with R in rsil, so it moves the
        aux current the wrong way at ff_cold and ss_hot.
@@ -194,3 +199,37 @@ quoted here come from the runs named in the README and in ``runs/``.
        tone gives at each block, and carries no fifth-order term.
      - ``model_iip3`` row at every corner, and ``runs/levels_tt.csv``
        (make levels, make model-sweep) with the IM3 slope.
+   * - W1
+     - ``signoff/lna_core.toml`` listed every block, with ``layout = ""`` for
+       the four that are not drawn, so signoff held ``s21_core`` on the
+       schematic and the configuration could never pass. The ``tool:`` row
+       that stood for it was untrue.
+     - Serious
+     - ``lna_core`` is listed alone with its layout, and the S-parameter deck
+       includes the other four blocks and the inductor model itself. The row
+       is gone from ``signoff/pending``.
+     - CI's last line for ``lna_core`` is SIGNOFF PASS.
+   * - W2
+     - CI ran 103 of its 120 minutes on 8 cores, so a busier or 2-core machine
+       refuses every landing.
+     - Serious
+     - Every deck prints its run time, and ``scripts/ci_cost.py`` sums it by
+       bench, corner and fault. The transients run the trapezoidal rule at
+       8 ps with KLU (``runs/step_check.txt``, levers dropped in
+       ``doc/failures/step_and_settling.md``), the ripple rows take two ripple
+       tones a run, and the aux fault fails ``aux_weak`` on an operating-point
+       bench.
+     - ``runs/ci_cost.csv`` from the clean-clone CI run, at most 30 minutes
+       and 180 core-minutes.
+   * - W6
+     - The datasheet named a temporary folder as its run, and its layout plot
+       might not come from the GDS that the run read.
+     - Moderate
+     - ``.ci/run`` writes the run's date and commit into
+       ``build/signoff/ci_run.txt``. The datasheet names the run by them,
+       checks every tracked input of the run against that commit, and fails
+       unless the GDS that it draws and measures has the digest that the run
+       recorded.
+     - The datasheet's provenance lines, and ``tests/test_records.py`` and
+       ``tests/test_datasheet.py`` (a commit whose files differ, a GDS whose
+       digest differs).

@@ -480,8 +480,11 @@ def spread_label(values):
     if extras and extras[0][0] == "sample":
         return f"{len(values)} samples at {', '.join(corners)}"
     if extras:
-        parameter = extras[0][0].split("=")[0]
-        return f"{len(corners)} corners x {len(values) // len(corners)} `{parameter}`"
+        # Name only the parameters that take more than one value, such as ripple_mhz beside a fixed ripple2_mhz.
+        settings = [dict(item.split("=", 1) for item in extra) for extra in extras]
+        swept = [name for name in settings[0] if len({setting.get(name) for setting in settings}) > 1]
+        label = ", ".join(f"`{name}`" for name in swept or settings[0])
+        return f"{len(corners)} corners x {len(values) // len(corners)} {label}"
     return corners[0] if len(corners) == 1 else f"{len(corners)} corners"
 
 

@@ -104,6 +104,7 @@ On a fresh machine, from the project root:
 | 30 fixed-seed mismatch samples of the two-tone at tt | `make mismatch` |
 | Two-tone at tt at -35, -30 and -25 dBm a tone, with IM3 slopes | `make levels` |
 | Two-tone at tt at 3.1, 4.0 and 4.8 GHz | `make spot` |
+| Two-tone and ripple at tt and ss_hot with the committed step beside the replaced one | `make step-check` |
 | Every bench at the crossings | `make crossings` |
 | Two-tone floor on the passive networks | `make floor` |
 | Core layout into `build/gds/lna_core.gds` | `make layout` |
@@ -113,8 +114,9 @@ On a fresh machine, from the project root:
 | Verilog-A model into `build/model/lna.osdi` | `make model` |
 | Model fitted at every corner, its IIP3 over the band and 16 codes | `make model-sweep` |
 | Datasheet and its plots from `build/signoff` and the records, into `build/datasheet` | `make datasheet` |
+| Core-minutes of every simulation of a sign-off run, into `build/ci_cost.csv` | `.venv/bin/python scripts/ci_cost.py --wall-seconds N` |
 
-The two-tone bench takes four parameters through `--at`: `centre_mhz` (default 4000), `spacing_mhz` (20), `tone_dbm`, the available power of each tone from 50 ohm (-30, which is 20 mV of EMF), and `tran_trtol` (100), the truncation tolerance, which `make levels` raises to 1000 so that the step stays at 4 ps at -25 dBm. For example, `signoff sim signoff/lna.toml twotone --corner tt --samples 0 --at tone_dbm=-35,-25` runs two levels. The deck writes the tones and level that it ran into `tones.txt` in its run folder, and the post measures at those values. Without that file, or with a garbled one, the post fails. The 100 ns window is coherent only while the tones sit on a 10 MHz grid, so keep `centre_mhz` on that grid and `spacing_mhz` at 20.
+The two-tone bench takes three parameters through `--at`: `centre_mhz` (default 4000), `spacing_mhz` (20) and `tone_dbm`, the available power of each tone from 50 ohm (-30, which is 20 mV of EMF). For example, `signoff sim signoff/lna.toml twotone --corner tt --samples 0 --at tone_dbm=-35,-25` runs two levels. The deck writes the tones and level that it ran into `tones.txt` in its run folder, and the post measures at those values. Without that file, or with a garbled one, the post fails. The 100 ns window is coherent only while the tones sit on a 10 MHz grid, so keep `centre_mhz` on that grid and `spacing_mhz` at 20. The ripple bench takes `ripple_mhz` and `ripple2_mhz`, two 10 mV tones on vdd in one run, writes them into `ripples.txt`, and its post refuses a pair whose sidebands fall on each other or on the IM3 products.
 
 The project needs these tools of the machine: ngspice 45 with the kit's OSDI models, OpenVAF for the model, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command of this workplace. `signoff` judges every row of the specification at every corner. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, gdstk) are installed into `.venv` by the Makefile and by `.ci/run`.
 

@@ -8,24 +8,35 @@ Every bench is a plain ngspice deck in `benches/` that includes `circuits/lna.sp
 | `twotone` | transient, 3.99 and 4.01 GHz at -30 dBm each, 100 ns coherent window after 10 ns | `iip3_dbm` (worse of the two IM3 products), `cubic_sign` | `iip3`, `iip3_mismatch`, `iip3_stretch` |
 | `noise` | `.noise`, 3.1 to 4.8 GHz in 50 MHz steps, source resistor at 290 K, load noiseless | `nf_db` (at 4 GHz) | `nf`, `nf_stretch` |
 | `supply` | AC, 10 mV on the vdd pin, 1 to 200 MHz | `rejection_db`, `ripple_mv` | `psr` |
-| `function` | transient, 4 GHz at -30 dBm, 20 ns window after 10 ns | `gain_db`, `power_mw`, `headroom_mv`, `aux_gm_id`, `spur_dbc` | `function_tt`, `function`, `power`, `headroom`, `aux_weak` |
-| `ripple` | the two-tone with 10 mV on vdd at 30, 50 and 200 MHz | `sideband_dbc`, `iip3_dbm` | `ripple_sideband`, `iip3_ripple` |
+| `function` | transient, 4 GHz at -30 dBm, 20 ns window after 10 ns | `gain_db`, `power_mw`, `headroom_mv`, `spur_dbc` | `function_tt`, `function`, `power`, `headroom` |
+| `op` | operating point of the whole LNA | `aux_gm_id`, `aux_unit_ua` | `aux_weak` |
+| `ripple` | the two-tone with two 10 mV ripple tones on vdd, 30 and 200 MHz in one run and 50 and 200 MHz in the other | `sideband_dbc` (worst of both ripple tones), `sideband_30mhz_dbc` and the like, `iip3_dbm` | `ripple_sideband`, `iip3_ripple` |
 | `floor` | the two-tone on the passive networks alone | IM3 of the method | none (`make floor`) |
 | `bias_dc` | operating points of the bias block and DAC over all 16 codes | currents, DNL, saturation margins | none (`doc/bias.md`) |
 | `model` | command: block runs, model fit, the model's `sparam`, `noise` and `twotone`, and the transistors' `twotone` | `iip3_error_db`, the model's and the transistors' IIP3, S21, S11, S22 and NF | `model_iip3` |
 | `modelfit` | command: block runs, model fit and the model's own benches | the same without the transistors' two-tone | `model_iip3_floor` (own row) |
 
-The two model benches are one script, `python3 -m model.bench`, which includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in its block decks (`benches/model_*.sp`) and swaps `circuits/lna.spice` for the Verilog-A wrapper to run the model through the same `sparam`, `noise` and `twotone` decks. Each step runs in its own folder under the bench's run folder. The model's two-tone runs at `tran_trtol=1e7`, because truncation error of its internal states would otherwise cut the 4 ps step. doc/model.md gives the fit.
+The two model benches are one script, `python3 -m model.bench`, which includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in its block decks (`benches/model_*.sp`) and swaps `circuits/lna.spice` for the Verilog-A wrapper to run the model through the same `sparam`, `noise` and `twotone` decks. Each step runs in its own folder under the bench's run folder. doc/model.md gives the fit.
 
-Transients start from the operating point. The headroom figure is the least value over the window of vds - vdsat for M1, M2, M3, M4, M5 and M7, with vdsat taken from the operating point. The core is simulated as Magic's flat netlist, whose devices are single fingers with new names, so the bench reads vdsat and gm/ID of M2, M3 and one aux unit from copies of them that ideal behavioural sources drive with the core's node voltages. The copies load nothing in the LNA. The spur figure is the largest line of the output spectrum that is neither DC nor a harmonic of 4 GHz.
+Transients start from the operating point. The headroom figure is the least value over the window of vds - vdsat for M1, M2, M3, M4, M5 and M7, with vdsat taken from the operating point. The core is simulated as Magic's flat netlist, whose devices are single fingers with new names, so the `function` and `op` benches read vdsat and gm/ID of M2, M3 and one aux unit from copies of them that ideal behavioural sources drive with the core's node voltages. The copies load nothing in the LNA. The spur figure is the largest line of the output spectrum that is neither DC nor a harmonic of 4 GHz.
 
 ## Two-tone method
 
-IM3 sits 52 to 70 dB under the tones, so the two-tone runs at reltol 1e-5 with the step held at 4 ps. The deck raises trtol to 100 so that truncation error never cuts the step, and the measurement refuses any window whose grid is not uniform. ngspice still lands on tstop with one short step, and that end point is dropped, never interpolated. We checked the method in three runs of 2026-12-23 at tt, all recorded in `runs/`:
+IM3 sits 52 to 70 dB under the tones, so the two-tone runs at reltol 1e-5 on a uniform 8 ps grid. The deck integrates with the trapezoidal rule and raises trtol to 1e7, so that truncation error never cuts the step, and the measurement refuses any window whose grid is not uniform. ngspice still lands on tstop with one short step, and that end point is dropped, never interpolated. KLU factors the matrix, which with the extracted core holds about 12,000 equations. The ripple, function, floor and model block decks use the same settings, and `.noise` keeps the default solver, because KLU breaks it.
 
-- On the LNA's own passive networks (`make floor`, `runs/floor_tt.txt`) the IM3 of the method is near -200 dBc, far under the -55 to -70 dBc that the LNA makes. The floor run was repeated on 2026-12-24 with the present R1, Cout and Lout (-199.5 dBc).
-- Halving the step to 2 ps moved the LNA's IIP3 by 0.016 dB (`runs/step_check.txt`). This check was made on the circuit of 2026-12-23 and was not repeated on the present one.
-- At reltol 1e-6, Newton failures cut the step, and the measurement refused the grid, as it must.
+The step was chosen from `make step-check` (`runs/step_check.txt`), which reruns the composed decks at tt and ss_hot with only the step and integration lines changed:
+
+- IIP3 moved from 1.266 to 1.227 dBm at tt and from -3.760 to -3.784 dBm at ss_hot against the replaced 4 ps Gear deck, at most 0.039 dB. A 2 ps trapezoidal run gives 1.162 and -3.728 dBm, so the 8 ps step sits 0.07 and 0.06 dB from it, and the replaced deck sat 0.10 and 0.03 dB from it.
+- The largest ripple sideband moved by at most 0.034 dB. With two ripple tones in one run, IIP3 under ripple reads up to 0.07 dB lower at tt than with one tone at 4 ps, because both tones now act together.
+- The run times in the record were taken while a whole sign-off ran on the same cores, so they compare only roughly. Run alone, a two-tone on the extracted core takes about 3 minutes of one core, against about 10 before.
+
+Two other settings were tried and dropped (`doc/failures/step_and_settling.md`). Gear at 8 ps damps the tones and read IIP3 0.55 dB high at tt. Cutting the settling time from 10 to 5 ns moved the lower IM3 product by 0.12 dB, so the window still starts at 10 ns.
+
+On the LNA's own passive networks (`make floor`, `runs/floor_tt.txt` of 2026-12-25) the IM3 of the method is -207.7 dBc at 8 ps, far under the -55 to -70 dBc that the LNA makes.
+
+## Cost
+
+Every deck ends with `rusage all`, so each ngspice run prints its elapsed time into its `run.log`. Each run is one thread, so that time is the time the run holds one core. `scripts/ci_cost.py` reads every run folder of a sign-off run, including those of the planted faults, and writes the core-minutes of each bench at each corner and sample into a CSV, named by the run's date and commit from `build/signoff/ci_run.txt`. A run folder whose log holds no time is an error of the script. `.ci/run` writes `build/ci_cost.csv`, and the copy from the last clean-clone run is `runs/ci_cost.csv`.
 
 ## Crossings
 
@@ -41,3 +52,5 @@ The crossings that the specification's ranges allow are run outside CI by `make 
 | `make mismatch` | `runs/mismatch_tt.csv`, `runs/mismatch_tt.txt` | two-tone at tt over 30 fixed-seed mismatch samples |
 | `make crossings` | `runs/crossings.txt` | every bench but `ripple` and `floor` at each crossing |
 | `make floor` | `runs/floor_tt.txt` | IM3 of the method on the passive networks |
+| `make step-check` | `runs/step_check.txt` | two-tone and ripple at tt and ss_hot with the committed step beside the replaced one and a finer one |
+| `.ci/run` | `runs/ci_cost.csv` | core-minutes of every simulation of the sign-off, copied from the last clean-clone run |

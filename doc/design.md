@@ -18,7 +18,7 @@ The LNA is a common-gate input stage, a cascode gain stage linearised by derivat
 | | R2 + L2 | 39 ohm, 3.7 nH | | shunt-peaked load |
 | `lna_core` | M2 | 120 um, 12 RF devices | 4 mA | main device in strong inversion, gm3 < 0 |
 | | M5 | 8 units of 40 um | about 15 uA each | aux device in weak inversion (gm/ID 25), gm3 > 0 |
-| | M6 | 8 units of 40 um | the DAC current, 31 + 13.3 uA a code at tt | replica of M5, diode-connected |
+| | M6 | 8 units of 40 um | the DAC current, 31 + 13.3 uA a code at tt | replica of M5, diode-connected, on the kit's DC model (rfmode 0) since it sits at DC |
 | | M3 | 160 um, 16 RF devices | 4.1 mA | cascode, wide for a low VGS at 1.08 V |
 | `buffer` | Cc4, Rg | 9.4 pF, 10 kohm | | follower gate coupled from the gain stage, biased at vdd |
 | | M4 | 720 um, 24 RF devices | 17.6 mA | follower |
