@@ -1,4 +1,7 @@
 PYTHON ?= .venv/bin/python
+# Python 3.11, where the machine has it: its wheels install in seconds, while on 3.13
+# a package builds from source and took 10 minutes of a CI run.
+VENV_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 CONFIG := signoff/lna.toml
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
@@ -9,7 +12,7 @@ all: budget test
 venv: .venv/.installed
 
 .venv/.installed: requirements.txt
-	python3 -m venv .venv
+	$(VENV_PYTHON) -m venv .venv
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 

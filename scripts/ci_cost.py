@@ -11,7 +11,8 @@ import records  # noqa: E402
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 CORE_MINUTES = 180
 WALL_MINUTES = 30
-COLUMNS = ["config", "group", "bench", "where", "runs", "core_minutes"]
+COLUMNS = ["config", "group", "bench", "where", "runs", "core_minutes", "fault_row", "fault_value", "caught"]
+PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
 # RUN TIMES
@@ -37,20 +38,53 @@ def bench_runs(spec):
     return found
 
 
+# FAULTED FIGURES
+def fault_rows(config):
+    """{fault name: (row, figure name, min, max)} for each fault that fails a spec row."""
+    found = {}
+    settings = records.load_config(f"signoff/{config}.toml")
+    specs = {spec["name"]: spec for spec in settings["spec"]}
+    for fault in settings["fault"]:
+        check, _, row = fault.get("fails", "").partition(":")
+        if check != "spec":
+            continue
+        if row not in specs:
+            raise records.RecordError(f"fault {fault['name']} fails row {row}, which signoff/{config}.toml lacks")
+        spec = specs[row]
+        found[fault["name"]] = (row, spec["figure"].split(".", 1)[1], spec.get("min"), spec.get("max"))
+    return found
+
+
+def printed(folder, name):
+    # The deck's log, the post's or the command's, whichever printed the figure
+    values = [value for log in ("run.log", "post.log", "command.log") if (folder / log).is_file()
+              for key, value in PRINTED.findall(records.read_text(folder / log)) if key == name]
+    if not values:
+        raise records.RecordError(f"{folder} printed no {name}")
+    return records.number(values[-1])
+
+
 def collect(signoff):
     rows = []
     configs = sorted(path.parent for path in signoff.glob("*/report.json"))
     if not configs:
         raise records.RecordError(f"{signoff} holds no configuration with a report.json")
     for config in configs:
-        groups = [("spec", config / "spec")]
-        groups += [(f"fault {fault.name}", fault / "run" / "spec") for fault in sorted((config / "faults").glob("*"))]
-        for group, spec in groups:
+        faulted = fault_rows(config.name)
+        groups = [("spec", None, config / "spec")]
+        groups += [(f"fault {fault.name}", fault.name, fault / "run" / "spec") for fault in sorted((config / "faults").glob("*"))]
+        for group, fault, spec in groups:
             if not spec.is_dir():
                 continue
             for (bench, where), times in sorted(bench_runs(spec).items()):
-                rows.append({"config": config.name, "group": group, "bench": bench, "where": where,
-                             "runs": len(times), "core_minutes": sum(times) / 60})
+                row = {"config": config.name, "group": group, "bench": bench, "where": where,
+                       "runs": len(times), "core_minutes": sum(times) / 60, "fault_row": "", "fault_value": "", "caught": ""}
+                if fault in faulted:
+                    name, figure, low, high = faulted[fault]
+                    value = printed(spec / bench / where, figure)
+                    outside = (low is not None and value < low) or (high is not None and value > high)
+                    row.update(fault_row=name, fault_value=value, caught="yes" if outside else "no")
+                rows.append(row)
     if not rows:
         raise records.RecordError(f"{signoff} holds no simulation run")
     return rows
@@ -88,7 +122,7 @@ def main(argv=None):
         f"CI wall time {wall:.1f} minutes against {WALL_MINUTES}",
     ]
     try:
-        records.write_csv(args.out, comments, COLUMNS, rows)
+        records.write_csv(args.out, comments, COLUMNS, rows, blank_ok=("fault_row", "fault_value", "caught"))
     except records.RecordError as error:
         print(f"ci_cost: {error}", file=sys.stderr)
         return 1

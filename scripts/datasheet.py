@@ -3,7 +3,6 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -18,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 from layout import rules  # noqa: E402
 from measure import common  # noqa: E402
-from records import (NUMBER, RecordError, check_commit, markdown_table, read_crossings, read_figures,  # noqa: E402
+from records import (NUMBER, RecordError, check_commit, load_config, markdown_table, read_crossings, read_figures,  # noqa: E402
                      read_json, read_report, read_run, read_text, read_values, sha256, today, tree_state, trim_code)
 from results_table import limit  # noqa: E402
 
@@ -70,21 +69,6 @@ def run_name(data):
 # READING
 def finite(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
-def load_config(name):
-    try:
-        data = tomllib.loads(read_text(ROOT / name))
-    except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"{name}: {error}") from None
-    included = data.get("include", [])
-    merged = {"corner": [], "spec": [], "bench": []}
-    for other in [included] if isinstance(included, str) else included:
-        for key, items in load_config(other).items():
-            merged[key] += items
-    for key in merged:
-        merged[key] += data.get(key, [])
-    return merged
 
 
 def row_verdicts(report, path):

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
@@ -243,6 +244,21 @@ def read_figures(path, numeric, text=(), optional=None):
 
 
 # SIGN-OFF RUN FOLDERS
+def load_config(name):
+    try:
+        data = tomllib.loads(read_text(ROOT / name))
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{name}: {error}") from None
+    included = data.get("include", [])
+    merged = {"corner": [], "spec": [], "bench": [], "fault": []}
+    for other in [included] if isinstance(included, str) else included:
+        for key, items in load_config(other).items():
+            merged[key] += items
+    for key in merged:
+        merged[key] += data.get(key, [])
+    return merged
+
+
 def read_text(path):
     try:
         return Path(path).read_text()

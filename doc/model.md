@@ -27,7 +27,7 @@ The `model` bench (`python3 -m model.bench --compare`) fits the parameters at ea
 - S-parameters and `.noise` of the whole LNA (`benches/sparam.sp`, `benches/noise.sp`) give the port networks, the band poles and the input noise at 4 GHz. The port networks are fitted from 3.1 to 4.8 GHz. The pole pairs are fitted to the open-circuit gain from 1 to 12 GHz, with points outside the band at a hundredth of the weight, each centre between 1.55 and 9.6 GHz and each Q between 0.3 and 5. Fitted on the band alone they had put a pair of Q 687 at 1.06 GHz (doc/failures/model_pole_peak.md).
 - The operating point over the 16 codes (`benches/model_dc.sp`) gives the DAC's replica current, the supply current and the reference voltage.
 - The LNA is split at the CG output (`benches/model_blocks.inc`). `benches/model_port.sp` gives the CG's open-circuit gain and output impedance, and the input admittance of the gain stage with the buffer. Both are fitted as a parallel R, L and C.
-- `benches/model_cg.sp` drives the CG at -30 dBm a tone into the gain stage's linear admittance, and `benches/model_gain.sp` drives the gain stage and buffer from the CG's Norton source at the level that -30 dBm a tone gives there, at codes 0, 4 and 15. Both use tones at 3.95 and 4.05 GHz and a 20 ns window.
+- `benches/model_cg.sp` drives the CG at -30 dBm a tone into the gain stage's linear admittance, and `benches/model_gain.sp` drives the gain stage and buffer from the CG's Norton source at the level that -30 dBm a tone gives there, at codes 0, 4 and 15. Both use tones at 3.95 and 4.05 GHz, a 20 ns window and the two-tone's fixed 8 ps trapezoidal step. Against the 4 ps Gear step that they had before, the cubic moved by under 1 % and the model's IIP3 by at most 0.044 dB at tt and ss_hot, while the bench took about 6 minutes a corner instead of about 23 (`runs/model_step_check.txt`).
 - Each block gives a complex cubic for each IM3 product, referred to its drive. The CG's cubic and the gain stage's, scaled by the square of the CG's open-circuit gain, add as phasors. The sum is carried along a line from the block products (3.85 and 4.15 GHz) to the products of the 3.99 and 4.01 GHz tones (doc/failures/model_tone_spacing.md), and the worse side is fitted against the replica current with a quadratic through the three codes.
 
 The cubic is taken at the specified level of -30 dBm a tone, so the fifth-order terms that show there (V5) are folded into it. The model holds no fifth-order term, so its IM3 slope is 3 at every level, while the transistors' steepens above -30 dBm (`runs/levels_tt.csv`).
