@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice before design work, by reviewers who had only the
 requirements and the plan, and the whole LNA was reviewed again on its
-schematic at every corner (V1 to V5). Each finding below was worked as a
+schematic at every corner (V1 to V5), and again with its core extracted
+(W1 to W10, of which W1, W2 and W6 are built here and the rest stand in
+``signoff/pending``). Each finding below was worked as a
 concrete case and the design was fixed where it held. The last column names the
 test or run that covers it, or says that the part is not built yet. Figures
 quoted here come from the runs named in the README and in ``runs/``.
@@ -208,7 +210,8 @@ quoted here come from the runs named in the README and in ``runs/``.
      - ``lna_core`` is listed alone with its layout, and the S-parameter deck
        includes the other four blocks and the inductor model itself. The row
        is gone from ``signoff/pending``.
-     - CI's last line for ``lna_core`` is SIGNOFF PASS.
+     - CI's last line for ``lna_core`` is SIGNOFF PASS (clean-clone run of
+       2026-12-25 on commit 8e4fcb4).
    * - W2
      - CI ran 103 of its 120 minutes on 8 cores, so a busier or 2-core machine
        refuses every landing.
@@ -220,7 +223,8 @@ quoted here come from the runs named in the README and in ``runs/``.
        tones a run, and the aux fault fails ``aux_weak`` on an operating-point
        bench.
      - ``runs/ci_cost.csv`` from the clean-clone CI run, at most 30 minutes
-       and 180 core-minutes.
+       and 180 core-minutes (19.6 minutes and 100.6 core-minutes in the run
+       of 2026-12-25 on commit 8e4fcb4).
    * - W6
      - The datasheet named a temporary folder as its run, and its layout plot
        might not come from the GDS that the run read.

@@ -45,34 +45,30 @@ The part works from 1.08 to 1.32 V and from -20 to 85 C. Every row is judged at 
 
 ## Specification
 
-The figures come from the sign-off run in `/tmp/ci/main/build/signoff` (lna PASS, lna_core OPEN, signoff 1.6c), at trim code 4. Least and greatest are taken over every corner, mismatch sample and swept parameter of the row. The netlist column says whether the figure is taken with the core (M2, M3, M5, M6) extracted by Magic and the other blocks on their schematics, on the schematic alone, or on the Verilog-A model.
+The figures come from the sign-off run of 2026-12-25 on commit 8e4fcb4 (lna PASS, lna_core PASS, signoff 1.6c), at trim code 4. Least and greatest are taken over every corner, mismatch sample and swept parameter of the row. The netlist column says whether the figure is taken with the core (M2, M3, M5, M6) extracted by Magic and the other blocks on their schematics, on the schematic alone, or on the Verilog-A model.
 
 | Row | What | Limit | Least | Greatest | Over | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
 | `s21` | S21, least from 3.1 to 4.8 GHz (extracted core) | >= 7 dB | 9.44 | 12.64 | 5 corners | core extracted | met |
-| `iip3` | IIP3, two tones at 3.99 and 4.01 GHz of -30 dBm each, 50 ohm source (extracted core) | >= -5 dBm | -3.76 | 1.27 | 5 corners | core extracted | met |
-| `iip3_mismatch` | IIP3 in each mismatch sample at typical (extracted core) | >= -5 dBm | -2.29 | 8.27 | 8 samples at tt | core extracted | met |
+| `iip3` | IIP3, two tones at 3.99 and 4.01 GHz of -30 dBm each, 50 ohm source (extracted core) | >= -5 dBm | -3.78 | 1.23 | 5 corners | core extracted | met |
+| `iip3_mismatch` | IIP3 in each mismatch sample at typical (extracted core) | >= -5 dBm | -2.31 | 8.47 | 8 samples at tt | core extracted | met |
 | `nf` | noise figure at 4 GHz from .noise, 290 K source | <= 5 dB | 3.47 | 4.77 | 5 corners | core extracted | met |
 | `s11` | S11, greatest from 3.1 to 4.8 GHz | <= -8 dB | -10.47 | -9.38 | 5 corners | core extracted | met |
 | `psr` | supply rejection, 10 mV tone on VDD from 1 to 200 MHz against the 50 ohm load | >= 25 dB | 28.03 | 29.74 | 5 corners | core extracted | met |
 | `power` | supply power, from a transient | <= 32 mW | 31.30 | 31.30 | tt | core extracted | met |
-| `model_iip3` | Verilog-A model IIP3 against the transistors at 4 GHz | <= 1.5 dB | 0.27 | 0.79 | 5 corners | model | met |
-| `function_tt` | whole LNA in transient, 4 GHz tone through 50 ohm, gain to the 50 ohm load | >= 7 dB | 16.06 | 16.06 | tt | core extracted | met |
-| `function` | whole LNA in transient at every corner | >= 7 dB | 13.68 | 17.40 | 5 corners | core extracted | met |
+| `model_iip3` | Verilog-A model IIP3 against the transistors at 4 GHz | <= 1.5 dB | 0.27 | 0.80 | 5 corners | model | met |
+| `function_tt` | whole LNA in transient, 4 GHz tone through 50 ohm, gain to the 50 ohm load | >= 7 dB | 16.08 | 16.08 | tt | core extracted | met |
+| `function` | whole LNA in transient at every corner | >= 7 dB | 13.70 | 17.41 | 5 corners | core extracted | met |
 | `stability_k` | Rollett factor K, least from 0.1 to 20 GHz | >= 1 | 35.78 | 56.72 | 5 corners | core extracted | met |
 | `stability_b1` | stability measure B1, least from 0.1 to 20 GHz | >= 0 | 0.30 | 0.32 | 5 corners | core extracted | met |
-| `iip3_stretch` | IIP3 at typical (extracted core) | >= 3 dBm (stretch) | 1.27 | 1.27 | tt | core extracted | missed |
+| `iip3_stretch` | IIP3 at typical (extracted core) | >= 3 dBm (stretch) | 1.23 | 1.23 | tt | core extracted | missed |
 | `nf_stretch` | noise figure at typical | <= 4 dB (stretch) | 3.89 | 3.89 | tt | core extracted | met |
-| `headroom` | least vds - vdsat of M1, M2, M3, M4, M5 and M7 over the 4 GHz transient | >= 50 mV | 85.98 | 272.46 | 5 corners | core extracted | met |
+| `headroom` | least vds - vdsat of M1, M2, M3, M4, M5 and M7 over the 4 GHz transient | >= 50 mV | 85.93 | 272.25 | 5 corners | core extracted | met |
 | `aux_weak` | gm/ID of one aux unit at the operating point, which holds M5 in weak inversion | >= 20 1/V | 24.70 | 33.23 | 5 corners | core extracted | met |
-| `ripple_sideband` | largest sideband of the 3.99 and 4.01 GHz tones with 10 mV on vdd | <= -50 dBc | -53.83 | -50.84 | 5 corners x 3 `ripple_mhz` | core extracted | met |
-| `iip3_ripple` | IIP3 with 10 mV on vdd | >= -5 dBm | -3.80 | 1.23 | 5 corners x 3 `ripple_mhz` | core extracted | met |
-| `model_iip3_floor` | IIP3 of the model fitted from block runs, at 4 GHz and the committed code | >= -5 dBm | -4.24 | 0.63 | 5 corners | model | met |
-| `s21_core` (lna_core) | S21, least from 3.1 to 4.8 GHz, with the core drawn and extracted and the other blocks on their schematics | >= 7 dB | 9.44 | 12.64 | 4 corners | core extracted | open |
-
-Rows not met in this run:
-
-- `s21_core` (lna_core), open: cg_stage, buffer, trim_dac, bias has no layout yet; met on the schematic. Pending: tool: signoff fails every row of an analog configuration whose bench holds a cell with layout = "" ("has no layout yet; met on the schematic"), although the figure is taken on the extracted lna_core and the other four blocks are never drawn (their inductors lie outside the layout); the figure itself is printed by the same run, and the lna run takes s21 on the extracted core at every corner
+| `ripple_sideband` | largest sideband of the 3.99 and 4.01 GHz tones with two 10 mV ripple tones on vdd | <= -50 dBc | -52.08 | -50.82 | 5 corners x 2 `ripple_mhz` | core extracted | met |
+| `iip3_ripple` | IIP3 with two 10 mV ripple tones on vdd | >= -5 dBm | -3.83 | 1.09 | 5 corners x 2 `ripple_mhz` | core extracted | met |
+| `model_iip3_floor` | IIP3 of the model fitted from block runs, at 4 GHz and the committed code | >= -5 dBm | -4.27 | 0.59 | 5 corners | model | met |
+| `s21_core` (lna_core) | S21, least from 3.1 to 4.8 GHz, with the core drawn and extracted and the other blocks on their schematics | >= 7 dB | 9.44 | 12.64 | 4 corners | core extracted | met |
 
 ## Curves
 
@@ -165,7 +161,7 @@ Only the core (M2, M3, M5 and M6) is drawn. The cell is 45.5 x 29.3 um with its 
 |---|---|---|
 | KLayout DRC | pass | no violation |
 | netgen LVS | pass | 18 devices and 6 ports match |
-| Magic extraction | pass | 276.7 fF and 0 resistors of wiring in build/signoff/lna_core/netlists/lna_core.spice |
+| Magic extraction | pass | 276.7 fF and 0 resistors of wiring in the run's lna_core.spice |
 
 The two rule measurements of `layout/rules.py` on the same GDS:
 
@@ -178,7 +174,6 @@ The two rule measurements of `layout/rules.py` on the same GDS:
 
 The rules M1.f, M2.f, M3.f, M4.e, M4.f, M5.e, M5.f, TM2.bR find no line wide enough to measure.
 Extraction found 276.7 fF of wiring capacitance.
-Note that `/tmp/ci/main/build/gds/lna_core.gds` is not the GDS that the sign-off run read, so the plot and the rule figures may differ from the run's layout.
 
 ## Behavioural model
 
@@ -186,42 +181,42 @@ The Verilog-A model is fitted at every corner to the transistor benches at code 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
-| IIP3 (dBm), model | 0.63 | -4.00 | -4.24 | -0.01 | -2.68 |
-| IIP3 (dBm), transistors | 1.27 | -3.62 | -3.76 | 0.26 | -1.88 |
+| IIP3 (dBm), model | 0.59 | -4.03 | -4.27 | -0.04 | -2.70 |
+| IIP3 (dBm), transistors | 1.23 | -3.64 | -3.78 | 0.24 | -1.90 |
 | S21 (dB), model | 11.39 | 10.96 | 9.48 | 12.69 | 9.92 |
-| S21 (dB), transistors | 11.33 | 10.89 | 9.44 | 12.64 | 9.93 |
+| S21 (dB), transistors | 11.34 | 10.89 | 9.44 | 12.64 | 9.93 |
 | NF (dB), model | 3.90 | 3.49 | 4.40 | 3.56 | 4.77 |
 | NF (dB), transistors | 3.89 | 3.47 | 4.39 | 3.55 | 4.77 |
-| IIP3 error (dB) | 0.63 | 0.38 | 0.48 | 0.27 | 0.79 |
+| IIP3 error (dB) | 0.64 | 0.38 | 0.48 | 0.27 | 0.80 |
 
 Fitted parameters, SI units:
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
-| `rin_series` | 26.24 | 25.89 | 25.9 | 26.71 | 28.8 |
+| `rin_series` | 26.23 | 25.89 | 25.9 | 26.71 | 28.8 |
 | `rin_shunt` | 11.74 | 10.67 | 13.19 | 10.06 | 12.93 |
 | `lin_shunt` | 6.83e-11 | 6.424e-11 | 7.794e-11 | 5.608e-11 | 7.086e-11 |
 | `cin_shunt` | 2.026e-11 | 2.182e-11 | 1.777e-11 | 2.452e-11 | 1.888e-11 |
 | `rout_series` | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
 | `rout_shunt` | 19.92 | 18.06 | 18.82 | 22.03 | 22.32 |
-| `lout_shunt` | 2.53e-08 | 1.317e-08 | 1.767e+74 | 5.68e-09 | 2.861e+06 |
+| `lout_shunt` | 2.531e-08 | 1.317e-08 | 6.259e+08 | 5.68e-09 | 4.592e+26 |
 | `cout_shunt` | 1.578e-12 | 1.64e-12 | 1.425e-12 | 1.819e-12 | 1.409e-12 |
 | `gain` | 17.38 | 16.79 | 15.31 | 21.96 | 12.93 |
-| `f_low` | 2.362e+09 | 2.527e+09 | 1.889e+09 | 2.583e+09 | 2.393e+09 |
+| `f_low` | 2.362e+09 | 2.527e+09 | 1.89e+09 | 2.583e+09 | 2.393e+09 |
 | `q_low` | 1.262 | 1.352 | 1.001 | 1.677 | 1.251 |
 | `f_high` | 4.101e+09 | 4.078e+09 | 4.11e+09 | 4.105e+09 | 4.168e+09 |
 | `q_high` | 2.684 | 2.822 | 2.791 | 2.564 | 2.623 |
-| `k3_real0` | -54.81 | -93.03 | -95.22 | -31.71 | -69.6 |
-| `k3_real1` | 6.1e+05 | 9.567e+05 | 6.953e+05 | 3.953e+05 | 5.514e+05 |
-| `k3_real2` | -1.922e+09 | -3.188e+09 | -2.105e+09 | -1.43e+09 | -1.664e+09 |
-| `k3_quad0` | 6.937 | -3.25 | 10.68 | -4.124 | 4.518 |
-| `k3_quad1` | -2.417e+05 | -5.816e+05 | -2.286e+05 | -2.334e+05 | -1.295e+05 |
-| `k3_quad2` | 7.246e+08 | 2.159e+09 | 6.957e+08 | 7.423e+08 | 3.9e+08 |
+| `k3_real0` | -55.08 | -93.44 | -95.62 | -31.89 | -69.87 |
+| `k3_real1` | 6.113e+05 | 9.587e+05 | 6.971e+05 | 3.958e+05 | 5.528e+05 |
+| `k3_real2` | -1.927e+09 | -3.195e+09 | -2.111e+09 | -1.433e+09 | -1.669e+09 |
+| `k3_quad0` | 6.986 | -3.241 | 10.77 | -4.142 | 4.557 |
+| `k3_quad1` | -2.428e+05 | -5.838e+05 | -2.298e+05 | -2.342e+05 | -1.302e+05 |
+| `k3_quad2` | 7.281e+08 | 2.168e+09 | 6.996e+08 | 7.453e+08 | 3.921e+08 |
 | `irep_base` | 2.272e-05 | 1.936e-05 | 2.125e-05 | 2.457e-05 | 2.125e-05 |
 | `irep_step` | 1.731e-05 | 1.485e-05 | 1.544e-05 | 1.931e-05 | 1.544e-05 |
 | `noise_density` | 1.766e-19 | 1.454e-19 | 2.214e-19 | 1.471e-19 | 2.621e-19 |
 | `idd_base` | 0.02576 | 0.02381 | 0.02432 | 0.02702 | 0.02387 |
-| `idd_step` | 4.465e-05 | 3.428e-05 | 3.687e-05 | 5.345e-05 | 3.726e-05 |
+| `idd_step` | 4.466e-05 | 3.428e-05 | 3.687e-05 | 5.345e-05 | 3.726e-05 |
 | `riref` | 4697 | 5465 | 5005 | 4355 | 5005 |
 
 ## Assumptions
@@ -233,14 +228,14 @@ Fitted parameters, SI units:
 
 ## Source of this datasheet
 
-Written by `scripts/datasheet.py` on 2026-12-24 23:30 UTC from `/tmp/ci/main/build/signoff`, tree: commit e2a001b, no uncommitted change in circuits, benches, measure or signoff.
+Written by `scripts/datasheet.py` on 2026-12-25 08:15 UTC from the sign-off run of 2026-12-25 on commit 8e4fcb4, tree: commit 8e4fcb4, no uncommitted change in circuits, benches, measure or signoff.
 
 Verdicts of the run:
 
 - `lna`: PASS (signoff 1.6c; lock pass, spec pass, faults pass)
-- `lna_core`: OPEN (signoff 1.6c; lock pass, drc pass, lvs pass, pex pass, spec open, faults pass)
+- `lna_core`: PASS (signoff 1.6c; lock pass, drc pass, lvs pass, pex pass, spec pass, faults pass)
 
-These inputs of the run differ from the tree: `build/gds/lna_core.gds`.
+The 20 inputs of the run that git tracks are those of commit 8e4fcb4, and each matches the tree. The layout figures come from the GDS that the run read.
 
 Records read:
 

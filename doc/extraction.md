@@ -1,6 +1,6 @@
 # What extraction moved
 
-The core is simulated as the flat netlist that Magic extracts from `build/gds/lna_core.gds` (capacitance only), with the other four blocks on their schematics. The schematic of the core carries no wire loads any more. Magic's netlist has every finger as its own device, 276 in all, and 277 fF of wiring capacitance, most of it on `mid` (142 fF), `rep` (104 fF) and `g_aux` (65 fF).
+The core is simulated as the flat netlist that Magic extracts from `build/gds/lna_core.gds` (capacitance only), with the other four blocks on their schematics. The schematic of the core carries no wire loads any more. Magic's netlist has every finger as its own device, 276 in all (signoff gives the 204 fingers of M2, M3 and M5 the RF model, and the 64 replica fingers and 8 dummies the DC model, as in the schematic), and 277 fF of wiring capacitance, most of it on `mid` (142 fF), `rep` (104 fF) and `g_aux` (65 fF).
 
 ## Figures
 
