@@ -12,7 +12,6 @@ ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([-+0-9.eE]+)\s*$", re.
 CORE_MINUTES = 180
 WALL_MINUTES = 30
 COLUMNS = ["config", "group", "bench", "where", "runs", "core_minutes", "fault_row", "fault_value", "caught"]
-PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
 # RUN TIMES
@@ -58,7 +57,7 @@ def fault_rows(config):
 def printed(folder, name):
     # The deck's log, the post's or the command's, whichever printed the figure
     values = [value for log in ("run.log", "post.log", "command.log") if (folder / log).is_file()
-              for key, value in PRINTED.findall(records.read_text(folder / log)) if key == name]
+              for key, value in records.PRINTED.findall(records.read_text(folder / log)) if key == name]
     if not values:
         raise records.RecordError(f"{folder} printed no {name}")
     return records.number(values[-1])

@@ -18,7 +18,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 from layout import rules  # noqa: E402
 from measure import common  # noqa: E402
 from records import (NUMBER, RecordError, check_commit, load_config, markdown_table, read_crossings, read_figures,  # noqa: E402
-                     read_json, read_report, read_run, read_text, read_values, sha256, today, tree_state, trim_code)
+                     read_json, read_report, read_run, read_text, read_values, sha256, slug, today, tree_state, trim_code)
 from results_table import limit  # noqa: E402
 
 CONFIGS = {"lna": "signoff/lna.toml", "lna_core": "signoff/lna_core.toml"}
@@ -56,10 +56,6 @@ def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |" for row in rows]
     return "\n".join(lines)
-
-
-def slug(where):
-    return re.sub(r"[ =]", "_", where.strip())
 
 
 def run_name(data):

@@ -20,6 +20,7 @@ VERDICT = re.compile(
     rf"(?: (?P<unit>\S+))? \(at (?P<bound>least|most) (?P<limit>{NUMBER})\) at (?P<where>.+)$"
 )
 UNMEASURED = re.compile(r"row (?P<row>\w+), not measured: (?P<reason>.+)$")
+PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)  # a figure as a deck, post or command prints it
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 RUN_KEYS = {"date": r"[0-9]{4}-[0-9]{2}-[0-9]{2}", "commit": r"[0-9a-fA-F]{7,40}"}
 
@@ -132,7 +133,12 @@ def check_core_extracted(output):
 
 
 def printed_figures(text):
-    return {name: number(value) for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.MULTILINE)}
+    return {name: number(value) for name, value in PRINTED.findall(text)}
+
+
+def slug(where):
+    # signoff's run folder for a corner and its parameters, "tt ripple_mhz=30" -> tt_ripple_mhz_30
+    return re.sub(r"[ =]", "_", where.strip())
 
 
 def run_all(commands, jobs, cwd=ROOT):

@@ -5,7 +5,7 @@ import subprocess
 import sys
 
 from ci_cost import run_seconds
-from records import ROOT, RecordError, bench_figures, check_core_extracted, finish, run_all, today, tree_state, trim_label
+from records import ROOT, RecordError, bench_figures, check_core_extracted, finish, printed_figures, run_all, slug, today, tree_state, trim_label
 
 CONFIG = "signoff/lna.toml"
 WORK = ROOT / "build" / "step_check"
@@ -54,7 +54,7 @@ def post(bench, folder):
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise RecordError(f"{folder.relative_to(ROOT)}: {done.stderr.strip()}")
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.MULTILINE)}
+    return printed_figures(done.stdout)
 
 
 def ripple_where(output, corner, low):
@@ -87,7 +87,7 @@ def main(argv=None):
             committed[("twotone", corner)]["seconds"] = run_seconds(spec / "twotone" / corner)
             for low in (30, 50):
                 where = ripple_where(output, corner, low)
-                folder = spec / "ripple" / where.replace(" ", "_").replace("=", "_")
+                folder = spec / "ripple" / slug(where)
                 committed[("ripple", corner, low)] = {**bench_figures(output, "ripple", where), "seconds": run_seconds(folder)}
 
         # PRESENT AND REFERENCE SETTINGS
@@ -96,7 +96,7 @@ def main(argv=None):
             source = spec / "twotone" / corner
             jobs[("twotone", corner, "present")] = variant(source, WORK / "present" / f"twotone_{corner}", PRESENT)
             jobs[("twotone", corner, "reference")] = variant(source, WORK / "reference" / f"twotone_{corner}", REFERENCE)
-            source = spec / "ripple" / ripple_where(output, corner, 30).replace(" ", "_").replace("=", "_")
+            source = spec / "ripple" / slug(ripple_where(output, corner, 30))
             for ripple in RIPPLES:
                 jobs[("ripple", corner, ripple)] = variant(source, WORK / "present" / f"ripple_{corner}_{ripple}",
                                                            PRESENT, ripple)
