@@ -3,9 +3,11 @@ PYTHON ?= .venv/bin/python
 # a package builds from source and took 10 minutes of a CI run.
 VENV_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 CONFIG := signoff/lna.toml
+CORNER ?= tt
+COUNT ?= 30
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all venv test budget lna trim floor signoff datasheet layout layout-plot rules units crossings mismatch aux-off levels spot step-check model model-sweep clean
+.PHONY: all venv test budget lna trim floor signoff datasheet layout layout-plot rules units crossings mismatch temperature aux-off levels spot step-check model model-sweep block-map clean
 
 all: budget test
 
@@ -55,8 +57,13 @@ floor: venv
 crossings: venv
 	$(PYTHON) scripts/crossings.py
 
+# Mismatch samples of the two-tone at a corner of signoff/lna.toml or a crossing
 mismatch: venv
-	$(PYTHON) scripts/mismatch.py
+	$(PYTHON) scripts/mismatch.py --corner $(CORNER) --count $(COUNT)
+
+# Two-tone and operating point at ff, 1.08 V and wcs passives over -20 to 85 C
+temperature: venv
+	$(PYTHON) scripts/temperature.py
 
 aux-off: venv
 	$(PYTHON) scripts/aux_off.py
@@ -82,6 +89,11 @@ model:
 # beside the transistors' in the spot and level records
 model-sweep: venv
 	$(PYTHON) scripts/model_sweep.py
+
+# Records in runs/: the residual cubic by block (CG, gain stage, buffer) at five corners,
+# from block two-tones and from the inner nodes of the whole LNA's two-tone
+block-map: venv
+	$(PYTHON) scripts/block_map.py
 
 signoff: venv
 	signoff run $(CONFIG)

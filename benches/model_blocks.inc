@@ -10,16 +10,24 @@ Xcg rfin out vb_cg vddf vss cg_stage
 Xbias iref vb_cg vb_main vb_cas vn vdd vss bias
 .ends cg_block
 
-.subckt gain_block in rfout vdd vss iref trim0 trim1 trim2 trim3 other=0
+* GAIN STAGE AND BUFFER
+* The buffer's input has its own pin, so that the gain stage and the buffer can each be
+* driven or loaded alone while both keep the rails' DC of the LNA. gain_block ties it to
+* the gain stage's output.
+.subckt gain_split in gain_out buffer_in rfout vdd vss iref trim0 trim1 trim2 trim3 other=0
 XRdec vdd dec vss rsil w=10u l=4u
 XCdec dec vss cap_cmim w=160u l=160u
 XRf vdd vddf vss rsil w=20u l=14u
 XCf vddf vss cap_cmim w=200u l=200u
 Iother vddf vss {other}
 Xgain in gain_out vb_main vb_cas rep vddf vss gain_stage
-Xbuf gain_out rfout vn vdd vss buffer
+Xbuf buffer_in rfout vn vdd vss buffer
 Xdac rep vn trim0 trim1 trim2 trim3 vdd vss trim_dac
 Xbias iref vb_cg vb_main vb_cas vn vdd vss bias
+.ends gain_split
+
+.subckt gain_block in rfout vdd vss iref trim0 trim1 trim2 trim3 other=0
+Xsplit in gain_out gain_out rfout vdd vss iref trim0 trim1 trim2 trim3 gain_split other={other}
 .ends gain_block
 
 * LNA TOP WITH AMMETERS

@@ -22,12 +22,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(rfout)
+save v(rfout) v(xdut.gain_out) v(gain_in)
 foreach code $fit_codes
   alterparam trim_code = $code
   reset
   tran 8p 25n 0 8p
-  wrdata gain_twotone_{$code}.dat v(rfout)
+  wrdata gain_twotone_{$code}.dat v(rfout) v(xdut.gain_out) v(gain_in)
 end
 rusage all
 .endc

@@ -18,6 +18,7 @@ BAND = (3.1e9, 4.8e9)
 POLE_SPAN = (1e9, 12e9)
 TONE_EMF = 0.02  # -30 dBm available from 50 ohm
 TONES = (3.99e9, 4.01e9)
+PRODUCTS = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
 BLOCK_TONES = (3.95e9, 4.05e9)
 BLOCK_WINDOW = 20e-9
 
@@ -185,30 +186,63 @@ def block_phasors(path, node):
     return common.phasors(samples, BLOCK_WINDOW, [low, high, 2 * low - high, 2 * high - low])
 
 
+def block_cubic(path, node, drive):
+    return fit.cubic(*block_phasors(path, node), drive)
+
+
+def at_product(pair, product):
+    """Cubics of the block products (low, high) carried along a line to another product."""
+    low, high = BLOCK_TONES
+    blocks = (2 * low - high, 2 * high - low)
+    share = (product - blocks[0]) / (blocks[1] - blocks[0])
+    return pair[0] + (pair[1] - pair[0]) * share
+
+
 def cg_cubic(folder, header, load, currents):
     step = folder / "cg"
     params = {"tone_emf": TONE_EMF, "load_r": load["r"], "load_l": load["l"], "load_c": load["c"], **currents}
     compose("benches/model_cg.sp", step, header, params=params)
     simulate(step, ["cg_twotone.dat"])
-    return fit.cubic(*block_phasors(step / "cg_twotone.dat", "v(cg_out)"), TONE_EMF)
+    return block_cubic(step / "cg_twotone.dat", "v(cg_out)", TONE_EMF)
 
 
-def gain_cubics(folder, header, source, norton, currents, codes):
+def gain_twotones(folder, header, source, norton, currents, codes):
+    """Runs the gain-stage two-tone at each code, and gives its folder and the drive of each tone."""
     step = folder / "gain"
     params = {"norton_amp": norton, "source_r": source["r"], "source_l": source["l"], "source_c": source["c"], **currents}
     compose("benches/model_gain.sp", step, header, params=params, variables={"fit_codes": codes})
     simulate(step, [f"gain_twotone_{code}.dat" for code in codes])
 
     # The drive of each tone is the Norton source's open-circuit voltage.
-    drive = norton * abs(1 / fit.parallel_rlc_admittance(4e9, **source))
-    return {code: fit.cubic(*block_phasors(step / f"gain_twotone_{code}.dat", "v(rfout)"), drive) for code in codes}
+    return step, norton * abs(1 / fit.parallel_rlc_admittance(4e9, **source))
+
+
+def gain_cubics(folder, header, source, norton, currents, codes):
+    step, drive = gain_twotones(folder, header, source, norton, currents, codes)
+    return {code: block_cubic(step / f"gain_twotone_{code}.dat", "v(rfout)", drive) for code in codes}
+
+
+def split_at_cg(folder, header, currents):
+    """The CG's output as a parallel R, L, C source, the gain stage's input as one, the CG's
+    open-circuit gain from the source EMF at 4 GHz and the Norton current of one tone."""
+    port_frequency, open_voltage, output_impedance, gain_admittance = split_impedances(folder, header, currents)
+    source = fit.parallel_rlc(port_frequency, 1 / output_impedance)
+    load = fit.parallel_rlc(port_frequency, gain_admittance)
+    centre = int(np.argmin(abs(port_frequency - 4e9)))
+    open_gain = abs(open_voltage[centre])
+    norton = TONE_EMF * open_gain * abs(fit.parallel_rlc_admittance(4e9, **source))
+    return source, load, open_gain, norton
+
+
+def block_currents(dc, code):
+    index = int(np.flatnonzero(dc["code"] == code)[0])
+    return index, {"cg_current": dc["cg_current"][index], "gain_current": dc["gain_current"][index]}
 
 
 # FIT
 def fit_model(folder, header, code, fit_codes):
     dc = operating_points(folder, header)
-    committed = int(np.flatnonzero(dc["code"] == code)[0])
-    currents = {"cg_current": dc["cg_current"][committed], "gain_current": dc["gain_current"][committed]}
+    committed, currents = block_currents(dc, code)
 
     frequency, s, network = sparameters(folder, header)
     z_in = 50 * (1 + s[:, 0, 0]) / (1 - s[:, 0, 0])
@@ -229,14 +263,7 @@ def fit_model(folder, header, code, fit_codes):
     nf_db = noise_figure(folder, header)
     z_in_4g = fit.port_impedance(4e9, *(port_in[key] for key in shape))
 
-    # Split at the CG output
-    port_frequency, open_voltage, output_impedance, gain_admittance = split_impedances(folder, header, currents)
-    source = fit.parallel_rlc(port_frequency, 1 / output_impedance)
-    load = fit.parallel_rlc(port_frequency, gain_admittance)
-    centre = int(np.argmin(abs(port_frequency - 4e9)))
-    open_gain = abs(open_voltage[centre])
-    norton = TONE_EMF * open_gain * abs(fit.parallel_rlc_admittance(4e9, **source))
-
+    source, load, open_gain, norton = split_at_cg(folder, header, currents)
     k3_cg = cg_cubic(folder, header, load, currents)
     k3_gain = gain_cubics(folder, header, source, norton, currents, fit_codes)
 
@@ -245,16 +272,9 @@ def fit_model(folder, header, code, fit_codes):
     # 4.15 GHz) are carried along a line to the products of the 3.99 and 4.01 GHz tones.
     irep = [dc["irep"][c] for c in fit_codes]
     degree = min(2, len(fit_codes) - 1)
-    low, high = BLOCK_TONES
-    blocks = (2 * low - high, 2 * high - low)
     laws = {}
-    for side, product in (("low", 2 * TONES[0] - TONES[1]), ("high", 2 * TONES[1] - TONES[0])):
-        share = (product - blocks[0]) / (blocks[1] - blocks[0])
-        total = []
-        for c in fit_codes:
-            at_low = k3_cg[0] + open_gain**2 * k3_gain[c][0]
-            at_high = k3_cg[1] + open_gain**2 * k3_gain[c][1]
-            total.append(at_low + (at_high - at_low) * share)
+    for side, product in zip(("low", "high"), PRODUCTS):
+        total = [at_product([k3_cg[n] + open_gain**2 * k3_gain[c][n] for n in (0, 1)], product) for c in fit_codes]
         laws[side] = fit.polynomial(irep, np.array(total), degree)
     at_code = {side: fit.evaluate(laws[side], dc["irep"][committed]) for side in laws}
     side = max(at_code, key=lambda name: abs(at_code[name]))

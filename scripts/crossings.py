@@ -2,7 +2,7 @@ import argparse
 import sys
 import tomllib
 
-from records import ROOT, RecordError, bench_figures, check_core_extracted, finish, run_all, today, tree_state, trim_label, verdicts
+from records import ROOT, RecordError, corner_table, finish, judge, run_all, today, tree_state, trim_label, validate
 
 CONFIG = "runs/crossings.toml"
 RECORD = ROOT / "runs" / "crossings.txt"
@@ -23,26 +23,6 @@ def command(name, bench):
         "signoff", "sim", CONFIG, bench, "--corner", name, "--samples", "0",
         "-j", "1", "--out", f"build/crossings/{name}_{bench}",
     ]
-
-
-def judge(name, bench, code, output):
-    problems = []
-    try:
-        bench_figures(output, bench, name)
-    except RecordError as error:
-        problems.append(f"NO FIGURE from {bench} at {name} (signoff exit {code}): {error}")
-    try:
-        rows = verdicts(output)
-    except RecordError as error:
-        return [], problems + [f"UNREAD from {bench} at {name}: {error}"]
-    for row in rows:
-        if row["verdict"] == "not measured":
-            problems.append(f"NO FIGURE for row {row['row']} at {name}: {row['reason']}")
-    try:
-        check_core_extracted(output)
-    except RecordError as error:
-        problems.append(f"{bench} at {name}: {error}")
-    return rows, problems
 
 
 def worst_table(names, rows):
@@ -89,19 +69,14 @@ def main(argv=None):
     ]
     if args.only:
         header.append(f"# Partial run: only {', '.join(names)}.")
-    header += ["", "| Crossing | Process | VDD (V) | Temp (C) | res | cap | hbt |", "|---|---|---|---|---|---|---|"]
-    for corner in corners:
-        header.append(
-            f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} "
-            f"| {corner.get('res', '')} | {corner.get('cap', '')} | {corner.get('hbt', '')} |"
-        )
+    header += ["", *corner_table(corners, "Crossing")]
 
     # VALIDATE
-    [(code, message)] = run_all([["signoff", "validate", CONFIG]], 1)
-    message = message.strip()
-    if code != 0:
-        RECORD.write_text("\n".join(header + ["", f"$ signoff validate {CONFIG}", message, "", "FAILED: nothing was run"]) + "\n")
-        print(message, file=sys.stderr)
+    try:
+        validate(CONFIG)
+    except RecordError as error:
+        RECORD.write_text("\n".join(header + ["", str(error), "", "FAILED: nothing was run"]) + "\n")
+        print(error, file=sys.stderr)
         return 1
 
     # RUNS

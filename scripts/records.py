@@ -21,6 +21,10 @@ VERDICT = re.compile(
 )
 UNMEASURED = re.compile(r"row (?P<row>\w+), not measured: (?P<reason>.+)$")
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)  # a figure as a deck, post or command prints it
+DECK_CORNER = re.compile(
+    rf"\* run at (?P<process>\w+), (?P<vdd>{NUMBER}) V, (?P<temp>{NUMBER}) C(?P<passives>(?:, \w+ \w+)*)"
+)
+PASSIVES = ["res", "cap", "hbt"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 RUN_KEYS = {"date": r"[0-9]{4}-[0-9]{2}-[0-9]{2}", "commit": r"[0-9a-fA-F]{7,40}"}
 
@@ -156,6 +160,33 @@ def run_all(commands, jobs, cwd=ROOT):
         return list(pool.map(one, commands))
 
 
+def validate(config):
+    [(code, message)] = run_all([["signoff", "validate", str(config)]], 1)
+    if code != 0:
+        raise RecordError(f"signoff validate {config} (exit {code}): {message.strip()}")
+
+
+def judge(name, bench, code, output):
+    # The rows of one signoff sim at one corner, and what kept any figure out of them
+    problems = []
+    try:
+        bench_figures(output, bench, name)
+    except RecordError as error:
+        problems.append(f"NO FIGURE from {bench} at {name} (signoff exit {code}): {error}")
+    try:
+        rows = verdicts(output)
+    except RecordError as error:
+        return [], problems + [f"UNREAD from {bench} at {name}: {error}"]
+    for row in rows:
+        if row["verdict"] == "not measured":
+            problems.append(f"NO FIGURE for row {row['row']} at {name}: {row['reason']}")
+    try:
+        check_core_extracted(output)
+    except RecordError as error:
+        problems.append(f"{bench} at {name}: {error}")
+    return rows, problems
+
+
 def finish(problems, *written):
     for problem in problems:
         print(problem, file=sys.stderr)
@@ -263,6 +294,55 @@ def load_config(name):
     for key in merged:
         merged[key] += data.get(key, [])
     return merged
+
+
+def config_corner(config, name):
+    found = [corner for corner in load_config(config)["corner"] if corner.get("name") == name]
+    if len(found) != 1:
+        raise RecordError(f"{config} holds {len(found)} corners named {name}, expected 1")
+    return found[0]
+
+
+def corner_table(corners, title="Corner"):
+    lines = [f"| {title} | Process | VDD (V) | Temp (C) | res | cap | hbt |", "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        lines.append(
+            f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} "
+            f"| {corner.get('res', '')} | {corner.get('cap', '')} | {corner.get('hbt', '')} |"
+        )
+    return lines
+
+
+def short(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def deck_corner(path):
+    # signoff opens every composed deck with its corner: "* run at ss, 1.08 V, 85 C, res wcs, cap wcs, hbt wcs"
+    first = read_text(path).partition("\n")[0].strip()
+    path = short(path)
+    match = DECK_CORNER.fullmatch(first)
+    if not match:
+        raise RecordError(f"{path} does not open with signoff's '* run at' line: {first!r}")
+    found = {"process": match.group("process"), "vdd": number(match.group("vdd")), "temp": number(match.group("temp"))}
+    for item in filter(None, match.group("passives").split(", ")):
+        key, value = item.split()
+        if key not in PASSIVES or key in found:
+            raise RecordError(f"{path} names {key!r} in its '* run at' line, which is not one passive corner")
+        found[key] = value
+    return found
+
+
+def check_deck_corner(path, corner):
+    # corner: one [[corner]] of a configuration, which the run's deck must have been composed for
+    found = deck_corner(path)
+    keys = ["process", "vdd", "temp", *PASSIVES]
+    wanted = {key: corner[key] for key in keys if key in corner}
+    differ = [f"{key} {found.get(key, 'absent')} for {wanted.get(key, 'absent')}"
+              for key in keys if found.get(key) != wanted.get(key)]
+    if differ:
+        raise RecordError(f"{short(path)} ran at another corner than {corner['name']}: {', '.join(differ)}")
 
 
 def read_text(path):

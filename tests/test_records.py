@@ -265,3 +265,44 @@ def test_figures_blank_slope():
 def test_figures_missing(tmp_path):
     with pytest.raises(records.RecordError, match="spot_tt.csv is missing"):
         records.read_figures(tmp_path / "spot_tt.csv", ["freq_ghz"])
+
+
+# RUN DECKS
+def test_deck_corner(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run at tt, 1.2 V, 27 C\n.lib models.lib mos_tt\n")
+    assert records.deck_corner(deck) == {"process": "tt", "vdd": 1.2, "temp": 27}
+    deck.write_text("* run at ff, 1.08 V, -20 C, res wcs, cap bcs, hbt wcs\n")
+    assert records.deck_corner(deck) == {"process": "ff", "vdd": 1.08, "temp": -20, "res": "wcs", "cap": "bcs", "hbt": "wcs"}
+
+
+@pytest.mark.parametrize("first", [
+    "pommel-front twotone",
+    "* run at ff, 1.08, -20 C",
+    "* run at ff, 1.08 V, -20 C, rsil wcs",
+    "* run at ff, 1.08 V, -20 C, res wcs, res bcs",
+])
+def test_deck_corner_garbled(tmp_path, first):
+    deck = tmp_path / "run.sp"
+    deck.write_text(first + "\n.end\n")
+    with pytest.raises(records.RecordError):
+        records.deck_corner(deck)
+
+
+def test_deck_at_other_corner(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run at ff, 1.08 V, 85 C, res wcs, cap wcs, hbt wcs\n")
+    corner = {"name": "ff_cold", "process": "ff", "vdd": 1.08, "temp": -20, "res": "wcs", "cap": "wcs", "hbt": "wcs"}
+    with pytest.raises(records.RecordError, match="another corner than ff_cold: temp 85.0 for -20"):
+        records.check_deck_corner(deck, corner)
+    records.check_deck_corner(deck, {**corner, "temp": 85})
+    with pytest.raises(records.RecordError, match="res wcs for absent"):
+        records.check_deck_corner(deck, {"name": "ff", "process": "ff", "vdd": 1.08, "temp": 85})
+    with pytest.raises(records.RecordError, match="is missing"):
+        records.check_deck_corner(tmp_path / "absent.sp", corner)
+
+
+def test_corner_table():
+    table = records.corner_table([{"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}], "Crossing")
+    assert table == ["| Crossing | Process | VDD (V) | Temp (C) | res | cap | hbt |", "|---|---|---|---|---|---|---|",
+                     "| tt | tt | 1.2 | 27 |  |  |  |"]
