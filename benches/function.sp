@@ -47,14 +47,14 @@ let vdsat = @n.xdut.xbuf.xm7.nsg13_lv_nmos[vdss]
 set vdsat_m7 = $&vdsat
 
 * 10 ns to settle, 20 ns window of 80 cycles
-save v(rfout) v(vdd) i(VDD) v(vdd_pin) v(xdut.cg_out) v(xdut.xcg.src) v(xdut.xgain.xcore.mid) v(xdut.gain_out) v(xdut.xbuf.src)
+save v(rfout) v(vdd) i(VDD) v(vdd_pin) v(xdut.cg_out) v(xdut.xcg.src) v(xdut.xgain.xcore.mid) v(xdut.gain_out) v(xdut.xbuf.src) v(xdut.xbuf.sink)
 tran 8p 30n 0 8p
 let sat_m1 = v(xdut.cg_out) - v(xdut.xcg.src) - $vdsat_m1
 let sat_m2 = v(xdut.xgain.xcore.mid) - $vdsat_m2
 let sat_m3 = v(xdut.gain_out) - v(xdut.xgain.xcore.mid) - $vdsat_m3
 let sat_m5 = v(xdut.xgain.xcore.mid) - $vdsat_m5
 let sat_m4 = v(vdd_pin) - v(xdut.xbuf.src) - $vdsat_m4
-let sat_m7 = v(xdut.xbuf.src) - $vdsat_m7
+let sat_m7 = v(xdut.xbuf.sink) - $vdsat_m7
 let i(vsupply) = i(VDD)
 wrdata function.dat v(rfout) v(vdd) i(vsupply) sat_m1 sat_m2 sat_m3 sat_m5 sat_m4 sat_m7
 rusage all

@@ -19,9 +19,11 @@ XCra rep vss cap_cmim w=30u l=30u                     ; 1.35 pF holds rep quiet
 XRcas vb_cas g_cas vss rsil w=1u l=300u               ; 2.1 kohm
 XCcas g_cas vss cap_cmim w=82u l=82u                  ; 10 pF, 21 ns, holds M3 gate at RF ground
 
-* SHUNT-PEAKED LOAD
-XR2 vddf peak vss rsil w=4u l=22u                     ; 39 ohm, 0.16 V drop at tt
-XL2 peak out lumped_inductor l=3.7n                   ; peaks the top band edge
+* PARALLEL LOAD
+* R2 sits beside L2 rather than in series with it, so the drain loses only the coil's
+* 12 ohm of DC drop and M3 keeps about 0.15 V more headroom under the hot, low-supply swing.
+XR2 vddf out vss rsil w=2u l=80u                      ; about 280 ohm, sets the gain across the band
+XL2 vddf out lumped_inductor l=4.7n                   ; carries the DC, resonates the drain near 4 GHz
 
 Xcore out g_main g_aux g_cas rep vss lna_core
 .ends gain_stage
