@@ -1,7 +1,7 @@
 .subckt trim_dac rep vn trim0 trim1 trim2 trim3 vdd vss
 
 * BASE BRANCH
-XMB1 sum vn vss vss sg13_lv_nmos w=1u l=0.26u ng=1  ; one unit, about 17 uA at rep, which leaves the aux nearly off at code 0
+XMB1 sum vn vss vss sg13_lv_nmos w=1u l=0.26u ng=1  ; one unit, about 7 uA at rep, which leaves the aux nearly off at code 0
 
 * BIT 0
 XMU0_1 s0 vn vss vss sg13_lv_nmos w=1u l=0.26u ng=1  ; 1 unit, 10 uA
@@ -67,7 +67,7 @@ XPD22 sum sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XPD23 sum sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XPD24 sum sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XCD sum vdd cap_cmim w=30u l=30u  ; 1.35 pF to vdd
-XPO1 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1  ; 40 of 24, about 17 uA per code step
+XPO1 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1  ; 16 of 24, about 6.7 uA per code step
 XPO2 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XPO3 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XPO4 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
@@ -83,29 +83,5 @@ XPO13 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XPO14 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XPO15 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XPO16 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO17 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO18 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO19 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO20 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO21 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO22 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO23 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO24 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO25 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO26 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO27 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO28 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO29 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO30 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO31 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO32 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO33 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO34 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO35 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO36 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO37 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO38 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO39 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XPO40 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 
 .ends trim_dac
