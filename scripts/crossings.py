@@ -9,6 +9,7 @@ RECORD = ROOT / "runs" / "crossings.txt"
 BENCHES = ["sparam", "noise", "supply", "function", "bias_dc", "twotone"]
 LONGEST_FIRST = ["twotone", "function", "sparam", "noise", "supply", "bias_dc"]
 BINDING = ["s21", "iip3", "nf", "s11", "psr", "headroom", "aux_weak", "stability_k", "stability_b1", "function"]
+AIMS = ["iip3_aim", "s22", "psr_aim"]
 
 
 def options():
@@ -28,7 +29,7 @@ def command(name, bench):
 def worst_table(names, rows):
     lines = ["| Row | Limit | Worst | Crossing | Verdict |", "|---|---|---|---|---|"]
     problems = []
-    for row in BINDING:
+    for row in BINDING + AIMS:
         found = {name: rows[name].get(row) for name in names}
         missing = [name for name, entry in found.items() if entry is None or "value" not in entry]
         if missing:
@@ -103,7 +104,7 @@ def main(argv=None):
 
     table, missing = worst_table(names, rows)
     problems += missing
-    footer = ["", "## Worst binding rows over the crossings", "", *table, ""]
+    footer = ["", "## Worst binding rows and aims over the crossings", "", *table, ""]
     footer += [f"FAILED: {problem}" for problem in problems] or ["Every bench gave its figures."]
     RECORD.write_text("\n".join(header + body + footer) + "\n")
 

@@ -100,7 +100,7 @@ def test_worst_over_crossings():
     assert "| s21 | >= 7 dB | 9 | hot | met |" in table
     assert "| nf | <= 5 dB | 4.9 | hot | met |" in table
     assert any(line.startswith("| iip3 |  | no figure at hot, cold") for line in table)
-    assert len(problems) == len(crossings.BINDING) - 2
+    assert len(problems) == len(crossings.BINDING) + len(crossings.AIMS) - 2
 
 
 def test_command_that_cannot_start(tmp_path):
