@@ -22,9 +22,13 @@ XLh hp 0 lumped_inductor l=3.8n
 XCc4 hp gate cap_cmim w=79u l=79u
 RG gate src4 11
 
-* OUTPUT L-MATCH
-XCout src4 rfout cap_cmim w=52u l=52u
-XLout rfout 0 lumped_inductor l=4n
+* SINK CHOKE, OUTPUT L-MATCH AND RIPPLE HIGH-PASS
+XLch src4 sink lumped_inductor l=3n
+XCx sink 0 cap_cmim w=82u l=82u
+XCout src4 lmatch cap_cmim w=52u l=52u
+XLout lmatch 0 lumped_inductor l=4n
+XCr lmatch rfout cap_cmim w=45u l=45u
+XLr rfout 0 lumped_inductor l=6n
 RLOAD rfout 0 50
 
 * Step and integration as in benches/twotone.sp

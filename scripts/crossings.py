@@ -6,8 +6,8 @@ from records import ROOT, RecordError, corner_table, finish, judge, run_all, tod
 
 CONFIG = "runs/crossings.toml"
 RECORD = ROOT / "runs" / "crossings.txt"
-BENCHES = ["sparam", "noise", "supply", "function", "bias_dc", "twotone"]
-LONGEST_FIRST = ["twotone", "function", "sparam", "noise", "supply", "bias_dc"]
+BENCHES = ["sparam", "noise", "supply", "function", "op", "bias_dc", "twotone"]
+LONGEST_FIRST = ["twotone", "function", "sparam", "noise", "supply", "op", "bias_dc"]
 BINDING = ["s21", "iip3", "nf", "s11", "psr", "headroom", "aux_weak", "stability_k", "stability_b1", "function"]
 AIMS = ["iip3_aim", "s22", "psr_aim"]
 

@@ -9,6 +9,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib.lines import Line2D
 import numpy as np
 import skrf
 from scipy.constants import k as boltzmann
@@ -17,9 +18,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 from layout import rules  # noqa: E402
 from measure import common  # noqa: E402
-from records import (NUMBER, RecordError, check_commit, load_config, markdown_table, read_crossings, read_figures,  # noqa: E402
-                     read_json, read_report, read_run, read_text, read_values, sha256, slug, today, tree_state, trim_code)
+from model import fit  # noqa: E402
+from records import (NUMBER, RecordError, check_closing, check_commit, check_core_extracted,  # noqa: E402
+                     leading_comments, load_config, markdown_table, number, read_crossings, read_figures, read_json,
+                     read_report, read_run, read_text, read_values, record_origin, sha256, slug, table_cells, today,
+                     tree_state, trim_code)
 from results_table import limit  # noqa: E402
+from block_map import BLANK_OK, BLOCKS, COLUMNS as BLOCK_MAP_COLUMNS, pair  # noqa: E402
+from temperature import COLUMNS as TEMPERATURE_COLUMNS  # noqa: E402
 
 CONFIGS = {"lna": "signoff/lna.toml", "lna_core": "signoff/lna_core.toml"}
 PORTS = ["rfin", "rfout", "vdd", "vss", "iref", "trim0", "trim1", "trim2", "trim3"]
@@ -31,6 +37,12 @@ MODEL_FIGURES = ["iip3_error_db", "model_iip3_dbm", "transistor_iip3_dbm", "mode
                  "model_nf_db", "transistor_nf_db"]
 DPI = 90
 NF_AGREEMENT = 0.005             # dB between noise.dat at 4 GHz and the run's nf figure
+BLOCK_MAP = "block_map.csv"       # block_map_start.csv is the same record of an earlier circuit
+MAP_TEXT = ["corner", "kind", "name"]
+MAP_SHARES = [*BLOCKS, "sum"]
+SUM_AGREEMENT = 1e-4             # of the summed magnitudes, since the record keeps six digits
+IIP3_AGREEMENT = 0.01            # dB between a row's iip3_dbm and its k3
+TT_MISMATCH = "mismatch_tt.txt"
 FOLDER = re.compile(r"(?<![\w.:/-])(?:/[\w.-]+|build)(?:/[\w.-]+)*/")  # an absolute folder or one under build/
 
 LABELS = {
@@ -42,6 +54,9 @@ LABELS = {
     "im3_dbc": "IM3 (dBc)",
     "gain_db": "Gain (dB)",
     "model_iip3_dbm": "Model IIP3 (dBm)",
+    "cubic_phase_deg": "Cubic phase (deg)",
+    "aux_gm_id": "Aux gm/ID (1/V)",
+    "aux_unit_ua": "Aux unit current (uA)",
 }
 
 
@@ -162,8 +177,140 @@ def read_rails(path):
     return found
 
 
+def origin_words(origin):
+    return f"on {origin['date']} at {origin['tree'].removeprefix('tree: ')}"
+
+
+def find_record(runs, pattern, other_than=()):
+    found = sorted(path for path in runs.glob(pattern) if path.name not in other_than)
+    if len(found) != 1:
+        listed = ", ".join(path.name for path in found) or "none"
+        besides = f" besides {', '.join(other_than)}" if other_than else ""
+        raise RecordError(f"{runs} must hold exactly one record {pattern}{besides}, and holds {listed}")
+    return found[0]
+
+
+# BLOCK MAP RECORD
+def read_block_map(path, code):
+    numeric = [name for name in BLOCK_MAP_COLUMNS if name not in MAP_TEXT and name not in BLANK_OK]
+    optional = "^(?:" + "|".join(BLANK_OK) + ")$"
+    return block_map_figures(read_figures(path, numeric, MAP_TEXT, optional), path, code)
+
+
+def block_map_figures(found, path, code):
+    origin = record_origin(found["comments"], path, code)
+    partial = [line for line in found["comments"] if line.startswith("No figures for")]
+    if partial:
+        raise RecordError(f"{path}: {partial[0]}")
+    corners = {}
+    for corner in dict.fromkeys(row["corner"] for row in found["rows"]):
+        corners[corner] = map_corner([row for row in found["rows"] if row["corner"] == corner], corner, path)
+    return {"name": found["name"], "first": found["first"], "origin": origin, "corners": corners}
+
+
+def cubic(row):
+    return complex(row["k3_real"], row["k3_imag"])
+
+
+def map_corner(rows, corner, path):
+    wholes = sorted((row for row in rows if row["kind"] == "whole" and row["name"] == "v(rfout)"),
+                    key=lambda row: row["product_ghz"])
+    if not wholes:
+        raise RecordError(f"{path} has no whole-LNA row at {corner}")
+    # The worse product has the larger cubic, and a tie goes to the lower product, as in the record's own summary.
+    whole = max(wholes, key=lambda row: abs(cubic(row)))
+    product = whole["product_ghz"]
+
+    def one(kind, name):
+        found = [row for row in rows if row["kind"] == kind and row["name"] == name
+                 and abs(row["product_ghz"] - product) < 1e-6]
+        if len(found) != 1:
+            raise RecordError(f"{path} has {len(found)} rows '{kind},{name}' at {corner} and {product:g} GHz, "
+                              "expected 1")
+        return found[0]
+
+    shares = {name: one("block", name) for name in MAP_SHARES}
+    shares["whole"] = whole
+    in_situ = {block: cubic(one("in_situ", block)) for block in BLOCKS}
+    for name, row in shares.items():
+        if row["iip3_dbm"] is None:
+            raise RecordError(f"{path} gives no iip3_dbm for {name} at {corner}")
+        if abs(row["iip3_dbm"] - fit.iip3_dbm(cubic(row))) > IIP3_AGREEMENT:
+            raise RecordError(f"{path} gives iip3_dbm {row['iip3_dbm']:g} for {name} at {corner}, "
+                              f"but its k3 gives {fit.iip3_dbm(cubic(row)):.4g}")
+    k3 = {name: cubic(row) for name, row in shares.items()}
+    check_sum(k3["sum"], [k3[block] for block in BLOCKS], f"{path}: the block shares at {corner}")
+    check_sum(k3["whole"], list(in_situ.values()), f"{path}: the in-situ shares at {corner}")
+    return {"product_ghz": product, "k3": k3, "iip3": {name: row["iip3_dbm"] for name, row in shares.items()},
+            "in_situ": in_situ}
+
+
+def check_sum(total, parts, what):
+    if abs(sum(parts) - total) > SUM_AGREEMENT * (1 + sum(abs(part) for part in parts)):
+        raise RecordError(f"{what} add up to {sum(parts):.4f}, not to {total:.4f}")
+
+
+# MISMATCH AT THE WORST CORNER
+def read_mismatch_corner(runs, code):
+    path = find_record(runs, "mismatch_*.txt", [TT_MISMATCH])
+    corner = path.stem.removeprefix("mismatch_")
+    text = read_text(path)
+    origin = record_origin(leading_comments(text), path, code)
+    if f" at {corner} over mismatch," not in text.partition("\n")[0]:
+        raise RecordError(f"{path} does not open as the mismatch record of {corner}")
+    check_closing(text, path, "Every sample gave its figures")
+    try:
+        check_core_extracted(text)
+    except RecordError as error:
+        raise RecordError(f"{path}: {error}") from None
+    summary = markdown_table(text, "| Figure |", path)
+    if table_cells(summary[0])[1:2] != [corner]:
+        raise RecordError(f"{path}: the summary table's first column is not {corner}")
+
+    samples = read_figures(runs / f"mismatch_{corner}.csv", ["sample", "iip3_dbm"], ["status"])
+    if samples["skipped"]:
+        raise RecordError(f"{samples['name']} holds {len(samples['skipped'])} samples without a figure")
+    if record_origin(samples["comments"], runs / samples["name"], code)["date"] != origin["date"]:
+        raise RecordError(f"{samples['name']} and {path.name} were written by different runs")
+    return {"corner": corner, "name": path.name, "first": text.splitlines()[0], "origin": origin, "table": summary,
+            "samples": samples}
+
+
+# TEMPERATURE SWEEP
+def read_temperature(runs, code):
+    path = find_record(runs, "temperature_*.txt")
+    text = read_text(path)
+    comments = leading_comments(text)
+    origin = record_origin(comments, path, code)
+    conditions = re.match(r"Temperature sweep at (.+?), lna_core extracted,", comments[0])
+    if not conditions:
+        raise RecordError(f"{path} does not open as a temperature sweep")
+    check_closing(text, path, "Every bench gave its figures")
+
+    lines = markdown_table(text, "| Temp (C) |", path)
+    header = table_cells(lines[0])
+    expected = ["Temp (C)", *[figure for _, figure in TEMPERATURE_COLUMNS]]
+    if header != expected:
+        raise RecordError(f"{path}: the table has columns {', '.join(header)}, expected {', '.join(expected)}")
+    rows = []
+    for line in lines[2:]:
+        cells = table_cells(line)
+        if len(cells) != len(header):
+            raise RecordError(f"{path}: the row {line!r} has {len(cells)} cells, expected {len(header)}")
+        try:
+            values = [number(cell) for cell in cells]
+        except RecordError as error:
+            raise RecordError(f"{path}, row {line!r}: {error}") from None
+        rows.append({"cells": dict(zip(header, cells)), "values": dict(zip(header, values))})
+    temperatures = [row["values"]["Temp (C)"] for row in rows]
+    if len(set(temperatures)) != len(temperatures):
+        raise RecordError(f"{path} repeats a temperature")
+    return {"name": path.name, "first": text.splitlines()[0], "origin": origin, "conditions": conditions.group(1),
+            "columns": header, "rows": rows}
+
+
 # INPUTS
-def gather(signoff, runs, gds):
+def gather(signoff, runs, gds, block_map=BLOCK_MAP):
     data = {"signoff": signoff, "runs": runs, "gds": gds, "records": []}
     data["configs"] = {name: load_config(path) for name, path in CONFIGS.items()}
     data["corners"] = data["configs"]["lna"]["corner"]
@@ -198,6 +345,13 @@ def gather(signoff, runs, gds):
     data["mismatch_table"] = markdown_table(record_text(data, "mismatch_tt.txt"), "| Figure |",
                                             runs / "mismatch_tt.txt")
     data["crossings"] = read_crossings(record_text(data, "crossings.txt"), runs / "crossings.txt")
+    data["block_map"] = read_block_map(runs / block_map, data["code"])
+    data["mismatch_corner"] = read_mismatch_corner(runs, data["code"])
+    data["temperature"] = read_temperature(runs, data["code"])
+    worst = data["mismatch_corner"]
+    data["records"] += [(block_map, data["block_map"]["first"]), (worst["name"], worst["first"]),
+                        (worst["samples"]["name"], worst["samples"]["first"]),
+                        (data["temperature"]["name"], data["temperature"]["first"])]
     data["levels"] = record(data, "levels_tt.csv", ["tone_dbm", "iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "im3_dbc",
                                                     "model_iip3_dbm"], optional="slope")
     data["spot"] = record(data, "spot_tt.csv", ["freq_ghz", "iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "gain_db",
@@ -402,12 +556,56 @@ def plot_band_iip3(data, out):
 
 def plot_mismatch(data, out):
     figure, axis = plt.subplots(figsize=(4.5, 3), constrained_layout=True)
-    axis.hist([row["iip3_dbm"] for row in data["mismatch"]["rows"]], bins=12, color="tab:blue", alpha=0.8)
+    worst = data["mismatch_corner"]
+    sets = [("tt", [row["iip3_dbm"] for row in data["mismatch"]["rows"]]),
+            (worst["corner"], [row["iip3_dbm"] for row in worst["samples"]["rows"]])]
+    bins = np.histogram_bin_edges(np.concatenate([values for _, values in sets]), bins=12)
+    for (corner, values), colour in zip(sets, ["tab:blue", "tab:red"]):
+        axis.hist(values, bins=bins, color=colour, alpha=0.6, label=f"{corner}, {len(values)} samples")
     axis.axvline(bound(data, "iip3", "min"), color="k", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("IIP3 at tt (dBm)")
+    axis.set_xlabel("IIP3 (dBm)")
     axis.set_ylabel("samples")
+    axis.legend(fontsize=7)
     axis.grid(True, linewidth=0.3)
     figure.savefig(out / "iip3_mismatch.png", dpi=DPI)
+    plt.close(figure)
+
+
+def arrow(axis, start, end, colour, style):
+    axis.annotate("", xy=(end.real, end.imag), xytext=(start.real, start.imag),
+                  arrowprops={"arrowstyle": "-|>", "color": colour, "linestyle": style, "linewidth": 1.2,
+                              "shrinkA": 0, "shrinkB": 0})
+
+
+def plot_block_map(data, out):
+    corners = data["block_map"]["corners"]
+    figure, axes = plt.subplots(1, len(corners), figsize=(2.1 * len(corners), 2.8), sharex=True, sharey=True,
+                                squeeze=False, constrained_layout=True)
+    colours = dict(zip(BLOCKS, ["tab:blue", "tab:orange", "tab:green"]))
+    reach = [0.0]
+    for axis, (corner, entry) in zip(axes[0], corners.items()):
+        start = 0j
+        for block in BLOCKS:
+            end = start + entry["in_situ"][block]
+            arrow(axis, start, end, colours[block], "-")
+            reach += [abs(end.real), abs(end.imag)]
+            start = end
+        arrow(axis, 0j, entry["k3"]["whole"], "k", "--")
+        axis.axhline(0, color="0.7", linewidth=0.5)
+        axis.axvline(0, color="0.7", linewidth=0.5)
+        axis.set_title(corner, fontsize=8)
+        axis.set_xlabel("Re k3 (1/V$^2$)", fontsize=7)
+        axis.tick_params(labelsize=7)
+        axis.set_aspect("equal")
+    # annotate draws outside the data limits, so the limits are set from the chain ends.
+    extent = 1.1 * max(reach)
+    axes[0][0].set_xlim(-extent, extent)
+    axes[0][0].set_ylim(-extent, extent)
+    axes[0][0].set_ylabel("Im k3 (1/V$^2$)", fontsize=7)
+    handles = [Line2D([], [], color=colours[block], label=f"{block} in situ") for block in BLOCKS]
+    handles.append(Line2D([], [], color="k", linestyle="--", label="whole LNA"))
+    figure.legend(handles=handles, loc="outside lower center", ncol=len(handles), fontsize=7)
+    figure.savefig(out / "block_map.png", dpi=DPI)
     plt.close(figure)
 
 
@@ -519,6 +717,32 @@ def section_linearity(data):
     ] + skipped_note(data["trim"], "codes")
 
 
+def section_block_map(data):
+    found = data["block_map"]
+    names = [*MAP_SHARES, "whole"]
+    labels = [*BLOCKS, "Sum", "Whole LNA"]
+    cubics, intercepts = [], []
+    for corner, entry in found["corners"].items():
+        k3 = entry["k3"]
+        gap = abs(k3["sum"] - k3["whole"]) / abs(k3["whole"])
+        cubics.append([f"`{corner}`", f"{entry['product_ghz']:.2f}", *[pair(k3[name]) for name in names],
+                       f"{100 * gap:.0f} %"])
+        intercepts.append([f"`{corner}`", *[f"{entry['iip3'][name]:.2f}" for name in names]])
+    return "Block map", [
+        "The residual cubic of the whole LNA split by block with the core extracted, from "
+        f"`runs/{found['name']}` (written by `scripts/block_map.py` {origin_words(found['origin'])}). "
+        "Each cubic is k3 of y = G (x + k3 x^3) in 1/V^2, referred to the source EMF and taken at the worse IM3 "
+        "product of the whole LNA at that corner. A block's share comes from its own block run, driven from the "
+        "impedance of the block before it, and the whole LNA's from its two-tone.",
+        table(["Corner", "Product (GHz)", *labels, "abs(sum - whole) / abs(whole)"], cubics),
+        "The IIP3 that each cubic would give alone (dBm):",
+        table(["Corner", *labels], intercepts),
+        "The shares in situ are read between the probe nodes of the whole-LNA two-tone, so they add up to the whole "
+        "LNA exactly. The plot chains them from the origin at each corner, and the dashed arrow is the whole LNA.",
+        "![Shares of the residual cubic in situ](plots/block_map.png)",
+    ]
+
+
 def skipped_note(found, what):
     if not found["skipped"]:
         return []
@@ -532,7 +756,17 @@ def section_mismatch(data):
         "extracted (`runs/mismatch_tt.csv`). The summary is the record's own (`runs/mismatch_tt.txt`).",
         "![IIP3 over mismatch samples](plots/iip3_mismatch.png)",
         "\n".join(data["mismatch_table"]),
-    ] + skipped_note(data["mismatch"], "samples")
+    ] + skipped_note(data["mismatch"], "samples") + mismatch_corner_blocks(data["mismatch_corner"])
+
+
+def mismatch_corner_blocks(worst):
+    return [
+        f"The same two-tone at {worst['corner']} over {len(worst['samples']['rows'])} fixed-seed samples with the core "
+        f"extracted (`runs/{worst['samples']['name']}`, written by `scripts/mismatch.py` "
+        f"{origin_words(worst['origin'])}). Its samples are in the histogram above, and the summary with the tt "
+        f"record beside it is the record's own (`runs/{worst['name']}`).",
+        "\n".join(worst["table"]),
+    ]
 
 
 def section_crossings(data):
@@ -563,6 +797,20 @@ def section_crossings(data):
         table(list(crossings["crossings"][0]), definition),
         table(["Row", "Limit"] + names, rows),
         outcome + "\nRows bound at tt alone and the stretch rows are left out.",
+    ]
+
+
+def section_temperature(data):
+    found = data["temperature"]
+    header = [found["columns"][0]] + [LABELS.get(name, f"`{name}`") for name in found["columns"][1:]]
+    rows = [[row["cells"][name] for name in found["columns"]]
+            for row in sorted(found["rows"], key=lambda row: row["values"][found["columns"][0]])]
+    return "Temperature", [
+        f"The two-tone and the operating point at {found['conditions']} over temperature, with the core extracted "
+        f"(`runs/{found['name']}`, written by `scripts/temperature.py` {origin_words(found['origin'])}). No row is "
+        "judged at these temperatures, so the table is a record. The aux figures are the gm/ID and drain current of "
+        "one aux unit.",
+        table(header, rows),
     ]
 
 
@@ -679,8 +927,8 @@ def document(data):
     description, diagram = data["readme"]
     parts = ["# pommel-front datasheet", description, diagram]
     for section in (section_pins, section_conditions, section_rows, section_curves, section_linearity,
-                    section_mismatch, section_crossings, section_levels, section_layout, section_model,
-                    section_assumptions, section_provenance):
+                    section_block_map, section_mismatch, section_crossings, section_temperature, section_levels,
+                    section_layout, section_model, section_assumptions, section_provenance):
         title, blocks = section(data)
         parts += [f"## {title}", *blocks]
     text = "\n\n".join(parts) + "\n"
@@ -696,14 +944,15 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "datasheet")
     parser.add_argument("--runs", type=Path, default=ROOT / "runs")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds" / "lna_core.gds")
+    parser.add_argument("--block-map", default=BLOCK_MAP, help="block map record in --runs")
     args = parser.parse_args(argv)
 
     try:
-        data = gather(args.signoff.resolve(), args.runs.resolve(), args.gds.resolve())
+        data = gather(args.signoff.resolve(), args.runs.resolve(), args.gds.resolve(), args.block_map)
         text = document(data)
         plots = args.out / "plots"
         plots.mkdir(parents=True, exist_ok=True)
-        for plot in (plot_sparam, plot_noise, plot_trim, plot_band_iip3, plot_mismatch, plot_layout):
+        for plot in (plot_sparam, plot_noise, plot_trim, plot_band_iip3, plot_block_map, plot_mismatch, plot_layout):
             plot(data, plots)
     except (RecordError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -27,6 +27,7 @@ DECK_CORNER = re.compile(
 PASSIVES = ["res", "cap", "hbt"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 RUN_KEYS = {"date": r"[0-9]{4}-[0-9]{2}-[0-9]{2}", "commit": r"[0-9a-fA-F]{7,40}"}
+ORIGIN = re.compile(r", trim code (?P<code>\w+),(?:.*,)? (?P<date>[0-9]{4}-[0-9]{2}-[0-9]{2} [0-9]{2}:[0-9]{2} UTC)$")
 
 
 class RecordError(ValueError):
@@ -277,7 +278,8 @@ def read_figures(path, numeric, text=(), optional=None):
     if not kept:
         raise RecordError(f"{path} holds no row with figures")
     first = f"# {comments[0]}" if comments else ",".join(columns)
-    return {"name": Path(path).name, "first": first, "columns": [*numeric, *blank], "rows": kept, "skipped": skipped}
+    return {"name": Path(path).name, "first": first, "comments": comments, "columns": [*numeric, *blank], "rows": kept,
+            "skipped": skipped}
 
 
 # SIGN-OFF RUN FOLDERS
@@ -458,6 +460,42 @@ def markdown_table(text, start, path):
             if len(block) >= 3:
                 return block
     raise RecordError(f"{path} has no table starting '{start}'")
+
+
+def leading_comments(text):
+    return [line[1:].strip() for line in itertools.takewhile(lambda line: line.startswith("#"), text.splitlines())]
+
+
+def record_origin(comments, path, code):
+    # comments: the record's header without the '#', as today() and tree_state() wrote it
+    first = comments[0] if comments else ""
+    stamp = ORIGIN.search(first)
+    if not stamp:
+        raise RecordError(f"{path}: the first line gives no trim code and date: {first!r}")
+    if "lna_core extracted" not in first:
+        raise RecordError(f"{path}: the first line does not say that lna_core ran extracted: {first!r}")
+    if not stamp.group("code").isdigit():
+        raise RecordError(f"{path} was written with the trim code {stamp.group('code')}")
+    if int(stamp.group("code")) != code:
+        raise RecordError(f"{path} was taken at trim code {stamp.group('code')}, but the committed code is {code}")
+    trees = [line for line in comments if line.startswith("tree: ")]
+    if len(trees) != 1:
+        raise RecordError(f"{path} has {len(trees)} tree lines in its header, expected 1")
+    commit = re.match(r"tree: commit ([0-9a-f]{7,40})\b", trees[0])
+    if not commit:
+        raise RecordError(f"{path} names no commit: {trees[0]!r}")
+    return {"code": code, "date": stamp.group("date"), "commit": commit.group(1), "tree": trees[0]}
+
+
+def check_closing(text, path, closing):
+    # A records script ends with its FAILED lines, or with one closing line when nothing failed.
+    failed = [line for line in text.splitlines() if line.startswith("FAILED")]
+    if failed:
+        more = f" and {len(failed) - 1} more" if len(failed) > 1 else ""
+        raise RecordError(f"{path} records a failure: {failed[0]}{more}")
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines or not lines[-1].startswith(closing):
+        raise RecordError(f"{path} does not end with '{closing}', so it is cut short")
 
 
 def read_crossings(text, path):

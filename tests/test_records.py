@@ -306,3 +306,34 @@ def test_corner_table():
     table = records.corner_table([{"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}], "Crossing")
     assert table == ["| Crossing | Process | VDD (V) | Temp (C) | res | cap | hbt |", "|---|---|---|---|---|---|---|",
                      "| tt | tt | 1.2 | 27 |  |  |  |"]
+
+
+# RECORD HEADERS
+HEADER = [
+    "Transistor two-tone at tt against tone level, lna_core extracted, trim code 4, 3.99 and 4.01 GHz, 2026-12-24 14:05 UTC",
+    "tree: commit 85b120a, no uncommitted change in circuits, benches, measure or signoff",
+]
+
+
+def test_record_origin():
+    found = records.record_origin(HEADER, "levels_tt.csv", 4)
+    assert found == {"code": 4, "date": "2026-12-24 14:05 UTC", "commit": "85b120a", "tree": HEADER[1]}
+
+
+@pytest.mark.parametrize("header, code, message", [
+    (HEADER, 6, "taken at trim code 4, but the committed code is 6"),
+    ([HEADER[0].replace("lna_core extracted, ", "")], 4, "does not say that lna_core ran extracted"),
+    ([HEADER[0], HEADER[1], HEADER[1]], 4, "2 tree lines"),
+    ([], 4, "gives no trim code and date"),
+])
+def test_record_origin_refused(header, code, message):
+    with pytest.raises(records.RecordError, match=message):
+        records.record_origin(header, "levels_tt.csv", code)
+
+
+def test_closing_line():
+    records.check_closing("# header\n\n| a |\n\nEvery bench gave its figures.\n\n", "t.txt", "Every bench gave")
+    with pytest.raises(records.RecordError, match="cut short"):
+        records.check_closing("# header\n\n| a |\n", "t.txt", "Every bench gave")
+    with pytest.raises(records.RecordError, match="FAILED: no op and 1 more"):
+        records.check_closing("FAILED: no op\nFAILED: no twotone\n", "t.txt", "Every bench gave")
