@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before design work, by reviewers who had only the
 requirements and the plan, and the whole LNA was reviewed again on its
 schematic at every corner (V1 to V5), and again with its core extracted
-(W1 to W10, of which W1, W2 and W6 are built here and the rest stand in
-``signoff/pending``). Each finding below was worked as a
+(W1 to W10). W1 to W6 and W10 are built or run here, with ``iip3_aim`` at
+ss_hot, ``s22`` and W10's replicas still in ``signoff/pending``, and W7 to W9
+stand there whole. Each finding below was worked as a
 concrete case and the design was fixed where it held. The last column names the
 test or run that covers it, or says that the part is not built yet. Figures
 quoted here come from the runs named in the README and in ``runs/``.
@@ -225,6 +226,39 @@ quoted here come from the runs named in the README and in ``runs/``.
      - ``runs/ci_cost.csv`` from the clean-clone CI run, at most 30 minutes
        and 180 core-minutes (19.6 minutes and 100.6 core-minutes in the run
        of 2026-12-25 on commit 8e4fcb4).
+   * - W3
+     - IIP3 had almost no margin at the hot, low-supply corners (-3.76 dBm at
+       ss_hot, -4.88 dBm at the ff, 85 C, 1.08 V, wcs crossing), with the
+       residue compressive and uncancelled, and mismatch was never run at the
+       worst corner.
+     - Serious
+     - The block map (``make block-map``) put the residue in the follower's
+       sink, in M3's headroom under the swing and in the gain stage's input
+       on the CG tank. The sink moved behind a choke, R2 went beside L2, the
+       DAC step went to 6.9 uA and the code was searched again (code 6). The
+       crossing rose to -2.67 dBm and ss_hot to -3.14 dBm, 0.14 dB short of
+       the aim (``doc/failures/hot_corner_margin.md``).
+     - Own row ``iip3_aim`` at every corner (pending at ss_hot),
+       ``runs/crossings.txt``, ``runs/block_map.txt`` and 8 fixed-seed
+       samples at ss_hot, the corner with the least nominal IIP3
+       (``runs/mismatch_ss_hot.txt``, least -4.13 dBm).
+   * - W4
+     - Power had 2 % of margin (31.30 mW against 32 mW at tt), 21 mW of it in
+       the follower.
+     - Moderate
+     - The follower runs at 14.5 mA, since its sink, not its current, set
+       its IM3 (``doc/failures/follower_sink.md``).
+     - Own row ``power_aim`` (28 mW at tt).
+   * - W5
+     - The output was unmatched (S22 of -3 to -5 dB) and supply rejection had
+       fallen to 28 dB.
+     - Moderate
+     - A second series C and shunt L at the output take the rejection over
+       50 dB at every corner. S22 is not fixed, because a lossless match to
+       the follower's 8 ohm costs about 2 dB of IIP3
+       (``doc/failures/output_match.md``).
+     - Own rows ``psr_aim`` (35 dB) and ``s22`` (-10 dB, pending) at every
+       corner.
    * - W6
      - The datasheet named a temporary folder as its run, and its layout plot
        might not come from the GDS that the run read.
@@ -237,3 +271,13 @@ quoted here come from the runs named in the README and in ``runs/``.
      - The datasheet's provenance lines, and ``tests/test_records.py`` and
        ``tests/test_datasheet.py`` (a commit whose files differ, a GDS whose
        digest differs).
+   * - W10
+     - At the slow corners mismatch is a gain spread from the single small
+       replicas of M1 and M2, and the output stage turns it into an IIP3
+       spread of about 3.5 dB for each dB of gain.
+     - Serious
+     - Not fixed. The replicas are unchanged. With the sink off the RF node
+       the output stage depends less on its swing, and 8 samples at ss_hot
+       spread IIP3 by a sigma of 0.53 dB and hold -5 dBm.
+     - ``runs/mismatch_ss_hot.txt``. ``bias_dc`` with mismatch at the worst
+       corner is not built, and the row stands in ``signoff/pending``.

@@ -7,11 +7,12 @@ rfin - Cin -+- M1 (CG) -+- L1 || R1 to vddf
             |           |
             Ls          Cs -+- Lh (ripple trap)
                             +- Cc2 - M2 main --+
-                            +- Cc5 - M5 aux ---+- M3 cascode - R2 + L2 to vddf
+                            +- Cc5 - M5 aux ---+- M3 cascode - R2 || L2 to vddf
                                      ^         |       ^
        trim[3:0] - trim DAC - M6 replica       |       vb_cas (clamped)
-                                               Cc4 - M4 follower - Cout -+- rfout
-                                                          M7 sink   Lout
+                                               Cc4 - M4 follower - Cout -+- Cr -+- rfout
+                                                          |             Lout    Lr
+                                                          Lch - M7 sink (Cx)
 iref - bias (mirrors, RC-filtered lines, cascode clamp) - vb_cg, vb_main, vb_cas, vn
 ```
 
@@ -74,7 +75,7 @@ The S21 and trim plots are written by `scripts/plots.py` from the same run and f
 | `iref` | in | 100 uA reference current into the chip |
 | `trim0` to `trim3` | in | trim code, static CMOS levels, trim0 is the LSB |
 
-The trim code is chosen once at typical by `make trim` (transistor two-tone over all 16 codes with the core extracted, recorded in `runs/trim_tt.csv`) and committed in `benches/trim.inc`, which every bench includes. The replica current is about 20 uA plus 17 uA a code at tt, so code 0 leaves the aux nearly off. Ground is taken as the radio chip's ground plane, with Lout and the load returned to it. The supply is fed through 0.5 nH and 0.2 ohm in the RF benches.
+The trim code is chosen once at typical by `make trim` (transistor two-tone over all 16 codes with the core extracted, recorded in `runs/trim_tt.csv`) and committed in `benches/trim.inc`, which every bench includes. The replica current is about 8 uA plus 6.9 uA a code at tt, so code 0 leaves the aux nearly off. Ground is taken as the radio chip's ground plane, with Lout and the load returned to it. The supply is fed through 0.5 nH and 0.2 ohm in the RF benches.
 
 ### Behavioural model
 
@@ -105,6 +106,9 @@ On a fresh machine, from the project root:
 | Same search with every block on its schematic | `.venv/bin/python scripts/trim.py --schematic` |
 | Two-tone at tt with the aux biased off in a copy | `make aux-off` |
 | 30 fixed-seed mismatch samples of the two-tone at tt | `make mismatch` |
+| 8 fixed-seed mismatch samples at another corner or crossing | `make mismatch CORNER=ss_hot COUNT=8` |
+| Two-tone and operating point at -20, 27, 50 and 85 C at one process and supply | `make temperature` (defaults ff, 1.08 V, wcs; the record here ran `scripts/temperature.py --process ss --vdd 1.08 --res wcs --cap wcs --hbt wcs`) |
+| Residual cubic split by block at five corners | `make block-map` |
 | Two-tone at tt at -35, -30 and -25 dBm a tone, with IM3 slopes | `make levels` |
 | Two-tone at tt at 3.1, 4.0 and 4.8 GHz | `make spot` |
 | Two-tone and ripple at tt and ss_hot with the committed step beside the replaced one | `make step-check` |
@@ -144,5 +148,5 @@ The cost came down from 6171 s of CI (run of 2026-12-24 on commit e2a001b) in fo
 | `scripts/` | trim search, results table, plots, model sweep, datasheet generator |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design notes, benches, review table, failure notes, plots |
-| `runs/` | records of runs made outside CI (trim searches, aux-off, mismatch, crossings, floor, step check, tone levels, band spot check) |
+| `runs/` | records of runs made outside CI (trim searches, aux-off, mismatch, crossings, block map, temperature sweep, floor, step check, tone levels, band spot check) |
 | `tests/` | measurement, rule, record and unit-count tests, their inputs, planted faults |

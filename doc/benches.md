@@ -18,7 +18,7 @@ Every bench is a plain ngspice deck in `benches/` that includes `circuits/lna.sp
 
 The two model benches are one script, `python3 -m model.bench`, which includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in its block decks (`benches/model_*.sp`) and swaps `circuits/lna.spice` for the Verilog-A wrapper to run the model through the same `sparam`, `noise` and `twotone` decks. Each step runs in its own folder under the bench's run folder. doc/model.md gives the fit.
 
-Transients start from the operating point. The headroom figure is the least value over the window of vds - vdsat for M1, M2, M3, M4, M5 and M7, with vdsat taken from the operating point. The core is simulated as Magic's flat netlist, whose devices are single fingers with new names, so the `function` and `op` benches read vdsat and gm/ID of M2, M3 and one aux unit from copies of them that ideal behavioural sources drive with the core's node voltages. The copies load nothing in the LNA. The spur figure is the largest line of the output spectrum that is neither DC nor a harmonic of 4 GHz.
+Transients start from the operating point. The headroom figure is the least value over the window of vds - vdsat for M1, M2, M3, M4, M5 and M7, with vdsat taken from the operating point and M7's vds on its own drain behind the choke. The core is simulated as Magic's flat netlist, whose devices are single fingers with new names, so the `function` and `op` benches read vdsat and gm/ID of M2, M3 and one aux unit from copies of them that ideal behavioural sources drive with the core's node voltages. The copies load nothing in the LNA. The spur figure is the largest line of the output spectrum that is neither DC nor a harmonic of 4 GHz.
 
 ## Two-tone method
 
@@ -40,7 +40,7 @@ Every deck ends with `rusage all`, so each ngspice run prints its elapsed time i
 
 ## Crossings
 
-The crossings that the specification's ranges allow are run outside CI by `make crossings`, which runs every bench but `ripple` and `floor` at each crossing through `runs/crossings.toml` (it includes `signoff/lna.toml` and adds the crossings as corners). The record is `runs/crossings.txt`. Slow devices at 85 C and 1.08 V with bcs passives gave the highest NF of the crossings, so that case is kept as a fifth corner (`ss_hot_bcs`) of `signoff/lna.toml`, where every row is judged in CI. The figures of the last run are summed up in the README.
+The crossings that the specification's ranges allow are run outside CI by `make crossings`, which runs every bench but `ripple`, `floor` and the model benches at each crossing through `runs/crossings.toml` (it includes `signoff/lna.toml` and adds the crossings as corners). The record is `runs/crossings.txt`. Slow devices at 85 C and 1.08 V with bcs passives gave the highest NF of the crossings, so that case is kept as a fifth corner (`ss_hot_bcs`) of `signoff/lna.toml`, where every row is judged in CI. The figures of the last run are summed up in the README.
 
 ## Records
 
@@ -50,6 +50,9 @@ The crossings that the specification's ranges allow are run outside CI by `make 
 | `scripts/trim.py --schematic` | `runs/trim_tt_schematic.csv` | the same search with every block on its schematic |
 | `make aux-off` | `runs/aux_off_tt.txt` | two-tone at tt at the committed code, with the aux biased and with its gate resistor returned to vss in a copy |
 | `make mismatch` | `runs/mismatch_tt.csv`, `runs/mismatch_tt.txt` | two-tone at tt over 30 fixed-seed mismatch samples |
+| `make mismatch CORNER=ss_hot COUNT=8` | `runs/mismatch_ss_hot.csv`, `runs/mismatch_ss_hot.txt` | two-tone over 8 fixed-seed mismatch samples at the corner with the least nominal IIP3, beside the tt record |
+| `make temperature` | `runs/temperature_ss_1v08_wcs.txt` | two-tone and operating point at -20, 27, 50 and 85 C at ss, 1.08 V, wcs passives |
+| `make block-map` | `runs/block_map.csv`, `runs/block_map.txt` | residual cubic by block at tt, ss_cold, ss_hot, ss_hot_bcs and ff_hot_wcs, from block two-tones and the whole LNA's inner nodes (`runs/block_map_start.*` for the circuit before the buffer and load rework) |
 | `make crossings` | `runs/crossings.txt` | every bench but `ripple` and `floor` at each crossing |
 | `make floor` | `runs/floor_tt.txt` | IM3 of the method on the passive networks |
 | `make step-check` | `runs/step_check.txt` | two-tone and ripple at tt and ss_hot with the committed step beside the replaced one and a finer one |

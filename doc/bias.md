@@ -52,7 +52,7 @@ Each output leaves through a 2 kohm rsil and an 8.4 pF cap_cmim to vss. The line
 
 The trim DAC sets the current into `rep`, the diode-connected replica M6 of the auxiliary device (8 instances of `sg13_lv_nmos w=40u l=0.13u ng=8`, 320 um in all, placed in the core). The current is I_rep = I0 + code * dI, with code = trim3..trim0 and trim0 as the LSB.
 
-The DAC is built from `vn` units. A base branch of one unit is always on, and the binary branches of 1, 2, 4 and 8 units each pass through a series NMOS switch gated by their pin. Every unit has its own switch (`w=2u l=0.13u`), so all branches see the same drop. The summed current is pulled from a PMOS diode of 24 units (`w=2u l=1u`), and 40 more units of the same PMOS source I_rep into `rep`, a gain of 5/3. The PMOS units are narrow on purpose. Their large VSG holds the sum node not far above `vn`, so the NMOS units run close to 10 uA.
+The DAC is built from `vn` units. A base branch of one unit is always on, and the binary branches of 1, 2, 4 and 8 units each pass through a series NMOS switch gated by their pin. Every unit has its own switch (`w=2u l=0.13u`), so all branches see the same drop. The summed current is pulled from a PMOS diode of 24 units (`w=2u l=1u`), and 16 more units of the same PMOS source I_rep into `rep`, a gain of 2/3. The PMOS units are narrow on purpose. Their large VSG holds the sum node not far above `vn`, so the NMOS units run close to 10 uA.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -62,7 +62,7 @@ The DAC is built from `vn` units. A base branch of one unit is always on, and th
 | `vdd` | supply | 1.08 V to 1.32 V |
 | `vss` | supply | ground |
 
-At tt, I0 is 20.4 uA and dI is 17.3 uA. The range runs from an aux device that is nearly off at code 0 to almost three times the optimum at code 15, so the 4 GHz two-tone has a clear peak inside it (`runs/trim_tt.csv`). With every bit set, the DAC draws 0.45 mA at tt and 0.50 mA at ff_cold.
+At tt, I0 is 8.2 uA and dI is 6.9 uA. The range runs from an aux device that is nearly off at code 0 to more than twice the optimum at code 15, so the 4 GHz two-tone has a clear peak in the middle of it (code 6, `runs/trim_tt.csv`). With every bit set, the DAC draws 0.28 mA at tt and 0.31 mA at ff_cold.
 
 ## Verification
 
@@ -70,7 +70,7 @@ The testbench `benches/bias_dc.sp` drives `iref` with an ideal 100 uA source and
 
 Saturation is checked as vds - vdsat for one instance of every group of identical devices. The bias devices are checked at code 0 and the DAC devices at code 15, where the sum node is lowest. The DAC switches run in triode by design and are left out. `op_valid` is 0 if any of the 17 operating points has a bias line or `rep` outside 0.2 V to vdd.
 
-We ran the four corners from the project root on 2026-12-24 with `signoff sim signoff/lna.toml bias_dc --corner tt,ss_cold,ff_cold,ss_hot --samples 0 -j 4`, which supplies each corner's models, temperature and vdd.
+We ran the four corners from the project root with `signoff sim signoff/lna.toml bias_dc --corner tt,ss_cold,ff_cold,ss_hot --samples 0`, which supplies each corner's models, temperature and vdd. The bias results are from the run of 2026-12-24. The DAC results are from the run of 2026-12-25 on commit 44531ff, after the DAC's output mirror went from 40 to 16 units, and the bias results of that run came out the same.
 
 ### Bias results
 
@@ -93,19 +93,19 @@ M1 runs from 3.45 mA (ff_cold) to 4.17 mA (ss_hot), and M2 within -9.7 % to +3.2
 
 | Result | Target | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| `i_rep_code0_ua` | about 20 | 20.44 | 17.68 | 18.68 | 22.47 |
-| `i_rep_code7_ua` | | 145.6 | 124.7 | 131.3 | 161.2 |
-| `i_rep_code8_ua` | | 163.0 | 139.6 | 146.8 | 180.6 |
-| `i_rep_code15_ua` | about 280 | 280.6 | 240.7 | 250.7 | 312.6 |
-| `i_rep_lsb_ua` | about 17 | 17.34 | 14.87 | 15.47 | 19.34 |
-| `i_rep_step_min_ua` | over 0 | 16.36 | 14.08 | 14.36 | 18.47 |
-| `dnl_max_lsb` | under 0.5 | 0.056 | 0.054 | 0.072 | 0.045 |
-| `i_dac_vdd_ma` (code 15) | | 0.447 | 0.386 | 0.401 | 0.497 |
+| `i_rep_code0_ua` | about 8 | 8.19 | 7.08 | 7.48 | 9.00 |
+| `i_rep_code7_ua` | | 58.33 | 49.96 | 52.60 | 64.56 |
+| `i_rep_code8_ua` | | 65.29 | 55.94 | 58.82 | 72.32 |
+| `i_rep_code15_ua` | about 110 | 112.4 | 96.48 | 100.5 | 125.2 |
+| `i_rep_lsb_ua` | about 7 | 6.947 | 5.960 | 6.199 | 7.746 |
+| `i_rep_step_min_ua` | over 0 | 6.555 | 5.642 | 5.756 | 7.396 |
+| `dnl_max_lsb` | under 0.5 | 0.056 | 0.053 | 0.071 | 0.045 |
+| `i_dac_vdd_ma` (code 15) | | 0.279 | 0.241 | 0.251 | 0.309 |
 
 ## Notes
 
 - The reference node is driven by a current source into a diode that is off at the first guess. Without help, Newton can run `iref` and `vn` to absurd voltages and still report convergence, which we saw with an earlier sizing at ff_cold. The testbench therefore sets `.nodeset v(iref)=0.45 v(vn)=0.45` and reports `op_valid`. A testbench of the whole LNA should do the same.
-- The absolute I_rep moves from -14 % to +11 % of typical over the corners, because the DAC units are not cascoded and the sum node follows vdd. The trim code absorbs this, and the step stays near 17 uA at every corner.
+- The absolute I_rep moves from -14 % to +11 % of typical over the corners, because the DAC units are not cascoded and the sum node follows vdd. The trim code absorbs this at tt, and the step stays between 6.0 and 7.7 uA at every corner. At ss_hot a code gives 11 % less current than at tt, which is current that the hot corners need (`doc/failures/hot_corner_margin.md`).
 - The testbench is nominal. Mismatch between the units, which sets the real DNL at the step from code 7 to code 8, is not simulated here.
 - XRCGS follows the rsil corner (421 ohm at ff_cold, 768 ohm at ss_hot), while RLS in the testbench is a fixed 25.1 ohm. The replica therefore matches the source drop of M1 only near tt, and M1's current moves more over the corners than M2's.
 - The testbench holds the M1 drain at 1.1 V at every corner, including those at 1.08 V.

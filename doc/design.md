@@ -15,15 +15,17 @@ The LNA is a common-gate input stage, a cascode gain stage linearised by derivat
 | | Cc2, Rb | 2 pF, 4.9 kohm | | main gate coupling and bias |
 | | Cc5, Ra | 4 pF, 20 kohm | | aux gate coupling at the main gate's swing, and the replica's VGS with no DC flow |
 | | Rcas, Ccas | 2.1 kohm, 10 pF | | cascode gate from `vb_cas`, RF ground |
-| | R2 + L2 | 39 ohm, 3.7 nH | | shunt-peaked load |
+| | R2 beside L2 | about 280 ohm, 4.7 nH | | parallel load, so the drain loses only the coil's 12 ohm of DC drop and M3 keeps its headroom under the swing at 85 C and 1.08 V |
 | `lna_core` | M2 | 120 um, 12 RF devices | 4 mA | main device in strong inversion, gm3 < 0 |
 | | M5 | 8 units of 40 um | about 15 uA each | aux device in weak inversion (gm/ID 25), gm3 > 0 |
-| | M6 | 8 units of 40 um | the DAC current, 31 + 13.3 uA a code at tt | replica of M5, diode-connected, on the kit's DC model (rfmode 0) since it sits at DC |
+| | M6 | 8 units of 40 um | the DAC current, 8.2 uA plus 6.9 uA a code at tt | replica of M5, diode-connected, on the kit's DC model (rfmode 0) since it sits at DC |
 | | M3 | 160 um, 16 RF devices | 4.1 mA | cascode, wide for a low VGS at 1.08 V |
 | `buffer` | Cc4, Rg | 9.4 pF, 10 kohm | | follower gate coupled from the gain stage, biased at vdd |
-| | M4 | 720 um, 24 RF devices | 17.6 mA | follower |
-| | M7 | w=1360u l=0.26u | 17.6 mA | sink from the `vn` reference |
+| | M4 | 720 um, 24 RF devices | 14.5 mA | follower |
+| | Lch, Cx | 3 nH, 10 pF | | choke and capacitor that keep the sink off the RF node |
+| | M7 | w=1120u l=0.26u | 14.5 mA | sink from the `vn` reference, behind the choke |
 | | Cout, Lout | 4 pF, 4 nH | | L-match from about 40 ohm to 50 ohm, and a high-pass for supply ripple |
+| | Cr, Lr | 3 pF, 6 nH | | second high-pass for supply ripple, nearly transparent in the band |
 | `lna` | Rf, Cf | 5 ohm, 60 pF | | filtered load rail `vddf` for M1 and the gain stage |
 | | Rdec, Cdec | 3 ohm, 38 pF | | supply decoupling, damped against the bond wire |
 
@@ -31,15 +33,25 @@ The kit's RF model carries a fixed gate resistance of about 40 ohm for each inst
 
 ## Linearity
 
-The main device's cubic is compressive, and so are the CG stage's and the follower's. The aux device, driven through a 4 pF Cc5 at the main gate's swing, adds an expansive cubic large enough to cancel the main one and to pre-distort against the follower. With the inner nodes of a tt two-tone saved (schematic, code 5), the CG output carries IM3 at -60 dBc, the gain stage output at -64 dBc with the residue turned expansive, and the follower's source at -68 dBc, so the follower's own cubic is partly cancelled by what the gain stage sends it. The trim code sets how far the aux goes, and the 16-code record at tt has its best code inside the range (`runs/trim_tt.csv`, and `runs/trim_tt_schematic.csv` for the same search on the schematic).
+The main device's cubic is compressive, and so are the CG stage's and the follower's. The aux device, driven through a 4 pF Cc5 at the main gate's swing, adds an expansive cubic that cancels the main one and pre-distorts against the rest of the chain. The trim code sets how far the aux goes. The 16-code record at tt has its best code, 6, at +3.23 dBm, 6.5 dB above code 0 and 2.8 dB above code 15 (`runs/trim_tt.csv`). How the aux first got this leverage (Cc5 of 4 pF, the follower on an L-match from about 40 ohm, a DAC whose code 0 leaves the aux nearly off) is in `doc/failures/flat_trim.md`.
 
-Three changes gave the aux this leverage (`doc/failures/flat_trim.md`):
+### Where the residue sits
 
-- Cc5 went from 2 pF to 4 pF. With 2 pF the aux gate swung 24 mV against 28 mV at the main gate, which cost a factor of 0.65 on its cubic.
-- The follower works into an L-match from about 40 ohm (Cout 4 pF, Lout 4 nH) at 17.6 mA, so its current swing and its share of the IM3 fell.
-- The DAC was rescaled so that code 0 leaves the aux nearly off and code 15 takes it to almost three times the optimum.
+`make block-map` splits the residual cubic by block at tt, ss_cold, ss_hot, ss_hot_bcs and the ff_hot_wcs crossing. It takes each block's complex cubic from a block two-tone (the CG into the gain stage's linear input, the gain stage driven from the CG's output impedance with the buffer as its load, the buffer driven from the gain stage's output impedance), refers it to the source EMF, and sets the sum beside the whole LNA's two-tone and the in-situ split of its inner nodes. The map of the circuit before the rework below is `runs/block_map_start.txt`, and it showed three things:
 
-At the hot corners the aux cubic falls roughly as the current over (n UT)^3, and more aux current there does not restore it, because the residue is then set by the follower and the CG stage. A 12-unit aux raised the hot corners by up to 1.3 dB but cost 1 dB of gain and 3 dB of IIP3 at tt, since its drain and gate capacitance turned the residue by 60 degrees. The hot corners are therefore the ones closest to the limit.
+- The CG stage alone is nearly linear (k3 of about -0.3 1/V^2 at every corner). The large quadrature share on the CG's output in the LNA, up to -7.6j at ss_cold, is the gain stage's input (the charge of the main and aux gates) acting on the CG tank.
+- The gain stage over-cancels at tt and turns compressive at the hot corners (-4.9 1/V^2 at ss_hot, -7.6 at ff_hot_wcs), where M3 runs short of headroom under the output swing and the aux cubic falls roughly as (n UT)^-3.
+- The buffer added -3.3 to -5.9 1/V^2 at every corner, most of it from its sink.
+
+The sum of the three block runs misses the whole LNA by 17 to 70 % of its k3, which the record splits at each cut. The block runs stand for their neighbours by linear networks and use tones 100 MHz apart, so the map locates the residue rather than adding up to the last 0.5 dB.
+
+### Rework
+
+- The sink M7 sits behind a 3 nH choke on a node held by 10 pF, so its output conductance and junction no longer load the follower's source (`doc/failures/follower_sink.md`). The follower now runs at 14.5 mA.
+- R2 sits beside L2 instead of in series with it, which gives M3 about 0.15 V more headroom at the hot, low-supply corners.
+- The DAC step went from about 17 to 6.9 uA, so the best code at tt sits in the middle of the range.
+
+The map of the reworked circuit (`runs/block_map.txt`, trim code 6) gives, in situ at ss_hot, -1.63 -1.30j 1/V^2 on the CG's output, -3.22 +2.79j in the gain stage and -1.69 +0.61j in the buffer, against -1.83 -2.43j, -2.93 +2.95j and -3.15 -1.45j before. The buffer's share fell by about half at every corner, and the whole LNA gained 2.0 dB at tt, 3.2 dB at ss_cold, 0.6 dB at ss_hot and 2.2 dB at the ff_hot_wcs crossing. The gain stage stays compressive at ss_hot, so the hot corners are still the ones closest to the aim of -3 dBm (`doc/failures/hot_corner_margin.md`). A 12-unit aux raised them by up to 1.3 dB in an earlier circuit but cost 1 dB of gain and 3 dB of IIP3 at tt, since its drain and gate capacitance turned the residue by 60 degrees.
 
 ## Cascode gate
 
@@ -47,4 +59,4 @@ The cascode gate comes from the bias block's `vb_cas`, a 10 kohm feed from the b
 
 ## Supply
 
-The load rail `vddf` feeds L1 and the gain stage load through 5 ohm, and the follower's drain and gate bias sit on vdd. Supply ripple reaches the output only through the L-match, which is a second-order high-pass below the band. With the L-match now working from about 40 ohm its corner sits lower than before, and the 1 to 200 MHz rejection is about 28 dB, worst at 200 MHz. Ripple that modulates the 4 GHz signal is held off the gain-stage gates by the ripple trap, and the `ripple_sideband` and `iip3_ripple` rows check the signal with 10 mV on vdd.
+The load rail `vddf` feeds L1 and the gain stage load through 5 ohm, and the follower's drain and gate bias sit on vdd. Supply ripple reaches the output only through the output network, which is two high-pass sections in a row (Cout with Lout, then Cr with Lr). The second section is nearly transparent in the band and takes the 1 to 200 MHz rejection from about 28 dB to over 50 dB, worst at 200 MHz. Ripple that modulates the 4 GHz signal is held off the gain-stage gates by the ripple trap, and the `ripple_sideband` and `iip3_ripple` rows check the signal with 10 mV on vdd.

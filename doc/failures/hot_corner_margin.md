@@ -1,6 +1,6 @@
 # IIP3 aim at the hot, low-supply corners
 
-The aim of -3 dBm at every corner is missed at ss_hot by about 0.14 dB (-3.14 dBm at trim code 6 in the runs below). Every other corner and the crossings hold it.
+The aim of -3 dBm at every corner is missed at ss_hot by about 0.14 dB (-3.14 dBm at trim code 6 in the runs below), and by the same amount at the crossing of ss devices, -20 C and 1.32 V with wcs passives (-3.14 dBm, `runs/crossings.txt`). Every other corner and crossing holds it.
 
 - Cause: at 85 C and 1.08 V the residue is compressive and nearly real. The block map of the starting circuit (`runs/block_map_start.txt`) put it in three places. The gain stage read -4.9 1/V^2 at ss_hot in its block run, because M3 ran out of headroom under the output swing and the aux cubic falls roughly as (n UT)^-3. The buffer read -3.4, because of its sink (`follower_sink.md`). The gain stage's nonlinear input on the CG's output impedance read -2.5 -3.5j in the same runs. The trim is chosen at tt, where the aux needs less current than at ss_hot, and the DAC's current at one code is 11 % lower at ss_hot than at tt (`doc/bias.md`).
 
@@ -17,5 +17,6 @@ Every figure is a two-tone at 3.99 and 4.01 GHz, -30 dBm a tone, with the core e
 
 ## Left
 
+- At the cold crossing at 1.32 V the residue is expansive (the aux over-cancels, cubic phase -32 degrees), the opposite of ss_hot, so a larger code would help one and hurt the other. Both point the same way in temperature.
 - The next lever is a replica current that rises with temperature, or DAC units that hold their current at 1.08 V (cascoded as the bias block's reference branch is), which would give back the 11 % that the DAC loses at ss_hot. Neither was built.
 - `iip3_aim` stands in `signoff/pending` with its best figure.
