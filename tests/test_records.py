@@ -257,7 +257,7 @@ def test_figures_need_slope_columns(tmp_path):
 
 
 def test_figures_blank_slope():
-    found = records.read_figures(records.ROOT / "runs" / "levels_tt.csv", ["tone_dbm", "iip3_dbm"], optional="slope")
+    found = records.read_figures(CASES / "levels_tt.csv", ["tone_dbm", "iip3_dbm"], optional="slope")
     assert found["rows"][0]["im3_slope_db_per_db"] is None
     assert found["rows"][1]["im3_slope_db_per_db"] == pytest.approx(3.21498)
 
