@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "budget"
 
@@ -33,49 +35,58 @@ CORNERS = {
 
 # CIRCUIT
 # Devices are (table, width in um), and each table holds one instance as drawn. cap_cmim
-# sides and w=1u rsil lengths are in um as drawn, coils in H, wire loads in F. The core
-# (M2, M3, M5 and M6) is drawn and extracted, so its schematic carries no wire loads.
-CG = dict(device=("m1", 180.0),
-          input_cap=(77, 77), source_coil=10e-9, source_wire=40e-15,
-          gate_bias=20, gate_cap=(40, 40), gate_wire=20e-15,
-          tank_coil=2.8e-9, tank_length=300, tank_width=2, drain_wire=30e-15)
-GAIN = dict(main=("m2", 120.0),
-            aux=("m5", 320.0), replica=("m6", 320.0),
-            cascode=("m3", 160.0),
-            series_cap=(44, 44), shunt_coil=3.8e-9,
-            main_cap=(36, 36), main_bias=700,
-            aux_cap=(52, 52), aux_bias=2800, load_coil=3.7e-9)
-AUX_UNITS = 8
-BUFFER = dict(device=("m4", 720.0), sink=("m7", 1360.0),
-              coupling=(79, 79), gate_bias=1400, source_wire=60e-15,
-              series_cap=(52, 52), shunt_coil=4e-9)
+# sides and w=1u rsil lengths are in um as drawn, coils in H, wire loads in F, all read
+# from circuits/ by instance name. The core (M2, M3, M5 and M6) is drawn and extracted,
+# so its schematic carries no wire loads.
+CG = dict(device=("m1", netlist.width("cg_stage", "XM1")),
+          input_cap=netlist.sides("cg_stage", "XCin"), source_coil=netlist.inductance("cg_stage", "XLs"),
+          source_wire=netlist.capacitance("cg_stage", "XCws"),
+          gate_bias=netlist.narrow_length("cg_stage", "XRg"), gate_cap=netlist.sides("cg_stage", "XCg"),
+          gate_wire=netlist.capacitance("cg_stage", "XCwg"),
+          tank_coil=netlist.inductance("cg_stage", "XL1"), tank_length=netlist.sides("cg_stage", "XR1")[1],
+          tank_width=netlist.sides("cg_stage", "XR1")[0], drain_wire=netlist.capacitance("cg_stage", "XCwo"))
+GAIN = dict(main=("m2", netlist.width("lna_core", "XM2")),
+            aux=("m5", netlist.group_width("lna_core", "XM5")), replica=("m6", netlist.group_width("lna_core", "XM6")),
+            cascode=("m3", netlist.width("lna_core", "XM3")),
+            series_cap=netlist.sides("gain_stage", "XCs"), shunt_coil=netlist.inductance("gain_stage", "XLh"),
+            main_cap=netlist.sides("gain_stage", "XCc2"), main_bias=netlist.narrow_length("gain_stage", "XRb"),
+            aux_cap=netlist.sides("gain_stage", "XCc5"), aux_bias=netlist.narrow_length("gain_stage", "XRa"),
+            load_coil=netlist.inductance("gain_stage", "XL2"), load_length=netlist.sides("gain_stage", "XR2")[1],
+            load_width=netlist.sides("gain_stage", "XR2")[0])
+AUX_UNITS = len(netlist.group("lna_core", "XM5"))
+BUFFER = dict(device=("m4", netlist.width("buffer", "XM4")), sink=("m7", netlist.width("buffer", "XM7")),
+              coupling=netlist.sides("buffer", "XCc4"), gate_bias=netlist.narrow_length("buffer", "XRg"),
+              source_wire=netlist.capacitance("buffer", "XCws"),
+              choke=netlist.inductance("buffer", "XLch"), hold_cap=netlist.sides("buffer", "XCx"),
+              series_cap=netlist.sides("buffer", "XCout"), shunt_coil=netlist.inductance("buffer", "XLout"),
+              ripple_cap=netlist.sides("buffer", "XCr"), ripple_coil=netlist.inductance("buffer", "XLr"))
 
-# The follower drain is the vdd pin, held by the on-chip decoupling (rsil w=10u l=4u and
-# cap_cmim 160 x 160) and fed through the 0.5 nH and 0.2 ohm of the RF benches.
-SUPPLY = dict(damping=3.0, decoupling=(160, 160), bond_coil=0.5e-9, bond_ohm=0.2)
+# The follower drain is the vdd pin, held by the on-chip decoupling (rsil w=10u l=4u, about
+# 3 ohm, and XCdec) and fed through the 0.5 nH and 0.2 ohm of the RF benches.
+SUPPLY = dict(damping=3.0, decoupling=netlist.sides("lna", "XCdec"), bond_coil=0.5e-9, bond_ohm=0.2)
 
 # BIAS
 # Design currents, held at every corner because the bias block copies the reference. M5
-# follows from the replica current and M4 from the 1360 units of M7.
-DESIGN_BIAS = dict(M1=3.8e-3, M2=4.0e-3, M4=17.6e-3)
+# follows from the replica current and M4 from the units of M7.
+DESIGN_BIAS = dict(M1=3.8e-3, M2=4.0e-3, M4=14.5e-3)
 
-# ngspice op of the LNA at each corner of lna.limits.toml (2026-12-24). The deck is the
-# run.sp and cells.spice of signoff sim signoff/lna.toml function --corner tt --samples 0
-# --schematic, with the transient replaced by an op and the corner lines swapped. The
-# currents are the [ids] of xm1, xm2 and xm4, of one aux unit (xm5a) and of one replica
-# unit (xm6a), and vb_cas is v(xdut.vb_cas).
-OPERATING_CODE = 4
+# ngspice op of the LNA at each corner of lna.limits.toml (2026-12-25). The deck is the
+# run.sp and cells.spice of signoff sim signoff/lna.toml op --corner tt,ss_cold,ss_hot,ff_cold
+# --samples 0 --schematic, with print lines added. The currents are the [ids] of xm1, xm2
+# and xm4, of one aux unit (xm5a) and of one replica unit (xm6a), and vb_cas is v(xdut.vb_cas).
+OPERATING_CODE = 6
 OPERATING_BIAS = {
-    "tt": dict(M1=3.80e-3, M2=3.86e-3, M4=17.75e-3, M5_unit=13.60e-6, M6_unit=11.56e-6, vb_cas=1.112),
-    "ss_cold": dict(M1=3.40e-3, M2=3.35e-3, M4=16.75e-3, M5_unit=7.91e-6, M6_unit=9.89e-6, vb_cas=1.039),
-    "ss_hot": dict(M1=4.08e-3, M2=3.41e-3, M4=16.51e-3, M5_unit=9.94e-6, M6_unit=10.46e-6, vb_cas=1.012),
-    "ff_cold": dict(M1=3.55e-3, M2=4.32e-3, M4=18.76e-3, M5_unit=18.02e-6, M6_unit=12.79e-6, vb_cas=1.197),
+    "tt": dict(M1=3.80e-3, M2=3.88e-3, M4=13.95e-3, M5_unit=7.98e-6, M6_unit=6.41e-6, vb_cas=1.113),
+    "ss_cold": dict(M1=3.40e-3, M2=3.36e-3, M4=13.04e-3, M5_unit=4.58e-6, M6_unit=5.50e-6, vb_cas=1.040),
+    "ss_hot": dict(M1=4.08e-3, M2=3.44e-3, M4=12.93e-3, M5_unit=5.85e-6, M6_unit=5.78e-6, vb_cas=1.012),
+    "ff_cold": dict(M1=3.55e-3, M2=4.34e-3, M4=14.78e-3, M5_unit=10.55e-6, M6_unit=7.09e-6, vb_cas=1.198),
 }
 
-# The DAC sums one base unit and code units of vn and mirrors 40/24 of the sum into the replica.
-DAC_BASE = 20.4e-6
-DAC_STEP = 17.3e-6
-DAC_MIRROR = 40 / 24
+# The DAC sums one base unit and code units of vn, and its output mirror copies the sum
+# into the replica in the ratio of its output units to its diode units.
+DAC_BASE = 8.2e-6
+DAC_STEP = 6.9e-6
+DAC_MIRROR = len(netlist.group("trim_dac", "XPO")) / len(netlist.group("trim_dac", "XPD"))
 BIAS_CURRENT = 0.28e-3                    # bias block with the vb_cas clamp branch
 REFERENCE_CURRENT = 100e-6
 TRIM_FILE = ROOT / "benches" / "trim.inc"
@@ -91,9 +102,11 @@ def committed_code():
 TRIM_CODE = committed_code()
 TARGETS = dict(s21_min_db=7.0, nf_max_db=5.0, iip3_min_dbm=-5.0, power_max_mw=32.0)
 
-PASSIVE_COLUMNS = dict(r1="r1_w2_l300_ohm", r2="r2_w4_l22_ohm", rb="rb_w1_l700_ohm", cmim="cmim_30x30_f")
-RB_LENGTH = 700.0
+RESISTORS = netlist.resistors()
 CMIM_SIDE = 30.0
+PASSIVE_COLUMNS = dict({name: netlist.resistor_column(name, geometry) for name, geometry in RESISTORS.items()},
+                       cmim=f"cmim_{CMIM_SIDE:g}x{CMIM_SIDE:g}_f")
+RB_LENGTH = RESISTORS["rb"]["length"]
 PER_CURRENT = ["gm_per_um_s", "gds_per_um_s", "gmb_per_um_s",
                "a1_per_um_a_per_v", "a2_per_um_a_per_v2", "a3_per_um_a_per_v3"]
 CAPACITANCES = ["cgg_per_um_f", "cgd_per_um_f", "cgs_per_um_f", "cdd_per_um_f", "css_per_um_f"]
@@ -215,6 +228,11 @@ def thermal(kelvin):
     return 4 * BOLTZMANN * kelvin
 
 
+def coil_noise(kelvin, inductance):
+    """Noise current density of a coil's series loss, as a source across the coil."""
+    return thermal(kelvin) * COIL_LOSS * inductance / abs(coil(inductance)) ** 2
+
+
 # LINEARITY
 def degenerated_cubic(a1, a2, a3, fundamental, beat, second):
     """Input-referred cubic (IM3 over the linear term, per V^2) of a device with an
@@ -310,18 +328,23 @@ def buffer_block(corner, passive, gamma, current):
     m7 = bias_point(BUFFER["sink"], corner, current)
     kelvin = CORNERS[corner]["temp"] + 273.15
     series = cmim(passive, BUFFER["series_cap"])
+    ripple = cmim(passive, BUFFER["ripple_cap"])
+    hold = cmim(passive, BUFFER["hold_cap"])
     gate_bias = rsil(passive, BUFFER["gate_bias"])
     coupling = capacitor(cmim(passive, BUFFER["coupling"]))
-    coil_loss = COIL_LOSS * BUFFER["shunt_coil"]
 
-    network = Network("gate", "src", "out", "vdd")
+    network = Network("gate", "src", "sink", "lmatch", "out", "vdd")
     network.branch("gate", "vdd", gate_bias)
     network.branch("gate", None, capacitor(rsil_end(BUFFER["gate_bias"])))
     network.device(m4, "gate", "vdd", "src")
-    network.device(m7, None, "src", None)
     network.branch("src", None, capacitor(BUFFER["source_wire"]))
-    network.branch("src", "out", capacitor(series))
-    network.branch("out", None, coil(BUFFER["shunt_coil"]))
+    network.branch("src", "sink", coil(BUFFER["choke"]))
+    network.branch("sink", None, capacitor(hold))
+    network.device(m7, None, "sink", None)
+    network.branch("src", "lmatch", capacitor(series))
+    network.branch("lmatch", None, coil(BUFFER["shunt_coil"]))
+    network.branch("lmatch", "out", capacitor(ripple))
+    network.branch("out", None, coil(BUFFER["ripple_coil"]))
     network.branch("out", None, LOAD_OHM)
     network.branch("vdd", None, SUPPLY["bond_ohm"] + 1j * omega(FREQUENCY) * SUPPLY["bond_coil"])
     network.branch("vdd", None, SUPPLY["damping"] * passive["rsil_vs_tt"]
@@ -336,24 +359,34 @@ def buffer_block(corner, passive, gamma, current):
 
         return {
             "M4": channel_noise(kelvin, m4, gamma) * output({"vdd": -1, "src": 1}),
-            "M7": channel_noise(kelvin, m7, gamma) * output({"src": -1}),
+            "M7": channel_noise(kelvin, m7, gamma) * output({"sink": -1}),
             "Rg4": thermal(kelvin) / gate_bias * output({"gate": 1, "vdd": -1}),
-            "Lout": thermal(kelvin) * coil_loss / abs(coil(BUFFER["shunt_coil"])) ** 2 * output({"out": 1}),
+            "Lch": coil_noise(kelvin, BUFFER["choke"]) * output({"src": 1, "sink": -1}),
+            "Lout": coil_noise(kelvin, BUFFER["shunt_coil"]) * output({"lmatch": 1}),
+            "Lr": coil_noise(kelvin, BUFFER["ripple_coil"]) * output({"out": 1}),
         }
 
     # LINEARITY
     # The source node apart from the channel of M4, with table capacitances off the carrier.
+    # M7 loads it only through the choke, which is nearly a short at the beat and a high
+    # impedance at twice the carrier, where Cx holds the sink node down.
+    def output_network(frequency):
+        last = capacitor(ripple, frequency) + parallel(coil(BUFFER["ripple_coil"], frequency), LOAD_OHM)
+        return capacitor(series, frequency) + parallel(coil(BUFFER["shunt_coil"], frequency), last)
+
+    def sink_branch(frequency):
+        return coil(BUFFER["choke"], frequency) + 1 / (m7["gds"] + 1j * omega(frequency) * (hold + m7["cdd"]))
+
     def source_node(frequency):
-        match = capacitor(series, frequency) + parallel(coil(BUFFER["shunt_coil"], frequency), LOAD_OHM)
-        return 1 / (1 / match + m7["gds"] + m4["gmb"] + m4["gds"]
-                    + 1j * omega(frequency) * (BUFFER["source_wire"] + m7["cdd"] + m4["css"] - m4["cgs"]))
+        return 1 / (1 / output_network(frequency) + 1 / sink_branch(frequency) + m4["gmb"] + m4["gds"]
+                    + 1j * omega(frequency) * (BUFFER["source_wire"] + m4["css"] - m4["cgs"]))
 
     cubic = degenerated_cubic(m4["a1"], m4["a2"], m4["a3"], source_node(FREQUENCY),
                               source_node(BEAT), source_node(2 * FREQUENCY))
-    match = capacitor(series) + parallel(coil(BUFFER["shunt_coil"]), LOAD_OHM)
     return dict(input_impedance=input_impedance, gate_gain=signal["gate"], gain=signal["out"],
                 noise=noise, cubic=cubic, devices=dict(M4=m4, M7=m7),
-                follower=abs(signal["src"] / signal["gate"]), match_ohm=match.real)
+                follower=abs(signal["src"] / signal["gate"]), match_ohm=output_network(FREQUENCY).real,
+                sink_ohm=abs(sink_branch(FREQUENCY)))
 
 
 def aux_current(corner, replica_current):
@@ -375,9 +408,15 @@ def gain_network(passive, m2, m5, m3, follower_input):
     network.device(m2, "main", "mid", None)
     network.device(m5, "aux", "mid", None)
     network.device(m3, None, "out", "mid")
-    network.branch("out", None, passive["r2"] + coil(GAIN["load_coil"]))
+    network.branch("out", None, gain_load(passive))
     network.branch("out", None, follower_input)
     return network
+
+
+def gain_load(passive):
+    """R2 beside L2 from vddf, with the substrate capacitance of the R2 end at the drain."""
+    return parallel(passive["r2"], coil(GAIN["load_coil"]),
+                    capacitor(rsil_end(GAIN["load_length"], GAIN["load_width"])))
 
 
 def gain_cubic(main, aux, k_main, k_aux):
@@ -401,11 +440,10 @@ def gain_block(corner, passive, gamma, current, aux, buffer):
     m5 = bias_point(GAIN["aux"], corner, aux)
     m3 = bias_point(GAIN["cascode"], corner, current + aux)
     series = capacitor(cmim(passive, GAIN["series_cap"]))
-    load = passive["r2"] + coil(GAIN["load_coil"])
+    load = gain_load(passive)
     network = gain_network(passive, m2, m5, m3, buffer["input_impedance"])
     signal, input_impedance = driven(network, "hp", series)
     own_output = parallel(load, capacitor(m3["cdd"]))
-    coil_loss = COIL_LOSS * GAIN["shunt_coil"]
 
     # NOISE
     # The trap coil and the gate bias resistors see the CG drain back through Cs.
@@ -413,13 +451,13 @@ def gain_block(corner, passive, gamma, current, aux, buffer):
         output = output_power(network, "hp", series + cg_drain)
 
         return {
-            "Lh": thermal(kelvin) * coil_loss / abs(coil(GAIN["shunt_coil"])) ** 2 * output({"hp": 1}),
+            "Lh": coil_noise(kelvin, GAIN["shunt_coil"]) * output({"hp": 1}),
             "Rb": thermal(kelvin) / rsil(passive, GAIN["main_bias"]) * output({"main": 1}),
             "Ra": thermal(kelvin) / rsil(passive, GAIN["aux_bias"]) * output({"aux": 1}),
             "M2": channel_noise(kelvin, m2, gamma) * output({"mid": -1}),
             "M5": channel_noise(kelvin, m5, gamma) * output({"mid": -1}),
             "M3": channel_noise(kelvin, m3, gamma) * output({"out": -1, "mid": 1}),
-            "R2 and L2": thermal(kelvin) * load.real / abs(load) ** 2 * output({"out": 1}),
+            "R2 and L2": thermal(kelvin) * (1 / load).real * output({"out": 1}),
         }
 
     k_main, k_aux = signal["main"], signal["aux"]
@@ -437,7 +475,6 @@ def cg_block(corner, passive, gamma, current, load):
     m1 = bias_point(CG["device"], corner, current)
     source_branch = SOURCE_OHM + capacitor(cmim(passive, CG["input_cap"]))
     gate_bias = rsil(passive, CG["gate_bias"])
-    coil_loss = COIL_LOSS * CG["tank_coil"]
 
     network = Network("src", "gate", "drain")
     network.branch("src", None, coil(CG["source_coil"]))
@@ -465,11 +502,11 @@ def cg_block(corner, passive, gamma, current, load):
         return abs(loaded.solve(injections)["drain"] / signal["drain"]) ** 2
 
     emf_noise = {
-        "Ls": thermal(kelvin) * COIL_LOSS * CG["source_coil"] / abs(coil(CG["source_coil"])) ** 2 * emf({"src": 1}),
+        "Ls": coil_noise(kelvin, CG["source_coil"]) * emf({"src": 1}),
         "Rg": thermal(kelvin) / gate_bias * emf({"gate": 1}),
         "M1": channel_noise(kelvin, m1, gamma) * emf({"drain": -1, "src": 1}),
         "R1": thermal(kelvin) / passive["r1"] * emf({"drain": 1}),
-        "L1": thermal(kelvin) * coil_loss / abs(coil(CG["tank_coil"])) ** 2 * emf({"drain": 1}),
+        "L1": coil_noise(kelvin, CG["tank_coil"]) * emf({"drain": 1}),
     }
 
     # LINEARITY
@@ -593,10 +630,12 @@ def corner_budget(corner, passive, gamma=GAMMA, code=TRIM_CODE, bias=None):
         s21_db=db20(2 * to_output), s11_db=cg["s11_db"], nf_db=10 * math.log10(factor),
         iip3_dbm=iip3_dbm(sum(share["cubic"] for share in shares)),
         iip3_bound_dbm=iip3_dbm(sum(abs(share["cubic"]) for share in shares)),
+        cubic_deg=math.degrees(np.angle(sum(share["cubic"] for share in shares))),
         current_ma=current * 1e3, power_mw=current * CORNERS[corner]["vdd"] * 1e3,
         aux=aux, source_gain=cg["source_gain"], drain_ohm=cg["drain_ohm"],
         k_main=gain["k_main"], k_aux=gain["k_aux"], mid_gain=gain["mid_gain"], output_ohm=gain["output_ohm"],
-        follower=buffer["follower"], match_ohm=buffer["match_ohm"], buffer_input=buffer["input_impedance"],
+        follower=buffer["follower"], match_ohm=buffer["match_ohm"], sink_ohm=buffer["sink_ohm"],
+        buffer_input=buffer["input_impedance"],
         swing_mv=tone_emf() * front * gain["k_main"] * 1e3,
         gain_alone_dbm=iip3_dbm(gain["alone_cubic"] * front ** 2), residue=gain["residue"],
     )
@@ -653,7 +692,8 @@ def main():
                                    nf_share_db=share["nf_share_db"], iip3_in_dbm=share["iip3_dbm"],
                                    cubic_deg=share["cubic_deg"]))
         share_rows.append(dict(corner=corner, block="total (S21)", gain_db=budget["s21_db"],
-                               nf_share_db=budget["nf_db"], iip3_in_dbm=budget["iip3_dbm"], cubic_deg=None))
+                               nf_share_db=budget["nf_db"], iip3_in_dbm=budget["iip3_dbm"],
+                               cubic_deg=budget["cubic_deg"]))
 
         summary_rows.append(dict(corner=corner, s21_4ghz_db=budget["s21_db"], s11_4ghz_db=budget["s11_db"],
                                  nf_db=budget["nf_db"], nf_sid_db=channel_only[corner]["nf_db"],
@@ -690,8 +730,8 @@ def main():
                               cmim_vs_tt=passives[corner]["cmim_vs_tt"], m1_source=budget["source_gain"],
                               cg_drain_ohm=budget["drain_ohm"], k_main=budget["k_main"], k_aux=budget["k_aux"],
                               mid_vs_gate=budget["mid_gain"], gain_out_ohm=budget["output_ohm"],
-                              follower=budget["follower"],
-                              match_ohm=budget["match_ohm"], m2_swing_mv=budget["swing_mv"]))
+                              follower=budget["follower"], match_ohm=budget["match_ohm"],
+                              sink_ohm=budget["sink_ohm"], m2_swing_mv=budget["swing_mv"]))
 
         null = aux_null_current(corner, passives[corner], budget["buffer_input"])
         cancel_rows.append(dict(corner=corner, m2_a3_ma_per_v3=budget["devices"]["M2"]["a3"] * 1e3,
@@ -729,7 +769,7 @@ def main():
         write_section("Loads and coupling", "loads.csv",
                       [("corner", 0), ("rsil_vs_tt", 3), ("cmim_vs_tt", 3), ("m1_source", 3), ("cg_drain_ohm", 0),
                        ("k_main", 3), ("k_aux", 3), ("mid_vs_gate", 2), ("gain_out_ohm", 1),
-                       ("follower", 3), ("match_ohm", 1), ("m2_swing_mv", 0)], load_rows),
+                       ("follower", 3), ("match_ohm", 1), ("sink_ohm", 0), ("m2_swing_mv", 0)], load_rows),
         write_section(f"Cancellation, trim code {TRIM_CODE} ({replica_current(TRIM_CODE) * 1e6:.1f} uA in the replica)",
                       "cancellation.csv",
                       [("corner", 0), ("m2_a3_ma_per_v3", 2), ("aux_peak_ma_per_v3", 2), ("null_ua", 1),

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "budget"
 PDK = "ihp-sg13g2"
@@ -33,21 +35,18 @@ CORNERS = {
 # written per um of width.
 DEVICES = {
     "m1": dict(length=0.13, width=18.0, fingers=9, rfmode=1, vds=1.03, vsb=0.095),  # source lifted by the 25 ohm of Ls
-    "m2": dict(length=0.13, width=10.0, fingers=5, rfmode=1, vds=0.44, vsb=0.0),
-    "m3": dict(length=0.13, width=10.0, fingers=5, rfmode=1, vds=0.51, vsb=0.44),
-    "m4": dict(length=0.13, width=30.0, fingers=15, rfmode=1, vds=0.67, vsb=0.53),
-    "m5": dict(length=0.13, width=40.0, fingers=8, rfmode=1, vds=0.44, vsb=0.0),
-    "m6": dict(length=0.13, width=40.0, fingers=8, rfmode=0, vds=0.35, vsb=0.0),   # replica diode, VDS near its VGS, DC model
-    "m7": dict(length=0.26, width=40.0, fingers=10, rfmode=0, vds=0.53, vsb=0.0),
+    "m2": dict(length=0.13, width=10.0, fingers=5, rfmode=1, vds=0.45, vsb=0.0),
+    "m3": dict(length=0.13, width=10.0, fingers=5, rfmode=1, vds=0.66, vsb=0.45),
+    "m4": dict(length=0.13, width=30.0, fingers=15, rfmode=1, vds=0.65, vsb=0.55),
+    "m5": dict(length=0.13, width=40.0, fingers=8, rfmode=1, vds=0.45, vsb=0.0),
+    "m6": dict(length=0.13, width=40.0, fingers=8, rfmode=0, vds=0.33, vsb=0.0),   # replica diode, VDS near its VGS, DC model
+    "m7": dict(length=0.26, width=40.0, fingers=10, rfmode=0, vds=0.44, vsb=0.0),  # drain under the choke's DC drop
 }
 MODEL = "sg13_lv_nmos"
 
 # RESISTORS
-RESISTORS = {
-    "r1": dict(width=2.0, length=300.0),  # CG tank, XR1 in cg_stage
-    "r2": dict(width=4.0, length=22.0),   # shunt-peaked load, XR2 in gain_stage
-    "rb": dict(width=1.0, length=700.0),  # gate bias resistors, all w=1u
-}
+# CG tank, gain stage load and the w=1u gate bias resistors, sized as in circuits/
+RESISTORS = netlist.resistors()
 CMIM_SIDE = 30.0                          # um, sets the cmim area density
 
 # SWEEP
@@ -356,7 +355,7 @@ def main():
         _, cmim = read_columns(run_dir / "cmim.txt", 2, 1, header=True)
         row = dict(corner=corner_name, res=corner["res"], cap=corner["cap"], temp_c=corner["temp"])
         for name, geometry in RESISTORS.items():
-            row[f"{name}_w{geometry['width']:g}_l{geometry['length']:g}_ohm"] = float(resistance[name])
+            row[netlist.resistor_column(name, geometry)] = float(resistance[name])
         row[f"cmim_{CMIM_SIDE:g}x{CMIM_SIDE:g}_f"] = float(cmim[0, 1])
         passive_rows.append(row)
     write_csv(OUT / "passives.csv", list(passive_rows[0]), passive_rows)
