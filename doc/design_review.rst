@@ -155,9 +155,10 @@ quoted here come from the runs named in the README and in ``runs/``.
        1.05 kohm, and the DAC rescaled to about 20 uA plus 17 uA a code. The
        aux now over-cancels the main device and pre-distorts against the
        follower. Attempts are in ``doc/failures/flat_trim.md``.
-     - ``runs/trim_tt.csv`` (core extracted): best code 4 at +1.27 dBm,
-       3.96 dB above code 0 and 2.88 dB above code 15.
-       ``runs/aux_off_tt.txt`` beside it. ``iip3`` row at every corner.
+     - ``runs/trim_tt.csv`` (core extracted): best code 6 at +3.23 dBm,
+       6.5 dB above code 0 and 2.8 dB above code 15, after the buffer and
+       load rework and a DAC step of 6.9 uA (W3). ``runs/aux_off_tt.txt``
+       beside it (-4.71 dBm with the aux off). ``iip3`` row at every corner.
    * - V2
      - The aux current moves against the cancellation over temperature and
        supply, and M5's drain sits higher than the replica's by an amount that

@@ -46,18 +46,20 @@ Stretch rows at tt: `iip3_stretch` 1.23 dBm against +3 dBm, missed on the extrac
 
 `signoff run signoff/lna_core.toml` on the same run found no DRC violation, an LVS match, and `s21_core` at least 9.44 dB at every corner on the extracted core, SIGNOFF PASS. The configuration lists the drawn core alone, and its S-parameter deck includes the other four blocks, which stay on their schematics. The layout is 45.5 x 29.3 um. LU.b is 3.5 um against 20 um, and the least space beside a wide line is 0.40 um on Metal1, 0.45 um on Metal2 and 0.40 um on Metal3 (`make rules`, `doc/layout.md`).
 
-Records outside CI, all with the core extracted and at trim code 4. Those up to the model sweep were made on 2026-12-24 with the earlier two-tone deck (Gear, 4 ps step), whose IIP3 lies 0.039 dB above the present deck's at tt and 0.024 dB under it at ss_hot (`runs/step_check.txt`), and they were not run again:
+Records outside CI on the present circuit, all with the core extracted and at trim code 6, made on 2026-12-25 on commits f51e106 (trim search) to 448026d (each record but the trim search names its own):
 
-- Trim search (`runs/trim_tt.csv`): best code 4 at +1.27 dBm, 3.96 dB above code 0 and 2.88 dB above code 15. With the aux gate returned to vss in a copy, IIP3 at tt falls to -5.25 dBm (`runs/aux_off_tt.txt`).
-- Mismatch (`runs/mismatch_tt.txt`): 30 fixed-seed samples of the two-tone at tt give IIP3 from -2.36 dBm (least) with a mean of +1.53 dBm and a standard deviation of 2.87 dB. The spread is large because mismatch moves the aux current and with it the cancellation, but every sample holds -5 dBm.
-- Crossings (`runs/crossings.txt`): every binding row is met at the five crossings. The closest is IIP3 at ff devices, 85 C and 1.08 V with wcs passives, -4.88 dBm.
-- Tone level (`runs/levels_tt.csv`, `make levels`): at 3.99 and 4.01 GHz, IIP3 is +1.81, +1.27 and -1.94 dBm at -35, -30 and -25 dBm a tone. The worse IM3 product (the upper one at every level) rises 3.21 dB/dB from -35 to -30 dBm and 4.27 dB/dB from -30 to -25 dBm, against 3 for a pure cubic (2.22 and 3.28 dB/dB against its tone, against 2). With the cubic cancelled, higher odd orders grow with level, so the IIP3 taken at -30 dBm is not an intercept that holds at higher drive. These runs held the 4 ps step with trtol raised to 1000, which moved the -30 dBm figure from 1.2661 to 1.2662 dBm.
-- Band spot check (`runs/spot_tt.csv`, `make spot`): at -30 dBm a tone, with the tones 10 MHz either side of the centre, IIP3 is +5.05 dBm at 3.1 GHz, +1.27 dBm at 4.0 GHz and +1.48 dBm at 4.8 GHz, with a gain of 12.33, 16.04 and 11.18 dB. The 4 GHz point of the trim search is the lowest of the three.
-- Model sweep (`runs/model_sweep.csv`, `make model-sweep`): the model, fitted at each corner, over 3.1 to 4.8 GHz and the 16 codes. At tt the model reads +2.07, +0.63 and +0.91 dBm at 3.1, 4.0 and 4.8 GHz against the transistors' +5.05, +1.27 and +1.48 dBm, and +0.64, +0.63 and +0.61 dBm at -35, -30 and -25 dBm a tone against +1.81, +1.27 and -1.94 dBm. The model is fitted at 4 GHz and -30 dBm and holds no fifth-order term, so it reads low at 3.1 GHz and does not follow the steeper IM3 slope above -30 dBm.
-- Band minimum (`runs/spot_4300.txt`): the model sweep puts the least IIP3 at code 4 near 4.3 GHz at every corner, so the transistors were run there. At 4.29 and 4.31 GHz they give +1.86 dBm at tt, -3.53 dBm at ss_cold and -4.24 dBm at ss_hot, against +1.27, -3.62 and -3.76 dBm at the specified 4 GHz. At ss_hot the band minimum is 0.48 dB under the specified figure and 0.76 dB above -5 dBm. ff_cold and ss_hot_bcs were not run there.
-- Step check (`runs/step_check.txt`, `make step-check`, 2026-12-25): the present decks (trapezoidal rule, fixed 8 ps step, KLU, two ripple tones a run) against the earlier ones at tt and ss_hot. IIP3 moved by at most 0.039 dB and the largest ripple sideband by at most 0.034 dB. A 2 ps run puts the present deck 0.07 dB and the earlier one 0.10 dB from the finer figure at tt. Settings tried and dropped are in `doc/failures/step_and_settling.md`.
-- Model block runs at the new step (`runs/model_step_check.txt`): the fitted cubic moved by under 1 % and the model's IIP3 by at most 0.044 dB at tt and ss_hot, and the `model` bench took about 6 minutes a corner instead of about 23.
-- Replica on the DC model (`runs/replica_dc_model.txt`): M6 sits at DC, so it takes the kit's DC model (rfmode 0). The aux current moved by 0.03 % at tt and IIP3 by 0.0002 dB, and a two-tone runs about 12 % faster.
+- Trim search (`runs/trim_tt.csv`, `make trim`): best code 6 at +3.23 dBm, 6.5 dB above code 0 and 2.8 dB above code 15. With the aux gate returned to vss in a copy, IIP3 at tt falls to -4.71 dBm, 7.94 dB under the biased figure (`runs/aux_off_tt.txt`).
+- Block map (`runs/block_map.txt`, `make block-map`): the residual cubic split by block at tt, ss_cold, ss_hot, ss_hot_bcs and the ff_hot_wcs crossing. The CG alone is nearly linear, the gain stage stays compressive at the hot corners, and the buffer's share is about half what it was before the rework (`runs/block_map_start.txt`). The design note gives the figures (`doc/design.md`).
+- Mismatch (`runs/mismatch_tt.txt`, `runs/mismatch_ss_hot.txt`): 30 fixed-seed samples at tt give IIP3 from +0.25 dBm with a mean of +3.82 dBm and a standard deviation of 1.96 dB. At ss_hot, the corner with the least nominal IIP3 (-3.14 dBm), 8 samples give -4.13 dBm at least, a mean of -3.31 dBm and a standard deviation of 0.53 dB, so every sample holds -5 dBm.
+- Temperature (`runs/temperature_ss_1v08_wcs.txt`, `make temperature`): at ss devices, 1.08 V and wcs passives, IIP3 is -0.48, -2.00, -2.60 and -3.14 dBm at -20, 27, 50 and 85 C, while the aux unit's current rises from 4.6 to 5.9 uA and its gm/ID falls from 34 to 25 1/V.
+- Crossings (`runs/crossings.txt`, `make crossings`): every binding row is met at the five crossings. The closest IIP3 is -3.14 dBm at ss devices, -20 C and 1.32 V with wcs passives, where the residue is expansive. `iip3_aim` misses there by 0.14 dB and `s22` misses at every crossing, and `psr_aim` holds (51.2 dB at least).
+- Tone level (`runs/levels_tt.csv`, `make levels`): IIP3 is +3.55, +3.23 and +1.78 dBm at -35, -30 and -25 dBm a tone. The worse IM3 product rises 3.13 dB/dB from -35 to -30 dBm and 3.58 dB/dB from -30 to -25 dBm, against 3 for a pure cubic, so higher odd orders still grow with level.
+- Band spot check (`runs/spot_tt.csv`, `make spot`): IIP3 is +4.97, +3.23 and +0.17 dBm at 3.1, 4.0 and 4.8 GHz, with a gain of 14.06, 16.79 and 11.66 dB. The top band edge is now the lowest of the three.
+- Model sweep (`runs/model_sweep.csv`, `make model-sweep`): at code 6 the model puts the least IIP3 near 4.3 GHz at every corner (+2.28 dBm at tt, -4.05 dBm at ss_hot). At tt it reads +5.14, +3.12 and +3.06 dBm at 3.1, 4.0 and 4.8 GHz against the transistors' +4.97, +3.23 and +0.17 dBm, so it does not follow the transistors' fall at the top band edge.
+- Floor (`runs/floor_tt.txt`, `make floor`): the method's IM3 on the passive networks, now with the sink choke and both output sections, is -207.6 dBc.
+
+Records made on the circuit before the buffer and load rework (trim code 4 of the earlier DAC, commit d5933a3 and earlier) that were not run again: the band minimum at 4.3 GHz (`runs/spot_4300.txt`), the step check (`runs/step_check.txt`, which set the 8 ps trapezoidal step), the model step check (`runs/model_step_check.txt`), the replica on the DC model (`runs/replica_dc_model.txt`), the model's out-of-band check (`runs/model_out_of_band.txt`), the faulted model fit (`runs/model_fault.txt`) and the schematic trim search (`runs/trim_tt_schematic.csv`). Their figures describe that circuit.
+
 - What extraction moved against the schematic is in `doc/extraction.md`.
 
 ![S21 and S11 at the five corners](doc/plots/sparam.png) ![IIP3 against trim code at tt](doc/plots/trim.png) ![core layout](doc/plots/layout.png)

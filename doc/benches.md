@@ -32,7 +32,7 @@ The step was chosen from `make step-check` (`runs/step_check.txt`), which reruns
 
 Two other settings were tried and dropped (`doc/failures/step_and_settling.md`). Gear at 8 ps damps the tones and read IIP3 0.55 dB high at tt. Cutting the settling time from 10 to 5 ns moved the lower IM3 product by 0.12 dB, so the window still starts at 10 ns.
 
-On the LNA's own passive networks (`make floor`, `runs/floor_tt.txt` of 2026-12-25) the IM3 of the method is -207.7 dBc at 8 ps, far under the -55 to -70 dBc that the LNA makes.
+On the LNA's own passive networks (`make floor`, `runs/floor_tt.txt` of 2026-12-25 on commit 448026d, with the sink choke and both output sections) the IM3 of the method is -207.6 dBc at 8 ps, far under the -55 to -70 dBc that the LNA makes.
 
 ## Cost
 

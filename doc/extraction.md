@@ -4,7 +4,7 @@ The core is simulated as the flat netlist that Magic extracts from `build/gds/ln
 
 ## Figures
 
-All figures are at trim code 4. The schematic figures come from `signoff sim signoff/lna.toml sparam noise twotone --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --schematic -j 1` (2026-12-24), and the extracted IIP3 from `signoff sim signoff/lna.toml twotone --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs --samples 0 -j 4` (2026-12-24). The extracted S21 is from the CI run named in the README.
+All figures are at trim code 4 of the earlier DAC, on the circuit before the buffer and load rework (sink behind a choke, R2 beside L2), and were not run again on the present circuit. The schematic figures come from `signoff sim signoff/lna.toml sparam noise twotone --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --schematic -j 1` (2026-12-24), and the extracted IIP3 from `signoff sim signoff/lna.toml twotone --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs --samples 0 -j 4` (2026-12-24). The extracted S21 is from the CI run named in the README.
 
 | Figure | Netlist | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
