@@ -239,7 +239,8 @@ quoted here come from the runs named in the README and in ``runs/``.
        DAC step went to 6.9 uA and the code was searched again (code 6). The
        crossing rose to -2.67 dBm and ss_hot to -3.14 dBm, 0.14 dB short of
        the aim (``doc/failures/hot_corner_margin.md``).
-     - Own row ``iip3_aim`` at every corner (pending at ss_hot),
+     - Own row ``iip3_aim`` at every corner, printed as a stretch row and
+       pending while ss_hot misses it,
        ``runs/crossings.txt``, ``runs/block_map.txt`` and 8 fixed-seed
        samples at ss_hot, the corner with the least nominal IIP3
        (``runs/mismatch_ss_hot.txt``, least -4.13 dBm).
@@ -258,8 +259,8 @@ quoted here come from the runs named in the README and in ``runs/``.
        50 dB at every corner. S22 is not fixed, because a lossless match to
        the follower's 8 ohm costs about 2 dB of IIP3
        (``doc/failures/output_match.md``).
-     - Own rows ``psr_aim`` (35 dB) and ``s22`` (-10 dB, pending) at every
-       corner.
+     - Own rows ``psr_aim`` (35 dB) and ``s22`` (-10 dB, a stretch row and
+       pending) at every corner.
    * - W6
      - The datasheet named a temporary folder as its run, and its layout plot
        might not come from the GDS that the run read.

@@ -19,4 +19,4 @@ Every figure is a two-tone at 3.99 and 4.01 GHz, -30 dBm a tone, with the core e
 
 - At the cold crossing at 1.32 V the residue is expansive (the aux over-cancels, cubic phase -32 degrees), the opposite of ss_hot, so a larger code would help one and hurt the other. Both point the same way in temperature.
 - The next lever is a replica current that rises with temperature, or DAC units that hold their current at 1.08 V (cascoded as the bias block's reference branch is), which would give back the 11 % that the DAC loses at ss_hot. Neither was built.
-- `iip3_aim` stands in `signoff/pending` with its best figure.
+- `iip3_aim` is printed as a stretch row and stands in `signoff/pending` with its best figure.
