@@ -2,7 +2,7 @@ import argparse
 import sys
 import tomllib
 
-from records import ROOT, RecordError, corner_table, finish, judge, run_all, today, tree_state, trim_label, validate
+from records import ROOT, corner_table, finish, judge, run_all, today, tree_state, trim_label, validated
 
 CONFIG = "runs/crossings.toml"
 RECORD = ROOT / "runs" / "crossings.txt"
@@ -73,11 +73,7 @@ def main(argv=None):
     header += ["", *corner_table(corners, "Crossing")]
 
     # VALIDATE
-    try:
-        validate(CONFIG)
-    except RecordError as error:
-        RECORD.write_text("\n".join(header + ["", str(error), "", "FAILED: nothing was run"]) + "\n")
-        print(error, file=sys.stderr)
+    if not validated(CONFIG, RECORD, header):
         return 1
 
     # RUNS

@@ -167,6 +167,17 @@ def validate(config):
         raise RecordError(f"signoff validate {config} (exit {code}): {message.strip()}")
 
 
+def validated(config, record, header):
+    # A configuration that signoff refuses leaves a record that says so, and nothing runs.
+    try:
+        validate(config)
+    except RecordError as error:
+        record.write_text("\n".join(header + ["", str(error), "", "FAILED: nothing was run"]) + "\n")
+        print(error, file=sys.stderr)
+        return False
+    return True
+
+
 def judge(name, bench, code, output):
     # The rows of one signoff sim at one corner, and what kept any figure out of them
     problems = []

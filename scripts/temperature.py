@@ -4,7 +4,7 @@ import sys
 
 from records import (
     ROOT, RecordError, bench_figures, check_deck_corner, corner_table, finish, judge, run_all, short, today,
-    tree_state, trim_label, validate,
+    tree_state, trim_label, validated,
 )
 
 TEMPERATURES = [-20.0, 27.0, 50.0, 85.0]
@@ -119,11 +119,7 @@ def main(argv=None):
         header.append(f"# Partial run: only {', '.join(f'{temp:g}' for temp in args.temps)} C.")
     header += ["", *corner_table(entries)]
 
-    try:
-        validate(config)
-    except RecordError as error:
-        record.write_text("\n".join(header + ["", str(error), "", "FAILED: nothing was run"]) + "\n")
-        print(error, file=sys.stderr)
+    if not validated(config, record, header):
         return 1
 
     # RUNS
