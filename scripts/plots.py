@@ -45,8 +45,7 @@ def trim_record(name):
 
 def trim(out):
     figure, axis = plt.subplots(figsize=(4, 3), constrained_layout=True)
-    for name, label in [("trim_tt.csv", "core extracted"), ("trim_tt_schematic.csv", "schematic")]:
-        axis.plot(*trim_record(name), "o-", markersize=3, label=label)
+    axis.plot(*trim_record("trim_tt.csv"), "o-", markersize=3, label="core extracted")
     axis.axhline(-5, color="k", linewidth=0.8, linestyle="--")
     axis.set_xlabel("trim code")
     axis.set_ylabel("IIP3 at tt (dBm)")

@@ -18,33 +18,37 @@ iref - bias (mirrors, RC-filtered lines, cascode clamp) - vb_cg, vb_main, vb_cas
 
 ## Results
 
-The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-25 on commit 8e4fcb4, trim code 4, SIGNOFF PASS, see Sign-off), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple runs (30 with 200 MHz, and 50 with 200 MHz). `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. The rows `headroom`, `aux_weak`, `ripple_sideband` and `iip3_ripple` are the project's own. `model_iip3` is the gap between the Verilog-A model's IIP3 and the transistors' at 3.99 and 4.01 GHz, with the model fitted at each corner from block runs (doc/model.md). `model_iip3_floor` is the project's own row on the model alone, held at every corner, because with the aux-gate fault planted the model and the transistors both stay near -1.2 dBm at tt and fall to between -11 and -15 dBm at the other corners (`runs/model_fault.txt`).
+The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-25 on commit 6ce3630, trim code 6, SIGNOFF PASS, see Sign-off), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple runs (30 with 200 MHz, and 50 with 200 MHz). `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. The rows `headroom`, `aux_weak`, `ripple_sideband`, `iip3_ripple`, `iip3_aim`, `power_aim`, `s22` and `psr_aim` are the project's own. The last four are aims past the specification on figures that the benches already print. `power_aim` and `psr_aim` are met and gate CI. `iip3_aim` misses at ss_hot by 0.14 dB and `s22` at every corner, so both are printed as stretch rows and stand in `signoff/pending` with their attempts (`doc/failures/hot_corner_margin.md`, `doc/failures/output_match.md`). `model_iip3` is the gap between the Verilog-A model's IIP3 and the transistors' at 3.99 and 4.01 GHz, with the model fitted at each corner from block runs (doc/model.md). `model_iip3_floor` is the project's own row on the model alone, held at every corner. With the aux-gate fault planted, the fitted model fell to between -12.5 and -14.7 dBm at all five corners in this run (`runs/ci_cost.csv`). On the circuit before the buffer and load rework it stayed near -1.2 dBm at tt (`runs/model_fault.txt`).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|
-| `s21` | >= 7 dB | 11.34 | 10.89 | 9.44 | 12.64 | 9.93 |
-| `iip3` | >= -5 dBm | 1.23 | -3.64 | -3.78 | 0.24 | -1.90 |
-| `iip3_mismatch` | >= -5 dBm | -2.31 to 8.47 |  |  |  |  |
-| `nf` | <= 5 dB | 3.89 | 3.47 | 4.39 | 3.55 | 4.77 |
-| `s11` | <= -8 dB | -9.43 | -9.38 | -9.41 | -9.49 | -10.47 |
-| `psr` | >= 25 dB | 28.74 | 28.03 | 28.75 | 29.22 | 29.74 |
-| `power` | <= 32 mW | 31.30 |  |  |  |  |
-| `model_iip3` | <= 1.5 dB | 0.64 | 0.38 | 0.48 | 0.27 | 0.80 |
-| `function_tt` | >= 7 dB | 16.08 |  |  |  |  |
-| `function` | >= 7 dB | 16.08 | 16.22 | 14.03 | 17.41 | 13.70 |
-| `stability_k` | >= 1 | 42.52 | 49.87 | 56.72 | 35.78 | 51.03 |
-| `stability_b1` | >= 0 | 0.31 | 0.30 | 0.30 | 0.32 | 0.30 |
-| `iip3_stretch` | >= 3 dBm (stretch) | 1.23 |  |  |  |  |
-| `nf_stretch` | <= 4 dB (stretch) | 3.89 |  |  |  |  |
-| `headroom` | >= 50 mV | 198.84 | 100.78 | 85.93 | 272.25 | 102.74 |
-| `aux_weak` | >= 20 1/V | 26.10 | 33.23 | 24.71 | 28.15 | 24.70 |
-| `ripple_sideband` | <= -50 dBc | -51.97 to -51.96 | -50.83 to -50.82 | -51.63 to -51.62 | -52.08 to -52.07 | -51.57 to -51.56 |
-| `iip3_ripple` | >= -5 dBm | 1.03 to 1.09 | -3.71 to -3.69 | -3.83 to -3.82 | 0.13 to 0.16 | -2.02 to -1.98 |
-| `model_iip3_floor` | >= -5 dBm | 0.59 | -4.03 | -4.27 | -0.04 | -2.70 |
+| `s21` | >= 7 dB | 11.79 | 11.43 | 10.55 | 12.52 | 10.50 |
+| `iip3` | >= -5 dBm | 3.23 | -0.48 | -3.14 | -1.74 | -1.27 |
+| `iip3_mismatch` | >= -5 dBm | 1.32 to 5.24 |  |  |  |  |
+| `nf` | <= 5 dB | 3.87 | 3.46 | 4.32 | 3.56 | 4.73 |
+| `s11` | <= -8 dB | -9.40 | -9.34 | -9.42 | -9.38 | -10.44 |
+| `psr` | >= 25 dB | 52.94 | 51.42 | 52.10 | 54.35 | 54.85 |
+| `power` | <= 32 mW | 26.70 |  |  |  |  |
+| `model_iip3` | <= 1.5 dB | 0.11 | 0.43 | 0.24 | 0.34 | 0.38 |
+| `function_tt` | >= 7 dB | 16.80 |  |  |  |  |
+| `function` | >= 7 dB | 16.80 | 16.95 | 15.71 | 17.21 | 14.51 |
+| `stability_k` | >= 1 | 40.59 | 46.42 | 31.33 | 35.13 | 47.92 |
+| `stability_b1` | >= 0 | 0.40 | 0.36 | 0.29 | 0.49 | 0.44 |
+| `iip3_stretch` | >= 3 dBm (stretch) | 3.23 |  |  |  |  |
+| `nf_stretch` | <= 4 dB (stretch) | 3.87 |  |  |  |  |
+| `headroom` | >= 50 mV | 207.44 | 106.50 | 96.72 | 310.44 | 110.94 |
+| `aux_weak` | >= 20 1/V | 26.87 | 34.29 | 25.23 | 29.39 | 25.23 |
+| `ripple_sideband` | <= -50 dBc | -51.82 to -51.81 | -50.97 to -50.96 | -51.44 to -51.44 | -52.17 to -52.16 | -52.09 to -52.08 |
+| `iip3_ripple` | >= -5 dBm | 3.32 to 3.36 | -0.64 to -0.59 | -3.18 to -3.17 | -1.66 to -1.63 | -1.38 to -1.34 |
+| `model_iip3_floor` | >= -5 dBm | 3.12 | -0.05 | -3.38 | -2.08 | -1.65 |
+| `iip3_aim` | >= -3 dBm (stretch) | 3.23 | -0.48 | -3.14 | -1.74 | -1.27 |
+| `power_aim` | <= 28 mW | 26.70 |  |  |  |  |
+| `s22` | <= -10 dB (stretch) | -4.01 | -3.60 | -3.88 | -4.02 | -4.11 |
+| `psr_aim` | >= 35 dB | 52.94 | 51.42 | 52.10 | 54.35 | 54.85 |
 
-Stretch rows at tt: `iip3_stretch` 1.23 dBm against +3 dBm, missed on the extracted core (+4.19 dBm on the schematic with the earlier two-tone deck, `runs/trim_tt_schematic.csv`), and `nf_stretch` 3.89 dB against 4 dB, met.
+Stretch rows at tt: `iip3_stretch` 3.23 dBm against +3 dBm and `nf_stretch` 3.87 dB against 4 dB, both met on the extracted core.
 
-`signoff run signoff/lna_core.toml` on the same run found no DRC violation, an LVS match, and `s21_core` at least 9.44 dB at every corner on the extracted core, SIGNOFF PASS. The configuration lists the drawn core alone, and its S-parameter deck includes the other four blocks, which stay on their schematics. The layout is 45.5 x 29.3 um. LU.b is 3.5 um against 20 um, and the least space beside a wide line is 0.40 um on Metal1, 0.45 um on Metal2 and 0.40 um on Metal3 (`make rules`, `doc/layout.md`).
+`signoff run signoff/lna_core.toml` on the same run found no DRC violation, an LVS match, and `s21_core` at least 10.55 dB (ss_hot) at every corner on the extracted core, SIGNOFF PASS. The configuration lists the drawn core alone, and its S-parameter deck includes the other four blocks, which stay on their schematics. The layout is 45.5 x 29.3 um. LU.b is 3.5 um against 20 um, and the least space beside a wide line is 0.40 um on Metal1, 0.45 um on Metal2 and 0.40 um on Metal3 (`make rules`, `doc/layout.md`).
 
 Records outside CI on the present circuit, all with the core extracted and at trim code 6, made on 2026-12-25 on commits f51e106 (trim search) to 448026d (each record but the trim search names its own):
 
@@ -64,7 +68,7 @@ Records made on the circuit before the buffer and load rework (trim code 4 of th
 
 ![S21 and S11 at the five corners](doc/plots/sparam.png) ![IIP3 against trim code at tt](doc/plots/trim.png) ![core layout](doc/plots/layout.png)
 
-The S21 and trim plots are written by `scripts/plots.py` from the same run and from the two trim records, and the layout plot by `make layout-plot`. `doc/datasheet.md` and its plots were written by `scripts/datasheet.py` from that same run (`--signoff` its `build/signoff`, `--gds` its GDS).
+The S21 and trim plots are written by `scripts/plots.py` from the same run and from the trim record, and the layout plot by `make layout-plot`. `doc/datasheet.md` and its plots were written by `scripts/datasheet.py` from that same run (`--signoff` its `build/signoff`, `--gds` its GDS).
 
 ## Using the design
 
@@ -133,7 +137,7 @@ The project needs these tools of the machine: ngspice 45 with the kit's OSDI mod
 
 `.ci/run` installs what it uses, builds the budget tables, runs the tests (`pytest tests`: measurements, rule measurements, records, the unit count, the model fit, the datasheet reader and the cost record), compiles the Verilog-A model (`make model`), draws the core (`make layout`), measures its rules (`make rules`), counts the aux and replica fingers in its extracted netlist (`make units`), writes the run's date and commit into `build/signoff/ci_run.txt`, runs `signoff run` on every configuration in `signoff/`, writes the datasheet of that run into `build/datasheet`, prints `signoff/pending` and writes the core-minutes of every simulation into `build/ci_cost.csv`. `signoff/lna.toml` (kind models) holds every row of the specification at the five corners, with the core extracted, and the model's rows through the `model` and `modelfit` benches. `signoff/lna_core.toml` (kind analog) lists the drawn core alone, checks it with KLayout DRC and netgen LVS, extracts it, holds `s21_core` with the other four blocks on their schematics, and plants the layout fault.
 
-A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, nothing else running) took 1175 s, 19.6 minutes (run of 2026-12-25 on commit 8e4fcb4), and ended with exit 0 and the lines `SIGNOFF PASS lna: 3 passed` (`spec` 17 of 17 in 719 s, faults 3 of 3 in 375 s) and `SIGNOFF PASS lna_core: 6 passed`. Its simulations took 100.6 core-minutes, 89.6 for the rows and 11.0 for the faults (`runs/ci_cost.csv`, a copy of that run's `build/ci_cost.csv`). The largest shares are the 13 two-tones (31 core-minutes), the `model` bench (22), the 10 ripple runs (22) and the `modelfit` bench with its planted fault (21). On a 2-core machine the same simulations would take about 50 minutes, an estimate from the core-minutes that was not run. The record also gives each planted fault's row and figure at every corner: `aux_gate_to_vb_main` and `cg_gate_decoupling_cut` fail their rows at all five corners, and `aux_gate_to_vb_main_model` at four of them. At tt the faulted model reads -1.24 dBm, above its -5 dBm floor, which stands in `signoff/pending`.
+A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, nothing else running) took 1299 s, 21.6 minutes (run of 2026-12-25 on commit 6ce3630), and ended with exit 0 and the lines `SIGNOFF PASS lna: 3 passed` (`spec` 19 of 19 in 820 s, faults 3 of 3 in 400 s) and `SIGNOFF PASS lna_core: 6 passed`. Its simulations took 114.3 core-minutes, 102.8 for the rows and 11.6 for the faults (`runs/ci_cost.csv`, a copy of that run's `build/ci_cost.csv`). The four aims added no simulation, since they read figures that the benches already print. The largest shares are the 13 two-tones (35 core-minutes), the 10 ripple runs (27), the `model` bench (25) and the `modelfit` bench with its planted fault (22). On a 2-core machine the same simulations would take about 57 minutes, an estimate from the core-minutes that was not run. The record also gives each planted fault's row and figure at every corner, and all three faults fail their rows at all five corners. The faulted model now reads -14.7 dBm at tt, where it read -1.24 dBm on the circuit before the buffer and load rework.
 
 The cost came down from 6171 s of CI (run of 2026-12-24 on commit e2a001b) in four steps. Every transient runs the trapezoidal rule at a fixed 8 ps step with KLU instead of Gear at 4 ps (`runs/step_check.txt`, `doc/benches.md`), the ripple rows carry two ripple tones a run, the aux-gate fault fails `aux_weak` on an operating-point bench instead of the two-tone, and the replica M6 takes the kit's DC model (`runs/replica_dc_model.txt`). Settings that were tried and dropped are in `doc/failures/step_and_settling.md`. Each planted fault reruns its row at every corner with the cores split between the faults, so the model fault's five `modelfit` runs go two at a time on 8 cores.
 

@@ -7,11 +7,12 @@ rfin - Cin -+- M1 (CG) -+- L1 || R1 to vddf
             |           |
             Ls          Cs -+- Lh (ripple trap)
                             +- Cc2 - M2 main --+
-                            +- Cc5 - M5 aux ---+- M3 cascode - R2 + L2 to vddf
+                            +- Cc5 - M5 aux ---+- M3 cascode - R2 || L2 to vddf
                                      ^         |       ^
        trim[3:0] - trim DAC - M6 replica       |       vb_cas (clamped)
-                                               Cc4 - M4 follower - Cout -+- rfout
-                                                          M7 sink   Lout
+                                               Cc4 - M4 follower - Cout -+- Cr -+- rfout
+                                                          |             Lout    Lr
+                                                          Lch - M7 sink (Cx)
 iref - bias (mirrors, RC-filtered lines, cascode clamp) - vb_cg, vb_main, vb_cas, vn
 ```
 
@@ -24,12 +25,12 @@ iref - bias (mirrors, RC-filtered lines, cascode clamp) - vb_cg, vb_main, vb_cas
 | `vdd` | supply | 1.08 to 1.32 V |
 | `vss` | ground | ground plane of the radio chip |
 | `iref` | in | reference current, 100 uA into the pin |
-| `trim0` | in | trim code bit 0 (LSB), static CMOS level, low at code 4 |
-| `trim1` | in | trim code bit 1, static CMOS level, low at code 4 |
-| `trim2` | in | trim code bit 2, static CMOS level, high at code 4 |
-| `trim3` | in | trim code bit 3, static CMOS level, low at code 4 |
+| `trim0` | in | trim code bit 0 (LSB), static CMOS level, low at code 6 |
+| `trim1` | in | trim code bit 1, static CMOS level, high at code 6 |
+| `trim2` | in | trim code bit 2, static CMOS level, high at code 6 |
+| `trim3` | in | trim code bit 3, static CMOS level, low at code 6 |
 
-The trim code is set once and held. Code 4 is the committed code (`benches/trim.inc`), chosen by the transistor two-tone at tt over all 16 codes with the core extracted.
+The trim code is set once and held. Code 6 is the committed code (`benches/trim.inc`), chosen by the transistor two-tone at tt over all 16 codes with the core extracted.
 
 ## Operating conditions
 
@@ -45,30 +46,34 @@ The part works from 1.08 to 1.32 V and from -20 to 85 C. Every row is judged at 
 
 ## Specification
 
-The figures come from the sign-off run of 2026-12-25 on commit 8e4fcb4 (lna PASS, lna_core PASS, signoff 1.6c), at trim code 4. Least and greatest are taken over every corner, mismatch sample and swept parameter of the row. The netlist column says whether the figure is taken with the core (M2, M3, M5, M6) extracted by Magic and the other blocks on their schematics, on the schematic alone, or on the Verilog-A model.
+The figures come from the sign-off run of 2026-12-25 on commit 6ce3630 (lna PASS, lna_core PASS, signoff 1.6c), at trim code 6. Least and greatest are taken over every corner, mismatch sample and swept parameter of the row. The netlist column says whether the figure is taken with the core (M2, M3, M5, M6) extracted by Magic and the other blocks on their schematics, on the schematic alone, or on the Verilog-A model.
 
 | Row | What | Limit | Least | Greatest | Over | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| `s21` | S21, least from 3.1 to 4.8 GHz (extracted core) | >= 7 dB | 9.44 | 12.64 | 5 corners | core extracted | met |
-| `iip3` | IIP3, two tones at 3.99 and 4.01 GHz of -30 dBm each, 50 ohm source (extracted core) | >= -5 dBm | -3.78 | 1.23 | 5 corners | core extracted | met |
-| `iip3_mismatch` | IIP3 in each mismatch sample at typical (extracted core) | >= -5 dBm | -2.31 | 8.47 | 8 samples at tt | core extracted | met |
-| `nf` | noise figure at 4 GHz from .noise, 290 K source | <= 5 dB | 3.47 | 4.77 | 5 corners | core extracted | met |
-| `s11` | S11, greatest from 3.1 to 4.8 GHz | <= -8 dB | -10.47 | -9.38 | 5 corners | core extracted | met |
-| `psr` | supply rejection, 10 mV tone on VDD from 1 to 200 MHz against the 50 ohm load | >= 25 dB | 28.03 | 29.74 | 5 corners | core extracted | met |
-| `power` | supply power, from a transient | <= 32 mW | 31.30 | 31.30 | tt | core extracted | met |
-| `model_iip3` | Verilog-A model IIP3 against the transistors at 4 GHz | <= 1.5 dB | 0.27 | 0.80 | 5 corners | model | met |
-| `function_tt` | whole LNA in transient, 4 GHz tone through 50 ohm, gain to the 50 ohm load | >= 7 dB | 16.08 | 16.08 | tt | core extracted | met |
-| `function` | whole LNA in transient at every corner | >= 7 dB | 13.70 | 17.41 | 5 corners | core extracted | met |
-| `stability_k` | Rollett factor K, least from 0.1 to 20 GHz | >= 1 | 35.78 | 56.72 | 5 corners | core extracted | met |
-| `stability_b1` | stability measure B1, least from 0.1 to 20 GHz | >= 0 | 0.30 | 0.32 | 5 corners | core extracted | met |
-| `iip3_stretch` | IIP3 at typical (extracted core) | >= 3 dBm (stretch) | 1.23 | 1.23 | tt | core extracted | missed |
-| `nf_stretch` | noise figure at typical | <= 4 dB (stretch) | 3.89 | 3.89 | tt | core extracted | met |
-| `headroom` | least vds - vdsat of M1, M2, M3, M4, M5 and M7 over the 4 GHz transient | >= 50 mV | 85.93 | 272.25 | 5 corners | core extracted | met |
-| `aux_weak` | gm/ID of one aux unit at the operating point, which holds M5 in weak inversion | >= 20 1/V | 24.70 | 33.23 | 5 corners | core extracted | met |
-| `ripple_sideband` | largest sideband of the 3.99 and 4.01 GHz tones with two 10 mV ripple tones on vdd | <= -50 dBc | -52.08 | -50.82 | 5 corners x 2 `ripple_mhz` | core extracted | met |
-| `iip3_ripple` | IIP3 with two 10 mV ripple tones on vdd | >= -5 dBm | -3.83 | 1.09 | 5 corners x 2 `ripple_mhz` | core extracted | met |
-| `model_iip3_floor` | IIP3 of the model fitted from block runs, at 4 GHz and the committed code | >= -5 dBm | -4.27 | 0.59 | 5 corners | model | met |
-| `s21_core` (lna_core) | S21, least from 3.1 to 4.8 GHz, with the core drawn and extracted and the other blocks on their schematics | >= 7 dB | 9.44 | 12.64 | 4 corners | core extracted | met |
+| `s21` | S21, least from 3.1 to 4.8 GHz (extracted core) | >= 7 dB | 10.50 | 12.52 | 5 corners | core extracted | met |
+| `iip3` | IIP3, two tones at 3.99 and 4.01 GHz of -30 dBm each, 50 ohm source (extracted core) | >= -5 dBm | -3.14 | 3.23 | 5 corners | core extracted | met |
+| `iip3_mismatch` | IIP3 in each mismatch sample at typical (extracted core) | >= -5 dBm | 1.32 | 5.24 | 8 samples at tt | core extracted | met |
+| `nf` | noise figure at 4 GHz from .noise, 290 K source | <= 5 dB | 3.46 | 4.73 | 5 corners | core extracted | met |
+| `s11` | S11, greatest from 3.1 to 4.8 GHz | <= -8 dB | -10.44 | -9.34 | 5 corners | core extracted | met |
+| `psr` | supply rejection, 10 mV tone on VDD from 1 to 200 MHz against the 50 ohm load | >= 25 dB | 51.42 | 54.85 | 5 corners | core extracted | met |
+| `power` | supply power, from a transient | <= 32 mW | 26.70 | 26.70 | tt | core extracted | met |
+| `model_iip3` | Verilog-A model IIP3 against the transistors at 4 GHz | <= 1.5 dB | 0.11 | 0.43 | 5 corners | model | met |
+| `function_tt` | whole LNA in transient, 4 GHz tone through 50 ohm, gain to the 50 ohm load | >= 7 dB | 16.80 | 16.80 | tt | core extracted | met |
+| `function` | whole LNA in transient at every corner | >= 7 dB | 14.51 | 17.21 | 5 corners | core extracted | met |
+| `stability_k` | Rollett factor K, least from 0.1 to 20 GHz | >= 1 | 31.33 | 47.92 | 5 corners | core extracted | met |
+| `stability_b1` | stability measure B1, least from 0.1 to 20 GHz | >= 0 | 0.29 | 0.49 | 5 corners | core extracted | met |
+| `iip3_stretch` | IIP3 at typical (extracted core) | >= 3 dBm (stretch) | 3.23 | 3.23 | tt | core extracted | met |
+| `nf_stretch` | noise figure at typical | <= 4 dB (stretch) | 3.87 | 3.87 | tt | core extracted | met |
+| `headroom` | least vds - vdsat of M1, M2, M3, M4, M5 and M7 over the 4 GHz transient | >= 50 mV | 96.72 | 310.44 | 5 corners | core extracted | met |
+| `aux_weak` | gm/ID of one aux unit at the operating point, which holds M5 in weak inversion | >= 20 1/V | 25.23 | 34.29 | 5 corners | core extracted | met |
+| `ripple_sideband` | largest sideband of the 3.99 and 4.01 GHz tones with two 10 mV ripple tones on vdd | <= -50 dBc | -52.17 | -50.96 | 5 corners x 2 `ripple_mhz` | core extracted | met |
+| `iip3_ripple` | IIP3 with two 10 mV ripple tones on vdd | >= -5 dBm | -3.18 | 3.36 | 5 corners x 2 `ripple_mhz` | core extracted | met |
+| `model_iip3_floor` | IIP3 of the model fitted from block runs, at 4 GHz and the committed code | >= -5 dBm | -3.38 | 3.12 | 5 corners | model | met |
+| `iip3_aim` | IIP3 at 3.99 and 4.01 GHz, -30 dBm a tone, 2 dB over the limit (extracted core) | >= -3 dBm (stretch) | -3.14 | 3.23 | 5 corners | core extracted | missed |
+| `power_aim` | supply power at typical, from a transient | <= 28 mW | 26.70 | 26.70 | tt | core extracted | met |
+| `s22` | S22, greatest from 3.1 to 4.8 GHz | <= -10 dB (stretch) | -4.11 | -3.60 | 5 corners | core extracted | missed |
+| `psr_aim` | supply rejection, 10 mV on vdd from 1 to 200 MHz, 10 dB over the limit | >= 35 dB | 51.42 | 54.85 | 5 corners | core extracted | met |
+| `s21_core` (lna_core) | S21, least from 3.1 to 4.8 GHz, with the core drawn and extracted and the other blocks on their schematics | >= 7 dB | 10.55 | 12.52 | 4 corners | core extracted | met |
 
 ## Curves
 
@@ -82,13 +87,39 @@ Noise figure over the band from `.noise` with a 290 K source (the `nf` row is th
 
 ## Linearity
 
-IIP3 at tt and 4 GHz against the trim code, from the transistor two-tone with the core extracted (`runs/trim_tt.csv`) and from the model (`runs/model_sweep.csv`). The best transistor code is 4 at 1.27 dBm, and the dotted line marks the committed code 4.
+IIP3 at tt and 4 GHz against the trim code, from the transistor two-tone with the core extracted (`runs/trim_tt.csv`) and from the model (`runs/model_sweep.csv`). The best transistor code is 6 at 3.23 dBm, and the dotted line marks the committed code 6.
 
 ![IIP3 against trim code](plots/iip3_trim.png)
 
 IIP3 of the model across the band at every corner, with the committed code as the line and the spread over all codes shaded. The triangles are the transistor spot checks at tt (`runs/spot_tt.csv`).
 
 ![IIP3 across the band](plots/iip3_band.png)
+
+## Block map
+
+The residual cubic of the whole LNA split by block with the core extracted, from `runs/block_map.csv` (written by `scripts/block_map.py` on 2026-12-25 13:01 UTC at commit 448026d, no uncommitted change in circuits, benches, measure or signoff). Each cubic is k3 of y = G (x + k3 x^3) in 1/V^2, referred to the source EMF and taken at the worse IM3 product of the whole LNA at that corner. A block's share comes from its own block run, driven from the impedance of the block before it, and the whole LNA's from its two-tone.
+
+| Corner | Product (GHz) | cg_stage | gain_stage | buffer | Sum | Whole LNA | abs(sum - whole) / abs(whole) |
+|---|---|---|---|---|---|---|---|
+| `tt` | 3.97 | -0.31 +0.02j | 2.66 +0.71j | -2.73 +0.84j | -0.38 +1.57j | 0.66 +1.44j | 66 % |
+| `ss_cold` | 4.03 | -0.44 +0.01j | -0.77 -2.27j | -3.09 +1.01j | -4.30 -1.25j | -3.05 -2.14j | 41 % |
+| `ss_hot` | 4.03 | -0.33 -0.00j | -4.80 +1.86j | -2.46 +0.89j | -7.59 +2.74j | -6.55 +2.10j | 18 % |
+| `ss_hot_bcs` | 3.97 | -0.33 +0.03j | -2.97 +1.11j | -1.69 +0.45j | -4.99 +1.60j | -4.14 +1.65j | 19 % |
+| `ff_hot_wcs` | 4.03 | -0.29 -0.01j | -3.32 +2.62j | -2.95 +1.03j | -6.55 +3.64j | -5.40 +2.95j | 22 % |
+
+The IIP3 that each cubic would give alone (dBm):
+
+| Corner | cg_stage | gain_stage | buffer | Sum | Whole LNA |
+|---|---|---|---|---|---|
+| `tt` | 10.25 | 0.83 | 0.68 | 3.16 | 3.23 |
+| `ss_cold` | 8.78 | 1.44 | 0.11 | -1.28 | -0.48 |
+| `ss_hot` | 10.02 | -1.89 | 1.05 | -3.84 | -3.14 |
+| `ss_hot_bcs` | 9.98 | 0.21 | 2.81 | -1.97 | -1.27 |
+| `ff_hot_wcs` | 10.68 | -1.03 | 0.29 | -3.52 | -2.67 |
+
+The shares in situ are read between the probe nodes of the whole-LNA two-tone, so they add up to the whole LNA exactly. The plot chains them from the origin at each corner, and the dashed arrow is the whole LNA.
+
+![Shares of the residual cubic in situ](plots/block_map.png)
 
 ## Mismatch
 
@@ -99,11 +130,23 @@ The two-tone at tt over 30 fixed-seed mismatch samples with the core extracted (
 | Figure | Value |
 |---|---|
 | samples with a figure | 30 of 30 |
-| seeds | 1 to 30, one a sample, read from each run's deck |
-| least iip3_dbm | -2.36 dBm (sample 30) |
-| mean iip3_dbm | 1.53 dBm |
-| standard deviation of iip3_dbm | 2.865 dB (n - 1) |
-| iip3_dbm without mismatch | 1.27 dBm |
+| seeds | 1 to 30, fixed, one a sample, read from each run's deck |
+| least iip3_dbm | 0.25 dBm (sample 14) |
+| mean iip3_dbm | 3.82 dBm |
+| standard deviation of iip3_dbm | 1.960 dB (n - 1) |
+| iip3_dbm without mismatch | 3.23 dBm |
+
+The same two-tone at ss_hot over 8 fixed-seed samples with the core extracted (`runs/mismatch_ss_hot.csv`, written by `scripts/mismatch.py` on 2026-12-25 13:27 UTC at commit 448026d, with uncommitted changes in signoff/pending). Its samples are in the histogram above, and the summary with the tt record beside it is the record's own (`runs/mismatch_ss_hot.txt`).
+
+| Figure | ss_hot | tt (runs/mismatch_tt.csv) |
+|---|---|---|
+| samples with a figure | 8 of 8 | 30 of 30 |
+| seeds | 1 to 8, fixed, one a sample, read from each run's deck | 1 to 30 |
+| least iip3_dbm | -4.13 dBm (sample 4) | 0.25 dBm (sample 14) |
+| mean iip3_dbm | -3.31 dBm | 3.82 dBm |
+| standard deviation of iip3_dbm | 0.533 dB (n - 1) | 1.960 dB (n - 1) |
+| iip3_dbm without mismatch | -3.14 dBm |  |
+| every sample at least -5 dBm | met, 0 of 8 under |  |
 
 ## Crossings
 
@@ -119,19 +162,31 @@ Crossings of process, supply, temperature and passives outside the sign-off corn
 
 | Row | Limit | ss_cold_1v32 | ff_hot_bcs | ff_hot_wcs | ss_cold_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| `s21` | >= 7 dB | 12.74 | 9.95 | 9.39 | 11.14 | 12.30 |
-| `iip3` | >= -5 dBm | -3.45 | -2.30 | -4.88 | -1.77 | -1.46 |
-| `nf` | <= 5 dB | 3.34 | 4.52 | 4.16 | 3.81 | 3.24 |
-| `s11` | <= -8 dB | -8.86 | -9.97 | -8.96 | -10.31 | -8.63 |
-| `psr` | >= 25 dB | 27.83 | 29.70 | 28.72 | 29.41 | 27.83 |
-| `function` | >= 7 dB | 17.98 | 14.16 | 14.46 | 15.63 | 17.99 |
-| `stability_k` | >= 1 | 41.83 | 43.55 | 48.22 | 46.42 | 38.35 |
-| `stability_b1` | >= 0 | 0.32 | 0.31 | 0.31 | 0.30 | 0.33 |
-| `headroom` | >= 50 mV | 270.71 | 127.59 | 103.37 | 112.75 | 238.11 |
-| `aux_weak` | >= 20 1/V | 32.46 | 22.04 | 22.05 | 33.21 | 28.19 |
+| `s21` | >= 7 dB | 13.12 | 10.48 | 10.43 | 11.15 | 12.68 |
+| `iip3` | >= -5 dBm | -3.14 | -0.43 | -2.67 | 2.79 | -1.25 |
+| `nf` | <= 5 dB | 3.34 | 4.48 | 4.10 | 3.82 | 3.23 |
+| `s11` | <= -8 dB | -8.82 | -9.94 | -8.97 | -10.21 | -8.58 |
+| `psr` | >= 25 dB | 51.23 | 54.79 | 52.03 | 54.53 | 51.23 |
+| `function` | >= 7 dB | 18.60 | 14.99 | 16.10 | 15.44 | 18.64 |
+| `stability_k` | >= 1 | 37.67 | 41.54 | 28.13 | 44.63 | 35.39 |
+| `stability_b1` | >= 0 | 0.33 | 0.46 | 0.31 | 0.50 | 0.35 |
+| `headroom` | >= 50 mV | 277.54 | 138.06 | 117.01 | 116.84 | 286.83 |
+| `aux_weak` | >= 20 1/V | 33.85 | 22.56 | 22.56 | 34.28 | 29.40 |
+| `psr_aim` | >= 35 dB | 51.23 | 54.79 | 52.03 | 54.53 | 51.23 |
 
 Every row bound at every corner is met at the 5 crossings.
 Rows bound at tt alone and the stretch rows are left out.
+
+## Temperature
+
+The two-tone and the operating point at ss, 1.08 V, res wcs, cap wcs, hbt wcs over temperature, with the core extracted (`runs/temperature_ss_1v08_wcs.txt`, written by `scripts/temperature.py` on 2026-12-25 13:01 UTC at commit 448026d, no uncommitted change in circuits, benches, measure or signoff). No row is judged at these temperatures, so the table is a record. The aux figures are the gm/ID and drain current of one aux unit.
+
+| Temp (C) | IIP3 (dBm) | Gain (dB) | Cubic phase (deg) | Aux gm/ID (1/V) | Aux unit current (uA) |
+|---|---|---|---|---|---|
+| -20 | -0.4821 | 16.93 | -144.9 | 34.29 | 4.566 |
+| 27 | -1.998 | 16.57 | 174.4 | 29.64 | 5.105 |
+| 50 | -2.603 | 16.26 | 167.4 | 27.74 | 5.409 |
+| 85 | -3.144 | 15.67 | 162.2 | 25.23 | 5.853 |
 
 ## Tone level and band spot checks
 
@@ -139,17 +194,17 @@ The transistor two-tone at tt at three tone levels (`runs/levels_tt.csv`), with 
 
 | Tone (dBm) | IIP3 (dBm) | IIP3 low (dBm) | IIP3 high (dBm) | IM3 (dBc) | `im3_slope_db_per_db` | `im3_tone_slope_db_per_db` | Model IIP3 (dBm) |
 |---|---|---|---|---|---|---|---|
-| -35.00 | 1.81 | 3.04 | 1.81 | -73.61 |  |  | 0.64 |
-| -30.00 | 1.27 | 2.27 | 1.27 | -62.53 | 3.21 | 2.22 | 0.63 |
-| -25.00 | -1.94 | -1.73 | -1.94 | -46.11 | 4.27 | 3.28 | 0.61 |
+| -35.00 | 3.55 | 3.55 | 5.67 | -77.10 |  |  | 3.11 |
+| -30.00 | 3.23 | 3.23 | 4.75 | -66.46 | 3.13 | 2.13 | 3.12 |
+| -25.00 | 1.78 | 1.78 | 2.34 | -53.56 | 3.58 | 2.58 | 3.12 |
 
 The transistor two-tone at tt at spot frequencies across the band (`runs/spot_tt.csv`), with the model's IIP3 at each:
 
 | Frequency (GHz) | IIP3 (dBm) | IIP3 low (dBm) | IIP3 high (dBm) | Gain (dB) | Model IIP3 (dBm) |
 |---|---|---|---|---|---|
-| 3.10 | 5.05 | 5.71 | 5.05 | 12.33 | 2.07 |
-| 4.00 | 1.27 | 2.27 | 1.27 | 16.04 | 0.63 |
-| 4.80 | 1.48 | 1.48 | 1.99 | 11.18 | 0.91 |
+| 3.10 | 4.97 | 5.34 | 4.97 | 14.06 | 5.14 |
+| 4.00 | 3.23 | 3.23 | 4.75 | 16.79 | 3.12 |
+| 4.80 | 0.17 | 0.17 | 0.40 | 11.66 | 3.06 |
 
 ## Layout
 
@@ -177,46 +232,46 @@ Extraction found 276.7 fF of wiring capacitance.
 
 ## Behavioural model
 
-The Verilog-A model is fitted at every corner to the transistor benches at code 4 (`spec/model/CORNER/model_params.json` of the run). The model and the transistors at 4 GHz:
+The Verilog-A model is fitted at every corner to the transistor benches at code 6 (`spec/model/CORNER/model_params.json` of the run). The model and the transistors at 4 GHz:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
-| IIP3 (dBm), model | 0.59 | -4.03 | -4.27 | -0.04 | -2.70 |
-| IIP3 (dBm), transistors | 1.23 | -3.64 | -3.78 | 0.24 | -1.90 |
-| S21 (dB), model | 11.39 | 10.96 | 9.48 | 12.69 | 9.92 |
-| S21 (dB), transistors | 11.34 | 10.89 | 9.44 | 12.64 | 9.93 |
-| NF (dB), model | 3.90 | 3.49 | 4.40 | 3.56 | 4.77 |
-| NF (dB), transistors | 3.89 | 3.47 | 4.39 | 3.55 | 4.77 |
-| IIP3 error (dB) | 0.64 | 0.38 | 0.48 | 0.27 | 0.80 |
+| IIP3 (dBm), model | 3.12 | -0.05 | -3.38 | -2.08 | -1.65 |
+| IIP3 (dBm), transistors | 3.23 | -0.48 | -3.14 | -1.74 | -1.27 |
+| S21 (dB), model | 11.79 | 11.45 | 10.55 | 12.51 | 10.44 |
+| S21 (dB), transistors | 11.79 | 11.43 | 10.55 | 12.52 | 10.50 |
+| NF (dB), model | 3.88 | 3.47 | 4.33 | 3.57 | 4.74 |
+| NF (dB), transistors | 3.87 | 3.46 | 4.32 | 3.56 | 4.73 |
+| IIP3 error (dB) | 0.11 | 0.43 | 0.24 | 0.34 | 0.38 |
 
 Fitted parameters, SI units:
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
-| `rin_series` | 26.23 | 25.89 | 25.9 | 26.71 | 28.8 |
-| `rin_shunt` | 11.74 | 10.67 | 13.19 | 10.06 | 12.93 |
-| `lin_shunt` | 6.83e-11 | 6.424e-11 | 7.794e-11 | 5.608e-11 | 7.086e-11 |
-| `cin_shunt` | 2.026e-11 | 2.182e-11 | 1.777e-11 | 2.452e-11 | 1.888e-11 |
-| `rout_series` | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
-| `rout_shunt` | 19.92 | 18.06 | 18.82 | 22.03 | 22.32 |
-| `lout_shunt` | 2.531e-08 | 1.317e-08 | 6.259e+08 | 5.68e-09 | 4.592e+26 |
-| `cout_shunt` | 1.578e-12 | 1.64e-12 | 1.425e-12 | 1.819e-12 | 1.409e-12 |
-| `gain` | 17.38 | 16.79 | 15.31 | 21.96 | 12.93 |
-| `f_low` | 2.362e+09 | 2.527e+09 | 1.89e+09 | 2.583e+09 | 2.393e+09 |
-| `q_low` | 1.262 | 1.352 | 1.001 | 1.677 | 1.251 |
-| `f_high` | 4.101e+09 | 4.078e+09 | 4.11e+09 | 4.105e+09 | 4.168e+09 |
-| `q_high` | 2.684 | 2.822 | 2.791 | 2.564 | 2.623 |
-| `k3_real0` | -55.08 | -93.44 | -95.62 | -31.89 | -69.87 |
-| `k3_real1` | 6.113e+05 | 9.587e+05 | 6.971e+05 | 3.958e+05 | 5.528e+05 |
-| `k3_real2` | -1.927e+09 | -3.195e+09 | -2.111e+09 | -1.433e+09 | -1.669e+09 |
-| `k3_quad0` | 6.986 | -3.241 | 10.77 | -4.142 | 4.557 |
-| `k3_quad1` | -2.428e+05 | -5.838e+05 | -2.298e+05 | -2.342e+05 | -1.302e+05 |
-| `k3_quad2` | 7.281e+08 | 2.168e+09 | 6.996e+08 | 7.453e+08 | 3.921e+08 |
-| `irep_base` | 2.272e-05 | 1.936e-05 | 2.125e-05 | 2.457e-05 | 2.125e-05 |
-| `irep_step` | 1.731e-05 | 1.485e-05 | 1.544e-05 | 1.931e-05 | 1.544e-05 |
-| `noise_density` | 1.766e-19 | 1.454e-19 | 2.214e-19 | 1.471e-19 | 2.621e-19 |
-| `idd_base` | 0.02576 | 0.02381 | 0.02432 | 0.02702 | 0.02387 |
-| `idd_step` | 4.466e-05 | 3.428e-05 | 3.687e-05 | 5.345e-05 | 3.726e-05 |
+| `rin_series` | 26.09 | 25.75 | 25.89 | 26.39 | 28.66 |
+| `rin_shunt` | 12.38 | 11.21 | 13.45 | 11.08 | 13.48 |
+| `lin_shunt` | 7.1e-11 | 6.66e-11 | 7.818e-11 | 6.204e-11 | 7.342e-11 |
+| `cin_shunt` | 1.949e-11 | 2.105e-11 | 1.77e-11 | 2.222e-11 | 1.825e-11 |
+| `rout_series` | 17.22 | 15.96 | 17.38 | 17.32 | 18.73 |
+| `rout_shunt` | 8.814e+39 | 3.102e+11 | 2.813e+10 | 2.868e+22 | 8.915e+10 |
+| `lout_shunt` | 3.71e+11 | 2.198 | 120.3 | 2122 | 31.27 |
+| `cout_shunt` | 2.62e-12 | 3.123e-12 | 3.619e-12 | 2.002e-12 | 2.323e-12 |
+| `gain` | 23.53 | 22.59 | 22.89 | 22.29 | 18.28 |
+| `f_low` | 2.506e+09 | 2.536e+09 | 2.517e+09 | 2.492e+09 | 2.543e+09 |
+| `q_low` | 1.76 | 1.718 | 2.054 | 1.448 | 1.806 |
+| `f_high` | 4.148e+09 | 4.113e+09 | 4.158e+09 | 4.136e+09 | 4.222e+09 |
+| `q_high` | 2.673 | 2.797 | 2.721 | 2.609 | 2.611 |
+| `k3_real0` | -52.14 | -89.74 | -85.71 | -30.98 | -61.45 |
+| `k3_real1` | 1.548e+06 | 2.279e+06 | 1.309e+06 | 1.679e+06 | 1.001e+06 |
+| `k3_real2` | -8.358e+09 | -1.419e+10 | -6.767e+09 | -9.554e+09 | -5.092e+09 |
+| `k3_quad0` | 22.26 | 25.44 | 25.7 | 13.98 | 14.76 |
+| `k3_quad1` | -3.725e+05 | -1.186e+06 | -3.179e+05 | -5.143e+05 | -1.693e+05 |
+| `k3_quad2` | 2.007e+09 | 7.943e+09 | 1.697e+09 | 2.902e+09 | 8.904e+08 |
+| `irep_base` | 9.099e-06 | 7.756e-06 | 8.51e-06 | 9.842e-06 | 8.51e-06 |
+| `irep_step` | 6.938e-06 | 5.955e-06 | 6.191e-06 | 7.735e-06 | 6.191e-06 |
+| `noise_density` | 1.768e-19 | 1.453e-19 | 2.161e-19 | 1.501e-19 | 2.602e-19 |
+| `idd_base` | 0.02195 | 0.0201 | 0.02074 | 0.02302 | 0.02029 |
+| `idd_step` | 2.475e-05 | 1.934e-05 | 2.081e-05 | 2.921e-05 | 2.095e-05 |
 | `riref` | 4697 | 5465 | 5005 | 4355 | 5005 |
 
 ## Assumptions
@@ -228,21 +283,25 @@ Fitted parameters, SI units:
 
 ## Source of this datasheet
 
-Written by `scripts/datasheet.py` on 2026-12-25 08:15 UTC from the sign-off run of 2026-12-25 on commit 8e4fcb4, tree: commit 8e4fcb4, no uncommitted change in circuits, benches, measure or signoff.
+Written by `scripts/datasheet.py` on 2026-12-25 14:20 UTC from the sign-off run of 2026-12-25 on commit 6ce3630, tree: commit 6ce3630, no uncommitted change in circuits, benches, measure or signoff.
 
 Verdicts of the run:
 
 - `lna`: PASS (signoff 1.6c; lock pass, spec pass, faults pass)
 - `lna_core`: PASS (signoff 1.6c; lock pass, drc pass, lvs pass, pex pass, spec pass, faults pass)
 
-The 20 inputs of the run that git tracks are those of commit 8e4fcb4, and each matches the tree. The layout figures come from the GDS that the run read.
+The 20 inputs of the run that git tracks are those of commit 6ce3630, and each matches the tree. The layout figures come from the GDS that the run read.
 
 Records read:
 
-- `runs/trim_tt.csv`, first line `# written by scripts/trim.py on 2026-12-24, lna_core extracted, the other blocks on their schematics, from:`
-- `runs/model_sweep.csv`, first line `# Model two-tone IIP3 across the band and the 16 trim codes at every corner, -30 dBm a tone, 2026-12-24 23:27 UTC`
-- `runs/mismatch_tt.csv`, first line `# Two-tone at tt over mismatch, lna_core extracted, trim code 4, 2026-12-24 07:02 UTC`
-- `runs/mismatch_tt.txt`, first line `# Two-tone IIP3 at tt over mismatch, lna_core extracted, trim code 4, 2026-12-24 07:02 UTC`
-- `runs/crossings.txt`, first line `# Crossings with lna_core extracted, trim code 4, 2026-12-24 07:15 UTC`
-- `runs/levels_tt.csv`, first line `# Transistor two-tone at tt against tone level, lna_core extracted, trim code 4, 3.99 and 4.01 GHz, 2026-12-24 14:05 UTC`
-- `runs/spot_tt.csv`, first line `# Transistor two-tone at tt across the band, lna_core extracted, trim code 4, -30 dBm available a tone, 2026-12-24 14:18 UTC`
+- `runs/trim_tt.csv`, first line `# written by scripts/trim.py on 2026-12-25, lna_core extracted, the other blocks on their schematics, from:`
+- `runs/model_sweep.csv`, first line `# Model two-tone IIP3 across the band and the 16 trim codes at every corner, -30 dBm a tone, 2026-12-25 13:32 UTC`
+- `runs/mismatch_tt.csv`, first line `# Two-tone at tt over mismatch, lna_core extracted, trim code 6, 2026-12-25 13:10 UTC`
+- `runs/mismatch_tt.txt`, first line `# Two-tone IIP3 at tt over mismatch, lna_core extracted, trim code 6, 2026-12-25 13:10 UTC`
+- `runs/crossings.txt`, first line `# Crossings with lna_core extracted, trim code 6, 2026-12-25 13:01 UTC`
+- `runs/block_map.csv`, first line `# Block map of the residual cubic, lna_core extracted, trim code 6, 2026-12-25 13:01 UTC`
+- `runs/mismatch_ss_hot.txt`, first line `# Two-tone IIP3 at ss_hot over mismatch, lna_core extracted, trim code 6, 2026-12-25 13:27 UTC`
+- `runs/mismatch_ss_hot.csv`, first line `# Two-tone at ss_hot over mismatch, lna_core extracted, trim code 6, 2026-12-25 13:27 UTC`
+- `runs/temperature_ss_1v08_wcs.txt`, first line `# Temperature sweep at ss, 1.08 V, res wcs, cap wcs, hbt wcs, lna_core extracted, trim code 6, 2026-12-25 13:01 UTC`
+- `runs/levels_tt.csv`, first line `# Transistor two-tone at tt against tone level, lna_core extracted, trim code 6, 3.99 and 4.01 GHz, 2026-12-25 13:19 UTC`
+- `runs/spot_tt.csv`, first line `# Transistor two-tone at tt across the band, lna_core extracted, trim code 6, -30 dBm available a tone, 2026-12-25 13:27 UTC`
