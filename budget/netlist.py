@@ -1,3 +1,4 @@
+import functools
 import re
 import sys
 from pathlib import Path
@@ -12,6 +13,12 @@ def instance_lines(cell):
     path = CIRCUITS / f"{cell}.spice"
     if not path.is_file():
         sys.exit(f"missing {path}")
+    return path, file_lines(path)
+
+
+# Every size of the budget is read through here, so each file is read once.
+@functools.lru_cache(maxsize=None)
+def file_lines(path):
     lines = []
     for line in path.read_text().splitlines():
         line = line.split(";")[0].strip()
@@ -19,7 +26,7 @@ def instance_lines(cell):
             lines[-1] += " " + line[1:]
         elif line and not line.startswith(("*", ".")):
             lines.append(line)
-    return path, lines
+    return tuple(lines)
 
 
 def element(cell, name, *keys):
