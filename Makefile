@@ -7,7 +7,7 @@ CORNER ?= tt
 COUNT ?= 30
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all venv test budget lna trim floor signoff datasheet layout layout-plot rules units crossings mismatch temperature aux-off levels spot step-check model model-sweep block-map clean
+.PHONY: all venv test budget lna trim floor signoff datasheet layout layout-plot rules units crossings mismatch temperature aux-off levels spot step-check model model-sweep block-map wake clean
 
 all: budget test
 
@@ -64,6 +64,10 @@ mismatch: venv
 # Two-tone and operating point at ff, 1.08 V and wcs passives over -20 to 85 C
 temperature: venv
 	$(PYTHON) scripts/temperature.py
+
+# Power-down and wake-up at every corner, and at ss_hot from discharged lines and after 50 us off
+wake: venv
+	$(PYTHON) scripts/wake.py
 
 aux-off: venv
 	$(PYTHON) scripts/aux_off.py

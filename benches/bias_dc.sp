@@ -8,8 +8,9 @@ pommel-front bias and trim DAC DC operating point
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
 VBIAS vdd vdd_bias 0
+VEN en 0 {vdd}
 IREF vdd iref 100u
-Xdut iref vb_cg vb_main vb_cas vn vdd_bias 0 bias
+Xdut iref vb_cg vb_main vb_cas vn vdd_bias 0 en bias
 
 * CORE DEVICES AS LOADS
 VD1 d1 0 1.1
@@ -24,7 +25,7 @@ VT1 trim1 0 0
 VT2 trim2 0 0
 VT3 trim3 0 0
 VDAC vdd vdd_dac 0
-Xdac rep_dac vn trim0 trim1 trim2 trim3 vdd_dac 0 trim_dac
+Xdac rep_dac vn trim0 trim1 trim2 trim3 vdd_dac 0 en trim_dac
 VREP rep_dac rep 0
 XM6_1 rep rep 0 0 sg13_lv_nmos w=40u l=0.13u ng=8
 XM6_2 rep rep 0 0 sg13_lv_nmos w=40u l=0.13u ng=8

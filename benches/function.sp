@@ -2,11 +2,13 @@ pommel-front whole LNA in transient, 4 GHz at -30 dBm
 .include circuits/lna.spice
 .include circuits/gain_stage.spice
 .include benches/rails.inc
+.include benches/reference.inc
+.include benches/modes.inc
 .include benches/trim.inc
 
 VTONE tone 0 dc 0 sin(0 0.02 4e9)
 RSRC tone rfin 50
-Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna
+Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 en gain_lo lna
 RLOAD rfout 0 50
 
 * CORE PROBES

@@ -2,6 +2,8 @@ pommel-front block map, buffer two-tone from the gain stage's output impedance
 .include circuits/gain_stage.spice
 .include benches/model_blocks.inc
 .include benches/rails.inc
+.include benches/reference.inc
+.include benches/modes.inc
 .include benches/trim.inc
 
 * GAIN STAGE OUTPUT AS A NORTON SOURCE
@@ -12,7 +14,7 @@ Lsource buffer_in 0 {source_l}
 Csource buffer_in 0 {source_c}
 
 * The gain stage sits quiet with its input grounded and keeps the rails' DC as in the LNA.
-Xdut 0 gain_out buffer_in rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 gain_split other={cg_current}
+Xdut 0 gain_out buffer_in rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 en gain_lo gain_split other={cg_current}
 RLOAD rfout 0 50
 
 * Step and integration as in benches/twotone.sp

@@ -2,9 +2,11 @@ pommel-front model fit, operating point over the trim codes
 .include circuits/gain_stage.spice
 .include benches/model_blocks.inc
 .include benches/rails.inc
+.include benches/reference.inc
+.include benches/modes.inc
 .include benches/trim.inc
 
-Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna_probe
+Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 en gain_lo lna_probe
 RSRC rfin 0 50
 RLOAD rfout 0 50
 

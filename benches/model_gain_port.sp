@@ -2,6 +2,8 @@ pommel-front block map, gain stage output with the buffer split off
 .include circuits/gain_stage.spice
 .include benches/model_blocks.inc
 .include benches/rails.inc
+.include benches/reference.inc
+.include benches/modes.inc
 .include benches/trim.inc
 
 * CG OUTPUT AS A NORTON SOURCE
@@ -11,7 +13,7 @@ Lsource gain_in 0 {source_l}
 Csource gain_in 0 {source_c}
 
 * The buffer stays on the rails with its input grounded, so that vdd carries its current.
-Xdut gain_in gain_out 0 rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 gain_split other={cg_current}
+Xdut gain_in gain_out 0 rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 en gain_lo gain_split other={cg_current}
 RLOAD rfout 0 50
 ITEST 0 gain_out dc 0 ac 0
 

@@ -2,12 +2,22 @@ pommel-front noise figure over 3.1 to 4.8 GHz
 .include circuits/lna.spice
 .include circuits/gain_stage.spice
 .include benches/rails.inc
+.include benches/reference.inc
+.include benches/modes.inc
 .include benches/trim.inc
 
+* LOW GAIN
+* Set to 1 by the low-gain rows.
+.param gain_lo=0
+.csparam gain_lo={gain_lo}
+
 * Source resistor at 290 K, load noiseless
+* This ngspice takes a resistor's temp as an offset from 27 C whatever the corner
+* (temp=16.85 gave 317 K), so -10.15 puts the source at 290 K at every corner.
+* tests/test_noise_source.py checks it on a bare resistor.
 VIN src 0 dc 0 ac 1
-RSRC src rfin 50 temp=16.85
-Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna
+RSRC src rfin 50 temp=-10.15
+Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 en gain_lo lna
 RLOAD rfout 0 50 noisy=0
 
 .control

@@ -2,10 +2,12 @@ pommel-front whole LNA at its operating point
 .include circuits/lna.spice
 .include circuits/gain_stage.spice
 .include benches/rails.inc
+.include benches/reference.inc
+.include benches/modes.inc
 .include benches/trim.inc
 
 RSRC rfin 0 50
-Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna
+Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 en gain_lo lna
 RLOAD rfout 0 50
 
 * AUX PROBE

@@ -11,20 +11,20 @@ pommel-front two-tone with 10 mV of supply ripple at two frequencies
 .csparam ripple_hz={ripple_hz}
 .csparam ripple2_hz={ripple2_hz}
 
-* BOND WIRE, RIPPLE AND REFERENCE
+* BOND WIRE AND RIPPLE
 * The ripple sources sit behind the bond wire. Against the 38 pF of on-chip
 * decoupling the pin sees 10 mV of each to within 4 % up to 200 MHz.
 VDD vdd vrip dc {vdd} sin({vdd} 0.01 {ripple_hz})
 VRIP2 vrip 0 dc 0 sin(0 0.01 {ripple2_hz})
 Lbond vdd bond 0.5n
 Rbond bond vdd_pin 0.2
-IREF vdd_pin iref 100u
-.nodeset v(iref)=0.45 v(xdut.vn)=0.45
+.include benches/reference.inc
+.include benches/modes.inc
 
 VTONE1 tone1 0 dc 0 sin(0 0.02 3.99e9)
 VTONE2 tone2 tone1 dc 0 sin(0 0.02 4.01e9)
 RSRC tone2 rfin 50
-Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna
+Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 en gain_lo lna
 RLOAD rfout 0 50
 
 * Step and integration as in benches/twotone.sp

@@ -5,10 +5,11 @@ pommel-front supply rejection, 10 mV on the vdd pin from 1 to 200 MHz
 
 * The tone is applied at the pin itself, so no bond wire
 VDD vdd 0 dc {vdd} ac 0.01
-IREF vdd iref 100u
-.nodeset v(iref)=0.45 v(xdut.vn)=0.45
+VPIN vdd vdd_pin 0
+.include benches/reference.inc
+.include benches/modes.inc
 RSRC rfin 0 50
-Xdut rfin rfout vdd 0 iref trim0 trim1 trim2 trim3 lna
+Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 en gain_lo lna
 RLOAD rfout 0 50
 
 .control

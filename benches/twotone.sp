@@ -2,7 +2,14 @@ pommel-front two-tone IIP3, two tones about centre_mhz at tone_dbm each
 .include circuits/lna.spice
 .include circuits/gain_stage.spice
 .include benches/rails.inc
+.include benches/reference.inc
+.include benches/modes.inc
 .include benches/trim.inc
+
+* LOW GAIN
+* Set to 1 by the low-gain rows.
+.param gain_lo=0
+.csparam gain_lo={gain_lo}
 
 * TONES
 * Set per run with --at centre_mhz=..., spacing_mhz=... or tone_dbm=... . The defaults
@@ -20,7 +27,7 @@ pommel-front two-tone IIP3, two tones about centre_mhz at tone_dbm each
 VTONE1 tone1 0 dc 0 sin(0 {tone_emf_v} {tone1_hz})
 VTONE2 tone2 tone1 dc 0 sin(0 {tone_emf_v} {tone2_hz})
 RSRC tone2 rfin 50
-Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna
+Xdut rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 en gain_lo lna
 RLOAD rfout 0 50
 
 * IM3 sits 50 to 70 dB under the tones, and the coherent 100 ns window needs a

@@ -18,6 +18,7 @@ LOAD_OHM = 50.0
 FREQUENCY = 4e9
 BEAT = 20e6                               # tones at 3.99 and 4.01 GHz
 TONE_DBM = -30.0
+LOW_TONE_DBM = -20.0                      # the low-gain two-tone
 COIL_LOSS = 2.5132741e9                   # ohm per henry at every frequency, as in lumped_inductor
 RSIL_AREA_CAP = 90e-18                    # F/um2 and F/um to the substrate, half at each end (kit rsil)
 RSIL_EDGE_CAP = 25e-18
@@ -31,7 +32,9 @@ CORNERS = {
     "ss_cold": dict(vdd=1.08, temp=-20.0),
     "ss_hot": dict(vdd=1.08, temp=85.0),
     "ff_cold": dict(vdd=1.32, temp=-20.0),
+    "ss_hot_bcs": dict(vdd=1.08, temp=85.0),
 }
+LOW_GAIN_CORNERS = ["tt", "ss_hot", "ss_hot_bcs"]
 
 # CIRCUIT
 # Devices are (table, width in um), and each table holds one instance as drawn. cap_cmim
@@ -61,6 +64,17 @@ BUFFER = dict(device=("m4", netlist.width("buffer", "XM4")), sink=("m7", netlist
               series_cap=netlist.sides("buffer", "XCout"), shunt_coil=netlist.inductance("buffer", "XLout"),
               ripple_cap=netlist.sides("buffer", "XCr"), ripple_coil=netlist.inductance("buffer", "XLr"))
 
+# LOW-GAIN SHUNTS
+# A cap_cmim, an rppd and an NMOS switch in series from the stage output to vss. The switch
+# gate sits at vdd in low gain and at vss in high gain, and both states come from the mlo
+# tables. sweep.py tables both rppd under these names.
+SHUNTS = {
+    "cg": dict(cap=netlist.sides("cg_stage", "XCLO"), resistor="rlo_cg",
+               switch=("mlo", netlist.width("cg_stage", "XMLO"))),
+    "gain": dict(cap=netlist.sides("gain_stage", "XCLO"), resistor="rlo_gain",
+                 switch=("mlo", netlist.width("gain_stage", "XMLO"))),
+}
+
 # The follower drain is the vdd pin, held by the on-chip decoupling (rsil w=10u l=4u, about
 # 3 ohm, and XCdec) and fed through the 0.5 nH and 0.2 ohm of the RF benches.
 SUPPLY = dict(damping=3.0, decoupling=netlist.sides("lna", "XCdec"), bond_coil=0.5e-9, bond_ohm=0.2)
@@ -81,6 +95,27 @@ OPERATING_BIAS = {
     "ss_hot": dict(M1=4.08e-3, M2=3.44e-3, M4=12.93e-3, M5_unit=5.85e-6, M6_unit=5.78e-6, vb_cas=1.012),
     "ff_cold": dict(M1=3.55e-3, M2=4.34e-3, M4=14.78e-3, M5_unit=10.55e-6, M6_unit=7.09e-6, vb_cas=1.198),
 }
+
+# SIMULATED LOW GAIN
+# signoff sim signoff/lna.toml sparam noise --corner tt,ss_hot,ss_hot_bcs --samples 0 -j 1, and the
+# twotone bench the same way with --at gain_lo=1 --at tone_dbm=-20, run once with --schematic and
+# once with the core extracted on 2026-12-25 at trim code 6. S21 and the step are s21_lo_4g_db and
+# s21_step_db of the sparam bench, NF is nf_db at gain_lo=1, IIP3 is iip3_dbm.
+LOW_GAIN_CODE = 6
+LOW_GAIN_SIMULATED = {
+    "schematic": {
+        "tt": dict(s21_db=3.448, step_db=12.299, nf_db=7.911, iip3_dbm=8.791),
+        "ss_hot": dict(s21_db=3.663, step_db=10.884, nf_db=8.326, iip3_dbm=6.147),
+        "ss_hot_bcs": dict(s21_db=1.866, step_db=11.610, nf_db=9.196, iip3_dbm=7.238),
+    },
+    "extracted core": {
+        "tt": dict(s21_db=4.000, step_db=12.646, nf_db=7.625, iip3_dbm=7.898),
+        "ss_hot": dict(s21_db=4.213, step_db=11.187, nf_db=8.054, iip3_dbm=5.678),
+        "ss_hot_bcs": dict(s21_db=2.377, step_db=11.835, nf_db=8.914, iip3_dbm=6.737),
+    },
+}
+LOW_GAIN_FIGURES = ["s21_db", "step_db", "nf_db", "iip3_dbm"]
+MISS_LIMIT_DB = 1.0
 
 # The DAC sums one base unit and code units of vn, and its output mirror copies the sum
 # into the replica in the ratio of its output units to its diode units.
@@ -132,7 +167,7 @@ def load_table(name, corner):
     if (name, corner) not in TABLE_CACHE:
         rows = read_csv(TABLES / f"{name}_{corner}.csv")
         table = {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
-        if np.any(np.diff(table["id_per_um_a"]) <= 0):
+        if "id_per_um_a" in table and np.any(np.diff(table["id_per_um_a"]) <= 0):
             sys.exit(f"{name}_{corner}: drain current is not monotonic in VGS")
         TABLE_CACHE[name, corner] = table
     return TABLE_CACHE[name, corner]
@@ -146,7 +181,8 @@ def load_passives():
     passives = {}
     for corner in CORNERS:
         values = {key: float(rows[corner][column]) for key, column in PASSIVE_COLUMNS.items()}
-        passives[corner] = dict(r1=values["r1"], r2=values["r2"],
+        passives[corner] = dict(r1=values["r1"], r2=values["r2"], rlo_cg=values["rlo_cg"],
+                                rlo_gain=values["rlo_gain"],
                                 rsil_per_um=values["rb"] / RB_LENGTH,
                                 cmim_per_um2=(values["cmim"] - 4 * CMIM_SIDE * CMIM_EDGE_CAP) / CMIM_SIDE ** 2,
                                 rsil_vs_tt=values["r1"] / float(rows["tt"][PASSIVE_COLUMNS["r1"]]),
@@ -187,6 +223,17 @@ def bias_point(device, corner, current):
     return point
 
 
+def switch_point(device, corner, vgs):
+    """Drain admittance at 4 GHz and drain noise of a switch with no DC across it."""
+    name, width = device
+    table = load_table(name, corner)
+    if not table["vgs_v"][0] <= vgs <= table["vgs_v"][-1]:
+        sys.exit(f"a switch gate at {vgs} V is outside {name}_{corner}")
+    admittance = interpolate(table, vgs, "ydd_re_per_um_s") + 1j * interpolate(table, vgs, "ydd_im_per_um_s")
+    return dict(y=width * admittance, noise=width * interpolate(table, vgs, "noise_per_um_a2_per_hz"),
+                noise_vs_thermal=interpolate(table, vgs, "noise_vs_thermal"))
+
+
 def current_at(device, corner, vgs):
     name, width = device
     table = load_table(name, corner)
@@ -219,7 +266,10 @@ def rsil(passive, length):
 
 
 def rsil_end(length, width=1.0):
-    """Substrate capacitance at one end of an rsil, which loads the high-impedance gates."""
+    """Substrate capacitance at one end of an rsil, which loads the high-impedance gates.
+
+    The kit gives rppd the same area and edge capacitance and the same head length.
+    """
     area = 0.5 * (length + RSIL_HEAD) * width
     return RSIL_AREA_CAP * area + RSIL_EDGE_CAP * (length + RSIL_HEAD + width)
 
@@ -318,6 +368,35 @@ def channel_noise(kelvin, point, gamma):
     return thermal(kelvin) * point[gamma] * point["gm"]
 
 
+# LOW-GAIN SHUNTS
+def shunt(corner, passive, stage, low):
+    """Elements of one low-gain shunt, with its switch on in low gain and off otherwise."""
+    place = SHUNTS[stage]
+    geometry = RESISTORS[place["resistor"]]
+    gate = CORNERS[corner]["vdd"] if low else 0.0
+    return dict(cap=capacitor(cmim(passive, place["cap"])), resistor=passive[place["resistor"]],
+                end=capacitor(rsil_end(geometry["length"], geometry["width"])),
+                switch=switch_point(place["switch"], corner, gate))
+
+
+def add_shunt(network, node, elements):
+    network.branch(node, "lo", elements["cap"])
+    network.branch("lo", None, elements["end"])
+    network.branch("lo", "sw", elements["resistor"])
+    network.branch("sw", None, elements["end"])
+    network.branch("sw", None, 1 / elements["switch"]["y"])
+
+
+def shunt_impedance(elements):
+    switch = parallel(elements["end"], 1 / elements["switch"]["y"])
+    return elements["cap"] + parallel(elements["end"], elements["resistor"] + switch)
+
+
+def shunt_noise(kelvin, elements, output, suffix):
+    return {f"R{suffix}": thermal(kelvin) / elements["resistor"] * output({"lo": 1, "sw": -1}),
+            f"M{suffix}": elements["switch"]["noise"] * output({"sw": 1})}
+
+
 # BLOCK MODELS
 # Every block is solved at 4 GHz on its own nodes, with each device as its admittance
 # matrix from the tables. A block is built after the one it drives, so that it sees the
@@ -395,9 +474,9 @@ def aux_current(corner, replica_current):
     return current_at(GAIN["aux"], corner, replica["vgs"])
 
 
-def gain_network(passive, m2, m5, m3, follower_input):
-    """Interstage, gates, cascode and load of the gain stage, without Cs."""
-    network = Network("hp", "main", "aux", "mid", "out")
+def gain_network(passive, m2, m5, m3, follower_input, elements):
+    """Interstage, gates, cascode, load and shunt of the gain stage, without Cs."""
+    network = Network("hp", "main", "aux", "mid", "out", "lo", "sw")
     network.branch("hp", None, coil(GAIN["shunt_coil"]))
     network.branch("hp", "main", capacitor(cmim(passive, GAIN["main_cap"])))
     network.branch("hp", "aux", capacitor(cmim(passive, GAIN["aux_cap"])))
@@ -410,6 +489,7 @@ def gain_network(passive, m2, m5, m3, follower_input):
     network.device(m3, None, "out", "mid")
     network.branch("out", None, gain_load(passive))
     network.branch("out", None, follower_input)
+    add_shunt(network, "out", elements)
     return network
 
 
@@ -434,16 +514,16 @@ def gain_cubic(main, aux, k_main, k_aux):
     return c1, c3
 
 
-def gain_block(corner, passive, gamma, current, aux, buffer):
+def gain_block(corner, passive, gamma, current, aux, buffer, elements):
     kelvin = CORNERS[corner]["temp"] + 273.15
     m2 = bias_point(GAIN["main"], corner, current)
     m5 = bias_point(GAIN["aux"], corner, aux)
     m3 = bias_point(GAIN["cascode"], corner, current + aux)
     series = capacitor(cmim(passive, GAIN["series_cap"]))
     load = gain_load(passive)
-    network = gain_network(passive, m2, m5, m3, buffer["input_impedance"])
+    network = gain_network(passive, m2, m5, m3, buffer["input_impedance"], elements)
     signal, input_impedance = driven(network, "hp", series)
-    own_output = parallel(load, capacitor(m3["cdd"]))
+    own_output = parallel(load, capacitor(m3["cdd"]), shunt_impedance(elements))
 
     # NOISE
     # The trap coil and the gate bias resistors see the CG drain back through Cs.
@@ -458,6 +538,7 @@ def gain_block(corner, passive, gamma, current, aux, buffer):
             "M5": channel_noise(kelvin, m5, gamma) * output({"mid": -1}),
             "M3": channel_noise(kelvin, m3, gamma) * output({"out": -1, "mid": 1}),
             "R2 and L2": thermal(kelvin) * (1 / load).real * output({"out": 1}),
+            **shunt_noise(kelvin, elements, output, "lo2"),
         }
 
     k_main, k_aux = signal["main"], signal["aux"]
@@ -470,13 +551,13 @@ def gain_block(corner, passive, gamma, current, aux, buffer):
                 output_ohm=abs(parallel(own_output, buffer["input_impedance"])))
 
 
-def cg_block(corner, passive, gamma, current, load):
+def cg_block(corner, passive, gamma, current, load, elements):
     kelvin = CORNERS[corner]["temp"] + 273.15
     m1 = bias_point(CG["device"], corner, current)
     source_branch = SOURCE_OHM + capacitor(cmim(passive, CG["input_cap"]))
     gate_bias = rsil(passive, CG["gate_bias"])
 
-    network = Network("src", "gate", "drain")
+    network = Network("src", "gate", "drain", "lo", "sw")
     network.branch("src", None, coil(CG["source_coil"]))
     network.branch("src", None, capacitor(CG["source_wire"]))
     network.branch("gate", None, gate_bias)
@@ -485,6 +566,7 @@ def cg_block(corner, passive, gamma, current, load):
     network.branch("drain", None, passive["r1"])
     network.branch("drain", None, coil(CG["tank_coil"]))
     network.branch("drain", None, capacitor(CG["drain_wire"] + rsil_end(CG["tank_length"], CG["tank_width"])))
+    add_shunt(network, "drain", elements)
     own = network.copy()
     network.branch("drain", None, load)
     signal, loop_impedance = driven(network, "src", source_branch)
@@ -507,6 +589,7 @@ def cg_block(corner, passive, gamma, current, load):
         "M1": channel_noise(kelvin, m1, gamma) * emf({"drain": -1, "src": 1}),
         "R1": thermal(kelvin) / passive["r1"] * emf({"drain": 1}),
         "L1": coil_noise(kelvin, CG["tank_coil"]) * emf({"drain": 1}),
+        **shunt_noise(kelvin, elements, emf, "lo1"),
     }
 
     # LINEARITY
@@ -541,7 +624,7 @@ def gate_drive(corner, passive, main, current, load):
     """Aux operating point and both gate voltages per volt at the CG drain."""
     aux = bias_point(GAIN["aux"], corner, current)
     cascode = bias_point(GAIN["cascode"], corner, main["current"] + current)
-    network = gain_network(passive, main, aux, cascode, load)
+    network = gain_network(passive, main, aux, cascode, load, shunt(corner, passive, "gain", low=False))
     signal, _ = driven(network, "hp", capacitor(cmim(passive, GAIN["series_cap"])))
     return aux, signal["main"], signal["aux"]
 
@@ -580,14 +663,15 @@ def aux_peak_cubic(corner, passive, load):
     return peak
 
 
-def corner_budget(corner, passive, gamma=GAMMA, code=TRIM_CODE, bias=None):
-    """Budget at the design currents, or at the currents given in bias."""
+def corner_budget(corner, passive, gamma=GAMMA, code=TRIM_CODE, bias=None, low=False):
+    """Budget at the design currents, or at the currents given in bias, in high or low gain."""
     replica = replica_current(code)
     bias = bias or dict(DESIGN_BIAS, M5=aux_current(corner, replica))
     aux = bias["M5"]
+    shunts = {stage: shunt(corner, passive, stage, low) for stage in SHUNTS}
     buffer = buffer_block(corner, passive, gamma, bias["M4"])
-    gain = gain_block(corner, passive, gamma, bias["M2"], aux, buffer)
-    cg = cg_block(corner, passive, gamma, bias["M1"], gain["input_impedance"])
+    gain = gain_block(corner, passive, gamma, bias["M2"], aux, buffer, shunts["gain"])
+    cg = cg_block(corner, passive, gamma, bias["M1"], gain["input_impedance"], shunts["cg"])
 
     # Everything is referred to the source EMF through the gain ahead of it.
     front = abs(cg["gain"])
@@ -636,9 +720,58 @@ def corner_budget(corner, passive, gamma=GAMMA, code=TRIM_CODE, bias=None):
         k_main=gain["k_main"], k_aux=gain["k_aux"], mid_gain=gain["mid_gain"], output_ohm=gain["output_ohm"],
         follower=buffer["follower"], match_ohm=buffer["match_ohm"], sink_ohm=buffer["sink_ohm"],
         buffer_input=buffer["input_impedance"],
-        swing_mv=tone_emf() * front * gain["k_main"] * 1e3,
+        swing_mv=tone_emf() * front * gain["k_main"] * 1e3, shunts=shunts,
         gain_alone_dbm=iip3_dbm(gain["alone_cubic"] * front ** 2), residue=gain["residue"],
     )
+
+
+# LOW GAIN
+def low_gain_figures(high, low):
+    return dict(s21_db=low["s21_db"], step_db=high["s21_db"] - low["s21_db"], nf_db=low["nf_db"],
+                iip3_dbm=low["iip3_dbm"])
+
+
+def low_gain_misses(budget, simulated, limit=MISS_LIMIT_DB):
+    """Every budget figure more than limit from a simulated one, as (corner, netlist, figure,
+    budget less simulation), the largest first."""
+    misses = []
+    for netlist_name, corners in simulated.items():
+        for corner, figures in budget.items():
+            for key in LOW_GAIN_FIGURES:
+                value = corners.get(corner, {}).get(key)
+                if not isinstance(value, (int, float)) or not math.isfinite(value):
+                    sys.exit(f"no simulated {key} at {corner} on the {netlist_name}")
+                gap = figures[key] - value
+                if abs(gap) > limit:
+                    misses.append((corner, netlist_name, key, gap))
+    return sorted(misses, key=lambda miss: -abs(miss[3]))
+
+
+def noise_growth(high, low):
+    """Noise factor of each source in high and low gain, and its growth in dB."""
+    if set(high) != set(low):
+        sys.exit(f"the gains list different noise sources: {sorted(set(high) ^ set(low))}")
+    growth = {}
+    for name, value in low.items():
+        if not (high[name] > 0 and value > 0):
+            sys.exit(f"noise source {name} has no noise in one of the gains")
+        growth[name] = dict(high=high[name], low=value, growth_db=10 * math.log10(value / high[name]))
+    return growth
+
+
+def shunt_state(elements):
+    """Series resistance and reactance of a shunt, and the capacitance that it presents."""
+    impedance = shunt_impedance(elements)
+    return dict(ohm=impedance.real, reactance_ohm=impedance.imag,
+                farad=-1 / (omega(FREQUENCY) * impedance.imag))
+
+
+def block_shares(corner, budget):
+    rows = [dict(corner=corner, block=share["block"], gain_db=share["gain_db"], nf_share_db=share["nf_share_db"],
+                 iip3_in_dbm=share["iip3_dbm"], cubic_deg=share["cubic_deg"]) for share in budget["shares"]]
+    rows.append(dict(corner=corner, block="total (S21)", gain_db=budget["s21_db"], nf_share_db=budget["nf_db"],
+                     iip3_in_dbm=budget["iip3_dbm"], cubic_deg=budget["cubic_deg"]))
+    return rows
 
 
 def meets(corner, budget):
@@ -683,17 +816,12 @@ def main():
         currents = dict(M1=bias["M1"], M2=bias["M2"], M4=bias["M4"], M5=AUX_UNITS * bias["M5_unit"])
         operating[corner] = corner_budget(corner, passives[corner], bias=currents)
     operating_aux_at_tt = operating["tt"]["devices"]["M5"]["a3"]
+    low_budgets = {corner: corner_budget(corner, passives[corner], low=True) for corner in LOW_GAIN_CORNERS}
 
     share_rows, summary_rows, noise_rows, device_rows, load_rows, cancel_rows = [], [], [], [], [], []
     operating_rows, aux_rows, trim_rows = [], [], []
     for corner, budget in budgets.items():
-        for share in budget["shares"]:
-            share_rows.append(dict(corner=corner, block=share["block"], gain_db=share["gain_db"],
-                                   nf_share_db=share["nf_share_db"], iip3_in_dbm=share["iip3_dbm"],
-                                   cubic_deg=share["cubic_deg"]))
-        share_rows.append(dict(corner=corner, block="total (S21)", gain_db=budget["s21_db"],
-                               nf_share_db=budget["nf_db"], iip3_in_dbm=budget["iip3_dbm"],
-                               cubic_deg=budget["cubic_deg"]))
+        share_rows += block_shares(corner, budget)
 
         summary_rows.append(dict(corner=corner, s21_4ghz_db=budget["s21_db"], s11_4ghz_db=budget["s11_db"],
                                  nf_db=budget["nf_db"], nf_sid_db=channel_only[corner]["nf_db"],
@@ -701,17 +829,6 @@ def main():
                                  current_ma=budget["current_ma"],
                                  power_mw=budget["power_mw"],
                                  meets_targets="yes" if meets(corner, budget) else "no"))
-
-        bias, at_op = OPERATING_BIAS[corner], operating[corner]
-        operating_rows.append(dict(corner=corner, m1_ma=bias["M1"] * 1e3, m2_ma=bias["M2"] * 1e3,
-                                   m4_ma=bias["M4"] * 1e3, s21_4ghz_db=at_op["s21_db"],
-                                   s11_4ghz_db=at_op["s11_db"], nf_db=at_op["nf_db"],
-                                   iip3_dbm=at_op["iip3_dbm"], iip3_bound_dbm=at_op["iip3_bound_dbm"]))
-        aux_rows.append(dict(corner=corner, m5_unit_ua=bias["M5_unit"] * 1e6, m6_unit_ua=bias["M6_unit"] * 1e6,
-                             aux_vs_replica=bias["M5_unit"] / bias["M6_unit"],
-                             budget_unit_ua=budget["aux"] / AUX_UNITS * 1e6, vb_cas_v=bias["vb_cas"],
-                             aux_a3_vs_tt=at_op["devices"]["M5"]["a3"] / operating_aux_at_tt,
-                             gain_trimmed_dbm=at_op["shares"][1]["iip3_dbm"]))
 
         excess = sum(budget["noise_factors"].values())
         for name, value in budget["noise_factors"].items():
@@ -742,6 +859,42 @@ def main():
                                 stage_vs_m2_pct=100 * budget["residue"],
                                 gain_alone_dbm=budget["gain_alone_dbm"],
                                 gain_trimmed_dbm=budget["shares"][1]["iip3_dbm"]))
+
+    for corner, bias in OPERATING_BIAS.items():
+        budget, at_op = budgets[corner], operating[corner]
+        operating_rows.append(dict(corner=corner, m1_ma=bias["M1"] * 1e3, m2_ma=bias["M2"] * 1e3,
+                                   m4_ma=bias["M4"] * 1e3, s21_4ghz_db=at_op["s21_db"],
+                                   s11_4ghz_db=at_op["s11_db"], nf_db=at_op["nf_db"],
+                                   iip3_dbm=at_op["iip3_dbm"], iip3_bound_dbm=at_op["iip3_bound_dbm"]))
+        aux_rows.append(dict(corner=corner, m5_unit_ua=bias["M5_unit"] * 1e6, m6_unit_ua=bias["M6_unit"] * 1e6,
+                             aux_vs_replica=bias["M5_unit"] / bias["M6_unit"],
+                             budget_unit_ua=budget["aux"] / AUX_UNITS * 1e6, vb_cas_v=bias["vb_cas"],
+                             aux_a3_vs_tt=at_op["devices"]["M5"]["a3"] / operating_aux_at_tt,
+                             gain_trimmed_dbm=at_op["shares"][1]["iip3_dbm"]))
+
+    # LOW GAIN
+    low_figures = {corner: low_gain_figures(budgets[corner], low) for corner, low in low_budgets.items()}
+    misses = low_gain_misses(low_figures, LOW_GAIN_SIMULATED)
+    low_rows, low_share_rows, low_noise_rows, shunt_rows = [], [], [], []
+    for corner, low in low_budgets.items():
+        low_rows.append(dict(corner=corner, figures="budget", **low_figures[corner]))
+        for netlist_name, corners in LOW_GAIN_SIMULATED.items():
+            low_rows.append(dict(corner=corner, figures=f"sim, {netlist_name}", **corners[corner]))
+        low_share_rows += block_shares(corner, low)
+
+        excess = sum(low["noise_factors"].values())
+        for name, entry in noise_growth(budgets[corner]["noise_factors"], low["noise_factors"]).items():
+            low_noise_rows.append(dict(corner=corner, block=low["noise_blocks"][name], source=name,
+                                       high_factor=entry["high"], low_factor=entry["low"],
+                                       growth_db=entry["growth_db"], low_excess_pct=100 * entry["low"] / excess))
+
+        for stage in SHUNTS:
+            on, off = low["shunts"][stage], budgets[corner]["shunts"][stage]
+            shunt_rows.append(dict(corner=corner, stage=stage, rppd_ohm=on["resistor"],
+                                   switch_on_ohm=(1 / on["switch"]["y"]).real,
+                                   switch_noise_vs_thermal=on["switch"]["noise_vs_thermal"],
+                                   on_ohm=shunt_state(on)["ohm"], on_reactance_ohm=shunt_state(on)["reactance_ohm"],
+                                   off_ff=shunt_state(off)["farad"] * 1e15))
 
     for code in range(16):
         trimmed = corner_budget("tt", passives["tt"], code=code)
@@ -788,6 +941,28 @@ def main():
                        ("budget_unit_ua", 2), ("vb_cas_v", 3), ("aux_a3_vs_tt", 2), ("gain_trimmed_dbm", 1)],
                       aux_rows),
     ]
+    sections += [
+        write_section(f"Low gain at 4 GHz against the simulation (trim code {TRIM_CODE} held, "
+                      f"simulated IIP3 at {LOW_TONE_DBM:g} dBm a tone)", "low_gain.csv",
+                      [("corner", 0), ("figures", 0), ("s21_db", 2), ("step_db", 2), ("nf_db", 2), ("iip3_dbm", 2)],
+                      low_rows),
+        write_section("Low-gain block shares", "low_cascade.csv",
+                      [("corner", 0), ("block", 0), ("gain_db", 2), ("nf_share_db", 2), ("iip3_in_dbm", 1),
+                       ("cubic_deg", 0)], low_share_rows),
+        write_section("Low-gain noise sources against high gain", "low_noise.csv",
+                      [("corner", 0), ("block", 0), ("source", 0), ("high_factor", 3), ("low_factor", 3),
+                       ("growth_db", 1), ("low_excess_pct", 1)], low_noise_rows),
+        write_section("Low-gain shunts (on in low gain, off in high gain)", "shunts.csv",
+                      [("corner", 0), ("stage", 0), ("rppd_ohm", 1), ("switch_on_ohm", 1),
+                       ("switch_noise_vs_thermal", 3), ("on_ohm", 1), ("on_reactance_ohm", 1), ("off_ff", 1)],
+                      shunt_rows),
+    ]
+    sections.append(f"Low-gain figures more than {MISS_LIMIT_DB:g} dB from the simulation: "
+                    + ("; ".join(f"{key} at {corner} on the {netlist_name}, budget {gap:+.2f} dB"
+                                 for corner, netlist_name, key, gap in misses) or "none") + ".\n")
+    if LOW_GAIN_CODE != TRIM_CODE:
+        sections.append(f"The simulated low-gain figures were taken at trim code {LOW_GAIN_CODE}, and "
+                        f"{TRIM_FILE.relative_to(ROOT)} commits code {TRIM_CODE}.\n")
     sections.append("Supply current at tt: " + ", ".join(f"{name} {value * 1e3:.3f} mA"
                                                          for name, value in currents.items()) + ".\n")
     if OPERATING_CODE != TRIM_CODE:

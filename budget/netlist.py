@@ -6,6 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+RESISTOR_DEVICES = ("rsil", "rppd")
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnumk]?)", re.IGNORECASE)
 
 
@@ -29,14 +30,19 @@ def file_lines(path):
     return tuple(lines)
 
 
-def element(cell, name, *keys):
-    """Parameters of one instance of a cell in SI units, stopping if any of keys is missing."""
+def instance(cell, name):
     path, lines = instance_lines(cell)
     found = [line.split() for line in lines if line.split()[0].lower() == name.lower()]
     if len(found) != 1:
         sys.exit(f"{path} holds {len(found)} instances named {name}, expected one")
+    return path, found[0]
+
+
+def element(cell, name, *keys):
+    """Parameters of one instance of a cell in SI units, stopping if any of keys is missing."""
+    path, fields = instance(cell, name)
     values = {}
-    for field in found[0][1:]:
+    for field in fields[1:]:
         if "=" not in field:
             continue
         key, text = field.split("=", 1)
@@ -50,10 +56,23 @@ def element(cell, name, *keys):
     return values
 
 
+def model(cell, name):
+    """Kit device or subcircuit of one instance, the last field ahead of its parameters."""
+    path, fields = instance(cell, name)
+    names = [field for field in fields[1:] if "=" not in field]
+    if len(names) < 2:
+        sys.exit(f"{path}: {name} names no device")
+    return names[-1]
+
+
 def group(cell, prefix):
-    """Names of the instances whose names start with prefix."""
+    """Names of the unit instances of prefix, numbered (XPO1, XPO2) or lettered (XM5a, XM5b).
+
+    Other names that share the prefix, such as XPOFF beside XPO1 to XPO16, are not units.
+    """
     path, lines = instance_lines(cell)
-    names = [line.split()[0] for line in lines if line.split()[0].lower().startswith(prefix.lower())]
+    unit = re.compile(re.escape(prefix) + r"(\d+|[a-z])", re.IGNORECASE)
+    names = [line.split()[0] for line in lines if unit.fullmatch(line.split()[0])]
     if not names:
         sys.exit(f"{path} has no instance named {prefix}*")
     return names
@@ -95,12 +114,34 @@ def narrow_length(cell, name):
     return length
 
 
-def resistors():
-    """rsil geometries that budget/sweep.py tables, in um."""
-    geometry = {"r1": sides("cg_stage", "XR1"), "r2": sides("gain_stage", "XR2"),
-                "rb": sides("gain_stage", "XRb")}
-    return {name: dict(width=wide, length=length) for name, (wide, length) in geometry.items()}
+RESISTOR_PLACES = {"r1": ("cg_stage", "XR1"), "r2": ("gain_stage", "XR2"), "rb": ("gain_stage", "XRb"),
+                   "rlo_cg": ("cg_stage", "XRLO"), "rlo_gain": ("gain_stage", "XRLO")}
+
+
+def resistors(places=RESISTOR_PLACES):
+    """Resistor geometries that budget/sweep.py tables, in um, with their kit device."""
+    geometry = {}
+    for key, (cell, name) in places.items():
+        device = model(cell, name)
+        if device not in RESISTOR_DEVICES:
+            sys.exit(f"{cell}: {name} is a {device}, and the budget tables only {', '.join(RESISTOR_DEVICES)}")
+        wide, length = sides(cell, name)
+        geometry[key] = dict(device=device, width=wide, length=length)
+    return geometry
 
 
 def resistor_column(name, geometry):
     return f"{name}_w{geometry['width']:g}_l{geometry['length']:g}_ohm"
+
+
+def switch(places=(("cg_stage", "XMLO"), ("gain_stage", "XMLO"))):
+    """Drawn size of the low-gain switches, which budget/sweep.py tables as one device."""
+    sizes = set()
+    for cell, name in places:
+        values = element(cell, name, "w", "l")
+        sizes.add((model(cell, name), microns(values["w"]), microns(values["l"]),
+                   int(values.get("ng", 1)), int(values.get("rfmode", 0))))
+    if len(sizes) != 1:
+        sys.exit(f"the low-gain switches {places} differ ({sorted(sizes)}), and the budget tables one of them")
+    device, wide, length, fingers, rfmode = sizes.pop()
+    return dict(model=device, width=wide, length=length, fingers=fingers, rfmode=rfmode)

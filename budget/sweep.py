@@ -27,12 +27,14 @@ CORNERS = {
     "ss_cold": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", vdd=1.08, temp=-20.0),
     "ss_hot": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", vdd=1.08, temp=85.0),
     "ff_cold": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", vdd=1.32, temp=-20.0),
+    "ss_hot_bcs": dict(mos="mos_ss", res="res_bcs", cap="cap_bcs", vdd=1.08, temp=85.0),
 }
 
 # TABLE DEVICES
 # One RF instance of each core device as drawn, at its drain and bulk bias at tt. M7 is a
 # 40 um slice with its own 4 um fingers. Widths are in um and every extensive result is
-# written per um of width.
+# written per um of width. The low-gain switch carries no DC, because its drain sits behind
+# the shunt capacitor, so its table holds only its drain admittance and noise.
 DEVICES = {
     "m1": dict(length=0.13, width=18.0, fingers=9, rfmode=1, vds=1.03, vsb=0.095),  # source lifted by the 25 ohm of Ls
     "m2": dict(length=0.13, width=10.0, fingers=5, rfmode=1, vds=0.45, vsb=0.0),
@@ -41,11 +43,14 @@ DEVICES = {
     "m5": dict(length=0.13, width=40.0, fingers=8, rfmode=1, vds=0.45, vsb=0.0),
     "m6": dict(length=0.13, width=40.0, fingers=8, rfmode=0, vds=0.33, vsb=0.0),   # replica diode, VDS near its VGS, DC model
     "m7": dict(length=0.26, width=40.0, fingers=10, rfmode=0, vds=0.44, vsb=0.0),  # drain under the choke's DC drop
+    "mlo": dict(netlist.switch(), vds=0.0, vsb=0.0),
 }
 MODEL = "sg13_lv_nmos"
+SWITCHES = ["mlo"]
 
 # RESISTORS
-# CG tank, gain stage load and the w=1u gate bias resistors, sized as in circuits/
+# CG tank, gain stage load, the w=1u gate bias resistors and the rppd of the low-gain
+# shunts, sized as in circuits/
 RESISTORS = netlist.resistors()
 CMIM_SIDE = 30.0                          # um, sets the cmim area density
 
@@ -73,6 +78,8 @@ TABLE_COLUMNS = [
     "ft_hz", "vth_v", "gamma_sid", "gamma_noise",
     "a1_per_um_a_per_v", "a2_per_um_a_per_v2", "a3_per_um_a_per_v3",
 ] + [f"{name}_{part}_per_um_s" for name in ADMITTANCES for part in ("re", "im")]
+SWITCH_COLUMNS = ["vgs_v", "ydd_re_per_um_s", "ydd_im_per_um_s", "cdd_per_um_f", "noise_per_um_a2_per_hz",
+                  "noise_vs_thermal"]
 
 
 def table_voltages():
@@ -82,7 +89,8 @@ def table_voltages():
 def device_deck(name, corner_name):
     device = DEVICES[name]
     corner = CORNERS[corner_name]
-    path = f"n.xm1.n{MODEL}"
+    model = device.get("model", MODEL)
+    path = f"n.xm1.n{model}"
     op_vectors = " ".join(f"@{path}[{variable}]" for variable in OP_VARIABLES)
     gate_values = " ".join(f"{voltage:.3f}" for voltage in table_voltages())
     admittance_runs = []
@@ -100,7 +108,7 @@ def device_deck(name, corner_name):
             admittance_runs.append("  destroy all")
     admittance_runs = "\n".join(admittance_runs)
 
-    return f"""{MODEL} W={device['width']}u L={device['length']}u table at {corner_name}
+    return f"""{model} W={device['width']}u L={device['length']}u table at {corner_name}
 .lib {MODELS}/cornerMOSlv.lib {corner['mos']}
 .temp {corner['temp']}
 .options itl1=200 itl2=100
@@ -109,7 +117,7 @@ VD d 0 {device['vds']}
 VG g 0 0 ac 1
 VS s 0 0
 VB b 0 {-device['vsb']}
-XM1 d g s b {MODEL} w={device['width']}u l={device['length']}u ng={device['fingers']} rfmode={device['rfmode']}
+XM1 d g s b {model} w={device['width']}u l={device['length']}u ng={device['fingers']} rfmode={device['rfmode']}
 H1 out 0 VD 1
 
 .control
@@ -144,7 +152,7 @@ end
 def passive_deck(corner_name):
     corner = CORNERS[corner_name]
     lines = [
-        f"rsil and cap_cmim at {corner_name}",
+        f"rsil, rppd and cap_cmim at {corner_name}",
         f".lib {MODELS}/cornerRES.lib {corner['res']}",
         f".lib {MODELS}/cornerCAP.lib {corner['cap']}",
         f".temp {corner['temp']}",
@@ -152,7 +160,7 @@ def passive_deck(corner_name):
     ]
     for name, geometry in RESISTORS.items():
         lines.append(f"V{name} {name} 0 0.1")
-        lines.append(f"X{name} {name} 0 0 rsil w={geometry['width']}u l={geometry['length']}u")
+        lines.append(f"X{name} {name} 0 0 {geometry['device']} w={geometry['width']}u l={geometry['length']}u")
     lines.append("VC cap 0 0 ac 1")
     lines.append(f"XC cap 0 cap_cmim w={CMIM_SIDE}u l={CMIM_SIDE}u")
     lets = "\n".join(f"let {name} = v({name})/abs(i(v{name}))" for name in RESISTORS)
@@ -238,6 +246,45 @@ def range_fit(vgs, current, centre):
     return [coefficients[order] / FIT_HALF_WIDTH ** order for order in (1, 2, 3)]
 
 
+def small_signal(run_dir):
+    """Admittances at CAP_FREQ and RF_FREQ and the drain noise density at every table point."""
+    admittance = {}
+    for driven in TERMINALS:
+        _, data = read_columns(run_dir / f"y{driven}.txt", 7, 2 * TABLE_POINTS)
+        if not (np.allclose(data[0::2, 0], CAP_FREQ) and np.allclose(data[1::2, 0], RF_FREQ)):
+            raise RuntimeError(f"{run_dir}/y{driven}.txt: rows at the wrong frequency")
+        for index, terminal in enumerate(TERMINALS):
+            values = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+            admittance[f"y{terminal}{driven}"] = dict(low=values[0::2], rf=values[1::2])
+    _, noise = read_columns(run_dir / "noise.txt", 2, TABLE_POINTS)
+    if not np.allclose(noise[:, 0], NOISE_FREQ):
+        raise RuntimeError(f"{run_dir}/noise.txt: rows at the wrong frequency")
+    return admittance, noise[:, 1] ** 2
+
+
+def build_switch_table(name, corner_name, run_dir):
+    """Drain admittance at RF_FREQ and drain noise of a device with no DC across it.
+
+    The device is then in equilibrium, so its noise should be the thermal noise of the real
+    part of its admittance, and noise_vs_thermal shows how far the kit's .noise departs.
+    """
+    width = DEVICES[name]["width"]
+    kelvin = CORNERS[corner_name]["temp"] + 273.15
+    admittance, drain_noise = small_signal(run_dir)
+    drain = admittance["ydd"]
+    rows = []
+    for index, voltage in enumerate(table_voltages()):
+        rows.append({
+            "vgs_v": voltage,
+            "ydd_re_per_um_s": float(drain["rf"][index].real) / width,
+            "ydd_im_per_um_s": float(drain["rf"][index].imag) / width,
+            "cdd_per_um_f": float(drain["low"][index].imag) / (2 * math.pi * CAP_FREQ) / width,
+            "noise_per_um_a2_per_hz": drain_noise[index] / width,
+            "noise_vs_thermal": drain_noise[index] / (4 * BOLTZMANN * kelvin * float(drain["rf"][index].real)),
+        })
+    return rows
+
+
 def build_table(name, corner_name, run_dir):
     width = DEVICES[name]["width"]
     kelvin = CORNERS[corner_name]["temp"] + 273.15
@@ -252,23 +299,12 @@ def build_table(name, corner_name, run_dir):
     drain = np.abs(dc[order, 1])
     op = {variable: np.abs(dc[order, 2 + index]) for index, variable in enumerate(OP_VARIABLES)}
 
-    admittance = {}
-    for driven in TERMINALS:
-        _, data = read_columns(run_dir / f"y{driven}.txt", 7, 2 * TABLE_POINTS)
-        if not (np.allclose(data[0::2, 0], CAP_FREQ) and np.allclose(data[1::2, 0], RF_FREQ)):
-            raise RuntimeError(f"{run_dir}/y{driven}.txt: rows at the wrong frequency")
-        for index, terminal in enumerate(TERMINALS):
-            values = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
-            admittance[f"y{terminal}{driven}"] = dict(low=values[0::2], rf=values[1::2])
-    _, noise = read_columns(run_dir / "noise.txt", 2, TABLE_POINTS)
-    if not np.allclose(noise[:, 0], NOISE_FREQ):
-        raise RuntimeError(f"{run_dir}/noise.txt: rows at the wrong frequency")
+    admittance, drain_noise = small_signal(run_dir)
 
     def capacitance(name, sign=1):
         return sign * admittance[name]["low"].imag / (2 * math.pi * CAP_FREQ)
 
     gate_cap = capacitance("ygg")
-    drain_noise = noise[:, 1] ** 2
 
     rows = []
     for index, voltage in enumerate(table_voltages()):
@@ -337,10 +373,13 @@ def main():
     index_rows = []
     for corner_name, corner in CORNERS.items():
         for name, device in DEVICES.items():
-            rows = build_table(name, corner_name, runs / f"{name}_{corner_name}")
+            run_dir = runs / f"{name}_{corner_name}"
             path = OUT / f"{name}_{corner_name}.csv"
-            write_csv(path, TABLE_COLUMNS, rows)
-            index_rows.append(dict(table=path.name, model=MODEL, corner=corner_name,
+            if name in SWITCHES:
+                write_csv(path, SWITCH_COLUMNS, build_switch_table(name, corner_name, run_dir))
+            else:
+                write_csv(path, TABLE_COLUMNS, build_table(name, corner_name, run_dir))
+            index_rows.append(dict(table=path.name, model=device.get("model", MODEL), corner=corner_name,
                                    length_um=device["length"], width_um=device["width"],
                                    fingers=device["fingers"], rfmode=device["rfmode"],
                                    vds_v=device["vds"], vsb_v=device["vsb"], temp_c=corner["temp"]))

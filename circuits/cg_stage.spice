@@ -1,4 +1,4 @@
-.subckt cg_stage rfin out vb vddf vss
+.subckt cg_stage rfin out vb vddf vss gain_lo
 
 * INPUT MATCH
 XCin rfin src cap_cmim w=77u l=77u                     ; 8.9 pF, 6 ohm at 3.1 GHz
@@ -18,4 +18,11 @@ XCwg gate vss cparasitic c=20f
 XL1 vddf out lumped_inductor l=2.8n                    ; carries the DC, resonates the drain and interstage
 XR1 vddf out vss rsil w=2u l=300u                      ; 1.05 kohm, CG gain sets the NF ahead of the gain stage
 XCwo out vss cparasitic c=30f
+
+* LOW-GAIN SHUNT
+* A series RC switched to vss. The resistor is small, so the open switch's capacitance
+* behind it adds almost no loss to the tank in high gain.
+XCLO out lo cap_cmim w=45u l=45u                       ; 3 pF, blocks the drain's DC
+XRLO lo sw vss rppd w=10u l=1.9u                       ; about 55 ohm, p+ poly holds it over temperature
+XMLO sw gain_lo vss vss sg13_lv_nmos w=20u l=0.13u ng=4  ; about 30 ohm on
 .ends cg_stage

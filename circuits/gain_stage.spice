@@ -1,4 +1,4 @@
-.subckt gain_stage in out vb_main vb_cas rep vddf vss
+.subckt gain_stage in out vb_main vb_cas rep vddf vss gain_lo
 
 * RIPPLE TRAP
 * The series capacitor and shunt coil turn the interstage into a high-pass, so that supply
@@ -24,6 +24,11 @@ XCcas g_cas vss cap_cmim w=82u l=82u                  ; 10 pF, 21 ns, holds M3 g
 * 12 ohm of DC drop and M3 keeps about 0.15 V more headroom under the hot, low-supply swing.
 XR2 vddf out vss rsil w=2u l=80u                      ; about 280 ohm, sets the gain across the band
 XL2 vddf out lumped_inductor l=4.7n                   ; carries the DC, resonates the drain near 4 GHz
+
+* LOW-GAIN SHUNT
+XCLO out lo cap_cmim w=45u l=45u                       ; 3 pF
+XRLO lo sw vss rppd w=10u l=2.6u                       ; about 75 ohm
+XMLO sw gain_lo vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 Xcore out g_main g_aux g_cas rep vss lna_core
 .ends gain_stage

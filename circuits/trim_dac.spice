@@ -1,4 +1,4 @@
-.subckt trim_dac rep vn trim0 trim1 trim2 trim3 vdd vss
+.subckt trim_dac rep vn trim0 trim1 trim2 trim3 vdd vss en
 
 * BASE BRANCH
 XMB1 sum vn vss vss sg13_lv_nmos w=1u l=0.26u ng=1  ; one unit, about 7 uA at rep, which leaves the aux nearly off at code 0
@@ -67,6 +67,7 @@ XPD22 sum sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XPD23 sum sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XPD24 sum sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XCD sum vdd cap_cmim w=30u l=30u  ; 1.35 pF to vdd
+XPOFF sum en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; holds the mirror off in power-down
 XPO1 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1  ; 16 of 24, about 6.7 uA per code step
 XPO2 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XPO3 rep sum vdd vdd sg13_lv_pmos w=2u l=1u ng=1

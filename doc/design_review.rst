@@ -4,9 +4,8 @@ Design review
 The plan was reviewed twice before design work, by reviewers who had only the
 requirements and the plan, and the whole LNA was reviewed again on its
 schematic at every corner (V1 to V5), and again with its core extracted
-(W1 to W10). W1 to W6 and W10 are built or run here, with ``iip3_aim`` at
-ss_hot, ``s22`` and W10's replicas still in ``signoff/pending``, and W7 to W9
-stand there whole. Each finding below was worked as a
+(W1 to W10). W1 to W10 are built or run here, with ``iip3_aim`` at
+ss_hot, ``s22`` and W10's replicas still in ``signoff/pending``. Each finding below was worked as a
 concrete case and the design was fixed where it held. The last column names the
 test or run that covers it, or says that the part is not built yet. Figures
 quoted here come from the runs named in the README and in ``runs/``.
@@ -273,6 +272,49 @@ quoted here come from the runs named in the README and in ``runs/``.
      - The datasheet's provenance lines, and ``tests/test_records.py`` and
        ``tests/test_datasheet.py`` (a commit whose files differ, a GDS whose
        digest differs).
+   * - W7
+     - The first plan for power-down grounded the follower's gate against its
+       10 kohm feed from vdd (about 120 uA at tt) and sank the 100 uA
+       reference to vss, so a bench whose reference returns to ground would
+       pass ``off_current`` on a chip that is not off.
+     - Serious
+     - The follower's gate stays on its resistor at vdd and the sink's gate
+       is isolated from vn and grounded. The iref pin is opened by a
+       transmission gate, the bias rail and the clamp feed are opened at
+       their supply ends, and vb_cg and vb_main, which are fed by mirrors,
+       are grounded. Every bench feeds iref through a PMOS mirror from the
+       pin's rail (``benches/reference.inc``), whose output is counted in the
+       supply current.
+     - Own rows ``off_current`` (50 uA, every corner) and
+       ``off_current_tt`` (5 uA) on the power-down transient
+       (``benches/power.sp``), and the planted fault ``sink_left_on``, which
+       leaves the sink's gate holding its charge.
+   * - W8
+     - Grounding the clamp's node discharges the cascode gate line (8.4 pF
+       and 10 pF behind 2 kohm each, fed through 10 kohm), which then needs
+       1.1 to 1.5 us to come within 1 % at 1.08 V.
+     - Serious
+     - The clamp is opened at the rail and at its foot, so vb_cas and M3's
+       gate keep their charge through power-down. Every switch that could
+       forward-bias a well against a held line has its well on vdd. The
+       discharged case still took 1.5 us at ss_hot, so the clamp feed went
+       from 10 to 5 kohm and its filter capacitor from 8.4 to 4.2 pF.
+     - Own row ``wake_time`` (1 us, every corner), and the record from fully
+       discharged lines at ss_hot and 1.08 V (``make wake``,
+       ``runs/wake.txt``).
+   * - W9
+     - A 12 dB step taken all at the CG load cuts the swing at M2's gate
+       four times, so the later stages' noise rises sixteen times against
+       the source and NF passes 10 dB.
+     - Serious
+     - A switched series RC on the CG output takes 8.0 to 9.4 dB ahead of M2
+       and a second one on the gain stage's output takes the rest ahead of
+       the follower. The resistors are p+ poly, whose value barely moves with
+       temperature, so the step holds 11 to 13.5 dB over the corners. The
+       CG's input impedance is set by gm1, so the match holds.
+     - Own rows ``s21_lo``, ``s11_lo``, ``nf_lo`` and ``iip3_lo`` at every
+       corner, the budget's low-gain column (``doc/budget.md``) and the
+       planted fault ``low_gain_switch_off``.
    * - W10
      - At the slow corners mismatch is a gain spread from the single small
        replicas of M1 and M2, and the output stage turns it into an IIP3

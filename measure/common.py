@@ -106,6 +106,34 @@ def read_table(path, scale, real=(), complex=()):
     return axis, vectors
 
 
+# NAME AND VALUE FILE
+def read_values(path, keys):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in keys:
+            raise MeasureError(f"{path.name} line {number} is not one of '{' / '.join(keys)} VALUE': {line.strip()}")
+        name, text = fields
+        if name in values:
+            raise MeasureError(f"{path.name} line {number} repeats {name}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} does not parse: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path.name} line {number} holds a NaN or infinite value")
+        values[name] = value
+    absent = [name for name in keys if name not in values]
+    if absent:
+        raise MeasureError(f"{path.name} lacks {', '.join(absent)}")
+    return values
+
+
 # SWEEP AND WINDOW CHECKS
 def band(frequency, low, high, label):
     if not 0 < low < high:

@@ -11,6 +11,7 @@ def options():
     parser = common.parser("sparam", "sparam.s2p")
     parser.add_argument("--band", type=float, nargs=2, default=[3.1e9, 4.8e9])
     parser.add_argument("--stability", type=float, nargs=2, default=[0.1e9, 20e9])
+    parser.add_argument("--low", help="sweep of the same run in low gain, for the step and the low-gain match")
     return parser
 
 
@@ -39,8 +40,7 @@ def db(values):
     return 20 * np.log10(np.maximum(abs(values), 1e-15))
 
 
-def measure(args, folder):
-    network = read_network(folder / args.file)
+def figures(network, args):
     frequency = network.f
     s11, s12 = network.s[:, 0, 0], network.s[:, 0, 1]
     s21, s22 = network.s[:, 1, 0], network.s[:, 1, 1]
@@ -64,9 +64,30 @@ def measure(args, folder):
         "s11_max_db": db(s11[band]).max(),
         "s22_max_db": db(s22[band]).max(),
         "s21_4g_db": db(s21[nearest]),
+        "f_4g": frequency[nearest],
         "k_min": rollett.min(),
         "b1_min": b1.min(),
     }
+
+
+def measure(args, folder):
+    high = figures(read_network(folder / args.file), args)
+    point = high.pop("f_4g")
+    if not args.low:
+        return high
+    low = figures(read_network(folder / args.low), args)
+    if abs(low.pop("f_4g") - point) > 1e3:
+        raise common.MeasureError(f"{args.low} and {args.file} have no common point near 4 GHz")
+    results = dict(high)
+    results.update({
+        "s21_step_db": high["s21_4g_db"] - low["s21_4g_db"],
+        "s21_lo_4g_db": low["s21_4g_db"],
+        "s11_lo_max_db": low["s11_max_db"],
+        "s22_lo_max_db": low["s22_max_db"],
+        "k_lo_min": low["k_min"],
+        "b1_lo_min": low["b1_min"],
+    })
+    return results
 
 
 def main(argv=None):

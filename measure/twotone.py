@@ -29,26 +29,7 @@ def read_tones(path):
             f"{path.name} is missing, so the tones and level of the run are unknown "
             "(give --f1, --f2 and --pin-dbm for a deck that writes no such file)"
         )
-    values = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 or fields[0] not in TONE_KEYS:
-            raise common.MeasureError(f"{path.name} line {number} is not one of '{' / '.join(TONE_KEYS)} VALUE': {line.strip()}")
-        name, text = fields
-        if name in values:
-            raise common.MeasureError(f"{path.name} line {number} repeats {name}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise common.MeasureError(f"{path.name} line {number} does not parse: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise common.MeasureError(f"{path.name} line {number} holds a NaN or infinite value")
-        values[name] = value
-    absent = [name for name in TONE_KEYS if name not in values]
-    if absent:
-        raise common.MeasureError(f"{path.name} lacks {', '.join(absent)}")
+    values = common.read_values(path, TONE_KEYS)
     if values["tone1_hz"] <= 0 or values["tone2_hz"] <= 0 or values["tone_emf_v"] <= 0:
         raise common.MeasureError(f"{path.name} holds a tone frequency or EMF that is not positive")
 

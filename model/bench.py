@@ -6,11 +6,11 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
-import skrf
 
-from measure import common, noise, twotone
+from measure import common, noise, power, sparam, twotone
 from model import fit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,19 +21,63 @@ TONES = (3.99e9, 4.01e9)
 PRODUCTS = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
 BLOCK_TONES = (3.95e9, 4.05e9)
 BLOCK_WINDOW = 20e-9
+BLOCK_STEP = 8e-12
+BLOCK_SETTLE = 5e-9
+OFF_WINDOW = (1.7e-6, 1.8e-6)  # after en falls, the window of benches/power.sp
+SHAPE = ("series", "shunt", "coil", "capacitor")
 
 
 class BenchError(RuntimeError):
     pass
 
 
+# GAIN MODES
+class Mode(NamedTuple):
+    suffix: str             # of step folders and figure names
+    prefix: str             # of the model's parameters
+    gain_lo: int
+    tone_dbm: float         # available power of each tone
+    block_tones: tuple      # of the block two-tones, whole cycles of the window
+    block_window: float
+    block_step: float
+
+    @property
+    def tone_emf(self):
+        return TONE_EMF * 10 ** ((self.tone_dbm + 30) / 20)
+
+    def overrides(self, whole=False):
+        """.param values of the mode, and for a whole-LNA two-tone its level."""
+        values = {"gain_lo": 1} if self.gain_lo else {}
+        if whole and self.tone_dbm != -30:
+            values["tone_dbm"] = self.tone_dbm
+        return values
+
+    def block_overrides(self):
+        """.param values of the block two-tone decks, which settle for 5 ns before the window."""
+        return {
+            **self.overrides(),
+            "tone_low": self.block_tones[0],
+            "tone_high": self.block_tones[1],
+            "tran_step": self.block_step,
+            "tran_stop": self.block_window + BLOCK_SETTLE,
+        }
+
+
+HIGH = Mode("", "", 0, -30.0, BLOCK_TONES, BLOCK_WINDOW, BLOCK_STEP)
+
+# The low-gain block runs take tones 200 MHz apart, so that a 10 ns window is coherent,
+# and a 12.5 ps step, to hold the bench's cost. At tt this moved the model's low-gain
+# IIP3 by 0.02 dB against runs set up as the high-gain ones, in 41 % of their iterations.
+LOW = Mode("_lo", "lo_", 1, -20.0, (3.9e9, 4.1e9), 10e-9, 12.5e-12)
+
+
 # DECKS
 def compose(deck, folder, header, params=None, variables=None, model=False, overrides=None):
     """Writes folder/run.sp from a project deck with the corner's header in front.
 
-    params are new .param lines. overrides replace values of .param lines that the deck
-    or its included fixtures under benches/ already hold, which those fixtures are
-    copied in for.
+    params are new .param lines. overrides replace values of every .param line that the
+    deck or its included fixtures under benches/ hold, which those fixtures are copied in
+    for. The model's decks take their reference feed from benches/model_blocks.inc.
     """
     overrides = dict(overrides or {})
     lines = (ROOT / deck).read_text().splitlines()
@@ -42,16 +86,19 @@ def compose(deck, folder, header, params=None, variables=None, model=False, over
     expanded = []
     for line in lines[1:]:
         match = re.match(r"^\.include\s+(benches/\S+\.inc)\s*$", line, re.IGNORECASE)
-        if match and overrides:
+        if match and model and match.group(1) == "benches/reference.inc":
+            expanded += [f".include {ROOT / 'benches' / 'model_blocks.inc'}", "Xfeed vdd_pin iref model_reference"]
+        elif match and overrides:
             expanded += (ROOT / match.group(1)).read_text().splitlines()
         else:
             expanded.append(line)
+    replaced = set()
     for line in expanded:
         if line.lower().startswith(".param"):
-            for name in list(overrides):
-                line, count = re.subn(rf"\b{name}\s*=\s*[^\s]+", f"{name}={overrides[name]:.12g}", line)
+            for name, value in overrides.items():
+                line, count = re.subn(rf"\b{name}\s*=\s*[^\s]+", f"{name}={value:.12g}", line)
                 if count:
-                    overrides.pop(name)
+                    replaced.add(name)
         match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if match:
             path = match.group(1)
@@ -67,8 +114,9 @@ def compose(deck, folder, header, params=None, variables=None, model=False, over
                 out.append("pre_osdi lna.osdi")
             for name, values in (variables or {}).items():
                 out.append(f"set {name} = ( {' '.join(str(value) for value in values)} )")
-    if overrides:
-        raise BenchError(f"{deck} holds no .param for {', '.join(overrides)}")
+    missing = [name for name in overrides if name not in replaced]
+    if missing:
+        raise BenchError(f"{deck} holds no .param for {', '.join(missing)}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text("\n".join(out) + "\n")
 
@@ -145,33 +193,71 @@ def operating_points(folder, header):
 
 
 def sparameters(folder, header, model=False):
+    """Both sweeps of benches/sparam.sp, high gain then low gain, as {mode: network}."""
     step = folder / ("model_sparam" if model else "sparam")
     compose("benches/sparam.sp", step, header, model=model)
-    simulate(step, ["sparam.s2p"])
-    network = skrf.Network(str(step / "sparam.s2p"))
+    simulate(step, ["sparam.s2p", "sparam_lo.s2p"])
+    networks = {HIGH: sparam.read_network(step / "sparam.s2p"), LOW: sparam.read_network(step / "sparam_lo.s2p")}
+    for network in networks.values():
+        common.band(network.f, *BAND, "band")
+    return networks
+
+
+def in_band(network):
     inside = common.band(network.f, *BAND, "band")
-    return network.f[inside], network.s[inside], network
+    return network.f[inside], network.s[inside]
 
 
-def noise_figure(folder, header, model=False):
-    step = folder / ("model_noise" if model else "noise")
-    compose("benches/noise.sp", step, header, model=model)
+def sparam_figures(network, mode=HIGH):
+    _, s = in_band(network)
+    return {
+        f"s21{mode.suffix}_db": float(20 * np.log10(abs(s[:, 1, 0])).min()),
+        f"s11{mode.suffix}_db": float(20 * np.log10(abs(s[:, 0, 0])).max()),
+        f"s22{mode.suffix}_db": float(20 * np.log10(abs(s[:, 1, 1])).max()),
+    }
+
+
+def noise_figure(folder, header, model=False, mode=HIGH, name=None):
+    step = folder / (name or (("model_noise" if model else "noise") + mode.suffix))
+    compose("benches/noise.sp", step, header, model=model, overrides=mode.overrides())
     simulate(step, ["noise.dat"])
     args = noise.options().parse_args(["--dir", str(step)])
     return noise.measure(args, step)["nf_db"]
 
 
-def whole_twotone(folder, header, model=False, overrides=None, name=None):
-    step = folder / (name or ("model_twotone" if model else "twotone"))
+def whole_twotone(folder, header, model=False, overrides=None, name=None, mode=HIGH):
+    step = folder / (name or (("model_twotone" if model else "twotone") + mode.suffix))
+    overrides = {**mode.overrides(whole=True), **(overrides or {})}
     compose("benches/twotone.sp", step, header, model=model, overrides=overrides)
     simulate(step, ["twotone.dat"])
     args = twotone.options().parse_args(["--dir", str(step)])
     return twotone.measure(args, step)
 
 
-def split_impedances(folder, header, currents):
-    step = folder / "port"
-    compose("benches/model_port.sp", step, header, params=currents)
+def read_off_current(step):
+    """Supply current averaged over OFF_WINDOW after en falls, in A."""
+    t_off = common.read_values(step / "steps.txt", ("t_off",))["t_off"]
+    time, vectors = common.read_table(step / "off.dat", "time", real=["i(vsupply)"])
+    start, stop = (t_off + edge for edge in OFF_WINDOW)
+    if time[0] > t_off or time[-1] < stop * (1 - 1e-9):
+        raise common.MeasureError(
+            f"off.dat runs from {time[0]:.6g} to {time[-1]:.6g} s, not over {t_off:.6g} to {stop:.6g} s"
+        )
+
+    # The supply source's current is negative while it delivers.
+    return -power.average(time, vectors["i(vsupply)"], start, min(stop, time[-1]))
+
+
+def off_current(folder, header, model=False):
+    step = folder / ("model_off" if model else "off")
+    compose("benches/model_off.sp", step, header, model=model)
+    simulate(step, ["off.dat", "steps.txt"])
+    return read_off_current(step)
+
+
+def split_impedances(folder, header, currents, mode=HIGH):
+    step = folder / ("port" + mode.suffix)
+    compose("benches/model_port.sp", step, header, params=currents, overrides=mode.overrides())
     simulate(step, ["cg_open.dat", "cg_output.dat", "gain_input.dat"])
     frequency, open_voltage = common.read_table(step / "cg_open.dat", "frequency", complex=["v(cg_out)"])
     _, output = common.read_table(step / "cg_output.dat", "frequency", complex=["v(cg_out)"])
@@ -179,58 +265,64 @@ def split_impedances(folder, header, currents):
     return frequency, open_voltage["v(cg_out)"], output["v(cg_out)"], admittance["yin"]
 
 
-def block_phasors(path, node):
+def block_phasors(path, node, tones=BLOCK_TONES, window=BLOCK_WINDOW):
     time, vectors = common.read_table(path, "time", real=[node])
-    samples = vectors[node][common.last_window(time, BLOCK_WINDOW)]
-    low, high = BLOCK_TONES
-    return common.phasors(samples, BLOCK_WINDOW, [low, high, 2 * low - high, 2 * high - low])
+    samples = vectors[node][common.last_window(time, window)]
+    low, high = tones
+    return common.phasors(samples, window, [low, high, 2 * low - high, 2 * high - low])
 
 
-def block_cubic(path, node, drive):
-    return fit.cubic(*block_phasors(path, node), drive)
+def block_cubic(path, node, drive, tones=BLOCK_TONES, window=BLOCK_WINDOW):
+    return fit.cubic(*block_phasors(path, node, tones, window), drive)
 
 
-def at_product(pair, product):
+def at_product(pair, product, tones=BLOCK_TONES):
     """Cubics of the block products (low, high) carried along a line to another product."""
-    low, high = BLOCK_TONES
+    low, high = tones
     blocks = (2 * low - high, 2 * high - low)
     share = (product - blocks[0]) / (blocks[1] - blocks[0])
     return pair[0] + (pair[1] - pair[0]) * share
 
 
-def cg_cubic(folder, header, load, currents):
-    step = folder / "cg"
-    params = {"tone_emf": TONE_EMF, "load_r": load["r"], "load_l": load["l"], "load_c": load["c"], **currents}
-    compose("benches/model_cg.sp", step, header, params=params)
+def cg_cubic(folder, header, load, currents, mode=HIGH):
+    step = folder / ("cg" + mode.suffix)
+    params = {"tone_emf": mode.tone_emf, "load_r": load["r"], "load_l": load["l"], "load_c": load["c"], **currents}
+    compose("benches/model_cg.sp", step, header, params=params, overrides=mode.block_overrides())
     simulate(step, ["cg_twotone.dat"])
-    return block_cubic(step / "cg_twotone.dat", "v(cg_out)", TONE_EMF)
+    return block_cubic(step / "cg_twotone.dat", "v(cg_out)", mode.tone_emf, mode.block_tones, mode.block_window)
 
 
-def gain_twotones(folder, header, source, norton, currents, codes):
+def gain_twotones(folder, header, source, norton, currents, codes, mode=HIGH):
     """Runs the gain-stage two-tone at each code, and gives its folder and the drive of each tone."""
-    step = folder / "gain"
+    step = folder / ("gain" + mode.suffix)
     params = {"norton_amp": norton, "source_r": source["r"], "source_l": source["l"], "source_c": source["c"], **currents}
-    compose("benches/model_gain.sp", step, header, params=params, variables={"fit_codes": codes})
+    compose(
+        "benches/model_gain.sp", step, header, params=params, variables={"fit_codes": codes},
+        overrides=mode.block_overrides(),
+    )
     simulate(step, [f"gain_twotone_{code}.dat" for code in codes])
 
     # The drive of each tone is the Norton source's open-circuit voltage.
     return step, norton * abs(1 / fit.parallel_rlc_admittance(4e9, **source))
 
 
-def gain_cubics(folder, header, source, norton, currents, codes):
-    step, drive = gain_twotones(folder, header, source, norton, currents, codes)
-    return {code: block_cubic(step / f"gain_twotone_{code}.dat", "v(rfout)", drive) for code in codes}
+def gain_cubics(folder, header, source, norton, currents, codes, mode=HIGH):
+    step, drive = gain_twotones(folder, header, source, norton, currents, codes, mode)
+    return {
+        code: block_cubic(step / f"gain_twotone_{code}.dat", "v(rfout)", drive, mode.block_tones, mode.block_window)
+        for code in codes
+    }
 
 
-def split_at_cg(folder, header, currents):
+def split_at_cg(folder, header, currents, mode=HIGH):
     """The CG's output as a parallel R, L, C source, the gain stage's input as one, the CG's
     open-circuit gain from the source EMF at 4 GHz and the Norton current of one tone."""
-    port_frequency, open_voltage, output_impedance, gain_admittance = split_impedances(folder, header, currents)
+    port_frequency, open_voltage, output_impedance, gain_admittance = split_impedances(folder, header, currents, mode)
     source = fit.parallel_rlc(port_frequency, 1 / output_impedance)
     load = fit.parallel_rlc(port_frequency, gain_admittance)
     centre = int(np.argmin(abs(port_frequency - 4e9)))
     open_gain = abs(open_voltage[centre])
-    norton = TONE_EMF * open_gain * abs(fit.parallel_rlc_admittance(4e9, **source))
+    norton = mode.tone_emf * open_gain * abs(fit.parallel_rlc_admittance(4e9, **source))
     return source, load, open_gain, norton
 
 
@@ -240,11 +332,10 @@ def block_currents(dc, code):
 
 
 # FIT
-def fit_model(folder, header, code, fit_codes):
-    dc = operating_points(folder, header)
-    committed, currents = block_currents(dc, code)
-
-    frequency, s, network = sparameters(folder, header)
+def fit_ports(network, reference=None):
+    """Port networks and band poles of one mode. Given the poles of another mode, the fit
+    also tries those poles with the gain alone refitted, and keeps whichever fits better."""
+    frequency, s = in_band(network)
     z_in = 50 * (1 + s[:, 0, 0]) / (1 - s[:, 0, 0])
     z_out = 50 * (1 + s[:, 1, 1]) / (1 - s[:, 1, 1])
     port_in = fit.port_network(frequency, z_in)
@@ -253,36 +344,55 @@ def fit_model(folder, header, code, fit_codes):
     # Open-circuit gain behind the output network, from rfin, taken through the fitted
     # port networks, so that the model's S21 carries no error of the port fits. The span
     # around the band only keeps the pole pairs from peaking out of band.
-    shape = ("series", "shunt", "coil", "capacitor")
     span = common.band(network.f, *POLE_SPAN, "pole span")
-    z_in_fit = fit.port_impedance(network.f[span], *(port_in[key] for key in shape))
-    z_out_fit = fit.port_impedance(network.f[span], *(port_out[key] for key in shape))
+    z_in_fit = fit.port_impedance(network.f[span], *(port_in[key] for key in SHAPE))
+    z_out_fit = fit.port_impedance(network.f[span], *(port_out[key] for key in SHAPE))
     response = network.s[span, 1, 0] * (50 + z_out_fit) * (z_in_fit + 50) / (2 * 50 * z_in_fit)
-    poles = fit.band_poles(network.f[span], response, BAND)
+    return port_in, port_out, fit.pole_fit(network.f[span], response, BAND, reference)
 
-    nf_db = noise_figure(folder, header)
-    z_in_4g = fit.port_impedance(4e9, *(port_in[key] for key in shape))
 
-    source, load, open_gain, norton = split_at_cg(folder, header, currents)
-    k3_cg = cg_cubic(folder, header, load, currents)
-    k3_gain = gain_cubics(folder, header, source, norton, currents, fit_codes)
+def fit_cubic(folder, header, dc, committed, currents, fit_codes, z_in_4g, mode):
+    """The cubic law of one mode against the replica current, referred to the model's input pin."""
+    source, load, open_gain, norton = split_at_cg(folder, header, currents, mode)
+    k3_cg = cg_cubic(folder, header, load, currents, mode)
+    k3_gain = gain_cubics(folder, header, source, norton, currents, fit_codes, mode)
 
     # Cubic referred to the source EMF, then to the model's input pin. Near the null the
     # residue moves fast with frequency, so the cubics of the block products (3.85 and
-    # 4.15 GHz) are carried along a line to the products of the 3.99 and 4.01 GHz tones.
+    # 4.15 GHz in high gain) are carried along a line to the products of the 3.99 and
+    # 4.01 GHz tones.
     irep = [dc["irep"][c] for c in fit_codes]
     degree = min(2, len(fit_codes) - 1)
     laws = {}
     for side, product in zip(("low", "high"), PRODUCTS):
-        total = [at_product([k3_cg[n] + open_gain**2 * k3_gain[c][n] for n in (0, 1)], product) for c in fit_codes]
+        total = [
+            at_product([k3_cg[n] + open_gain**2 * k3_gain[c][n] for n in (0, 1)], product, mode.block_tones)
+            for c in fit_codes
+        ]
         laws[side] = fit.polynomial(irep, np.array(total), degree)
     at_code = {side: fit.evaluate(laws[side], dc["irep"][committed]) for side in laws}
     side = max(at_code, key=lambda name: abs(at_code[name]))
     pin = abs(z_in_4g / (z_in_4g + 50)) ** 2
     k3 = np.concatenate([laws[side], np.zeros(3 - len(laws[side]))]) / pin
+    details = {
+        "cubic_side": side,
+        "predicted_iip3_dbm": {name: float(fit.iip3_dbm(value)) for name, value in at_code.items()},
+        "cg_k3": [k3_cg[0].real, k3_cg[0].imag, k3_cg[1].real, k3_cg[1].imag],
+        "gain_k3": {str(c): [k3_gain[c][0].real, k3_gain[c][0].imag, k3_gain[c][1].real, k3_gain[c][1].imag] for c in fit_codes},
+        "cg_open_gain": open_gain,
+        "cg_source": source,
+        "gain_load": load,
+    }
+    return k3, details
 
-    dac = np.polyfit(dc["code"], dc["irep"], 1)
-    supply = np.polyfit(dc["code"], dc["idd"], 1)
+
+def fit_mode(folder, header, network, dc, committed, currents, fit_codes, mode, reference=None):
+    """Parameters of one gain mode under their names in the high-gain set, with the poles
+    and the fit's details."""
+    port_in, port_out, poles = fit_ports(network, reference)
+    nf_db = noise_figure(folder, header, mode=mode)
+    z_in_4g = fit.port_impedance(4e9, *(port_in[key] for key in SHAPE))
+    k3, details = fit_cubic(folder, header, dc, committed, currents, fit_codes, z_in_4g, mode)
     params = {
         "rin_series": port_in["series"],
         "rin_shunt": port_in["shunt"],
@@ -303,37 +413,54 @@ def fit_model(folder, header, code, fit_codes):
         "k3_quad0": k3[0].imag,
         "k3_quad1": k3[1].imag,
         "k3_quad2": k3[2].imag,
-        "irep_base": dac[1],
-        "irep_step": dac[0],
         "noise_density": fit.noise_density(nf_db, z_in_4g),
         "noise_target_db": nf_db,
-        "idd_base": supply[1],
-        "idd_step": supply[0],
-        "riref": dc["viref"][committed] / 100e-6,
     }
-    details = {
-        "fit_codes": list(fit_codes),
-        "cubic_side": side,
-        "predicted_iip3_dbm": {name: float(fit.iip3_dbm(value)) for name, value in at_code.items()},
-        "cg_k3": [k3_cg[0].real, k3_cg[0].imag, k3_cg[1].real, k3_cg[1].imag],
-        "gain_k3": {str(c): [k3_gain[c][0].real, k3_gain[c][0].imag, k3_gain[c][1].real, k3_gain[c][1].imag] for c in fit_codes},
-        "cg_open_gain": open_gain,
-        "cg_source": source,
-        "gain_load": load,
+    details.update({
         "port_in_error_ohm": port_in["max_error_ohm"],
         "port_out_error_ohm": port_out["max_error_ohm"],
         "band_error_db": poles["max_error_db"],
+        "band_fit": poles["kind"],
+    })
+    figures = {f"transistor_{name}": value for name, value in sparam_figures(network, mode).items()}
+    figures[f"transistor_nf{mode.suffix}_db"] = nf_db
+    return params, poles, details, figures
+
+
+def fit_model(folder, header, code, fit_codes):
+    dc = operating_points(folder, header)
+    committed, currents = block_currents(dc, code)
+    networks = sparameters(folder, header)
+    high, poles, details, transistor = fit_mode(folder, header, networks[HIGH], dc, committed, currents, fit_codes, HIGH)
+    low, _, low_details, low_transistor = fit_mode(
+        folder, header, networks[LOW], dc, committed, currents, fit_codes, LOW, reference=poles
+    )
+    idd_off = off_current(folder, header)
+
+    dac = np.polyfit(dc["code"], dc["irep"], 1)
+    supply = np.polyfit(dc["code"], dc["idd"], 1)
+    params = {name: value for name, value in high.items() if not name.startswith("noise")}
+    params.update({
+        "irep_base": dac[1],
+        "irep_step": dac[0],
+        "noise_density": high["noise_density"],
+        "noise_target_db": high["noise_target_db"],
+        "idd_base": supply[1],
+        "idd_step": supply[0],
+        "riref": dc["viref"][committed] / 100e-6,
+    })
+    params.update({LOW.prefix + name: value for name, value in low.items()})
+    params["idd_off"] = idd_off
+    details.update({
+        "fit_codes": list(fit_codes),
         "dac_error_a": float(np.abs(np.polyval(dac, dc["code"]) - dc["irep"]).max()),
         "idd_error_a": float(np.abs(np.polyval(supply, dc["code"]) - dc["idd"]).max()),
         "irep": dc["irep"].tolist(),
         "idd": dc["idd"].tolist(),
-    }
-    transistor = {
-        "s21_db": float(20 * np.log10(abs(s[:, 1, 0])).min()),
-        "s11_db": float(20 * np.log10(abs(s[:, 0, 0])).max()),
-        "s22_db": float(20 * np.log10(abs(s[:, 1, 1])).max()),
-        "nf_db": nf_db,
-    }
+        "low_gain": low_details,
+    })
+    transistor.update(low_transistor)
+    transistor["transistor_off_current_ua"] = 1e6 * idd_off
     return params, details, transistor
 
 
@@ -357,28 +484,36 @@ def place_model(folder, params):
 
 
 def run_model(folder, params, vdd, temperature):
-    """The model's own S-parameters, noise and two-tone, each in its own folder."""
+    """The model's own S-parameters, noise, two-tones and off current, each in its own
+    folder, with its figures and the parameters as run."""
     params = dict(params)
-    target = params.pop("noise_target_db")
+    targets = {mode: params.pop(f"{mode.prefix}noise_target_db") for mode in (HIGH, LOW)}
     header = model_header(folder, vdd, temperature)
-    for name in ("model_sparam", "model_noise", "model_twotone"):
+    steps = ["model_sparam", "model_off"]
+    steps += [name + mode.suffix for name in ("model_noise", "model_twotone") for mode in (HIGH, LOW)]
+    for name in steps:
         place_model(folder / name, params)
-    frequency, s, _ = sparameters(folder, header, model=True)
+    networks = sparameters(folder, header, model=True)
 
-    # The density from the formula misses the model's own NF by a few percent, so one
-    # model run scales it, as F - 1 is proportional to the density.
-    first = noise_figure(folder, header, model=True)
-    params["noise_density"] *= (10 ** (target / 10) - 1) / (10 ** (first / 10) - 1)
-    for name in ("model_noise", "model_twotone"):
+    # The density from the formula misses the model's own NF by a few percent, and the
+    # noise bench reads about 0.39 dB with no noise in the model, since ngspice 45 runs its
+    # source at 317 K. A run at the formula's density and one without noise scale it.
+    for mode in (HIGH, LOW):
+        name = f"{mode.prefix}noise_density"
+        first = noise_figure(folder, header, model=True, mode=mode)
+        place_model(folder / f"model_noise_floor{mode.suffix}", {**params, name: 0.0})
+        floor = noise_figure(folder, header, model=True, mode=mode, name=f"model_noise_floor{mode.suffix}")
+        params[name] = fit.scaled_density(params[name], targets[mode], first, floor)
+    for name in steps[2:]:
         place_model(folder / name, params)
-    return {
-        "s21_db": float(20 * np.log10(abs(s[:, 1, 0])).min()),
-        "s11_db": float(20 * np.log10(abs(s[:, 0, 0])).max()),
-        "s22_db": float(20 * np.log10(abs(s[:, 1, 1])).max()),
-        "nf_db": noise_figure(folder, header, model=True),
-        "iip3_dbm": whole_twotone(folder, header, model=True)["iip3_dbm"],
-        "params": params,
-    }
+
+    figures = {}
+    for mode in (HIGH, LOW):
+        figures[f"model_iip3{mode.suffix}_dbm"] = whole_twotone(folder, header, model=True, mode=mode)["iip3_dbm"]
+        figures.update({f"model_{name}": value for name, value in sparam_figures(networks[mode], mode).items()})
+        figures[f"model_nf{mode.suffix}_db"] = noise_figure(folder, header, model=True, mode=mode)
+    figures["model_off_current_ua"] = 1e6 * off_current(folder, header, model=True)
+    return figures, params
 
 
 def committed_code():
@@ -406,22 +541,21 @@ def main(argv=None):
         header = transistor_header(folder)
 
         params, details, transistor = fit_model(folder, header, code, fit_codes)
-        model = run_model(folder, params, vdd, temperature)
-        params = model.pop("params")
-        figures = {
-            "model_iip3_dbm": model["iip3_dbm"],
-            "model_s21_db": model["s21_db"],
-            "transistor_s21_db": transistor["s21_db"],
-            "model_s11_db": model["s11_db"],
-            "transistor_s11_db": transistor["s11_db"],
-            "model_s22_db": model["s22_db"],
-            "transistor_s22_db": transistor["s22_db"],
-            "model_nf_db": model["nf_db"],
-            "transistor_nf_db": transistor["nf_db"],
-        }
+        model, params = run_model(folder, params, vdd, temperature)
+        found = {**model, **transistor}
+        names = []
+        for mode in (HIGH, LOW):
+            names.append(f"model_iip3{mode.suffix}_dbm")
+            names += [
+                f"{side}_{name}{mode.suffix}_db" for name in ("s21", "s11", "s22", "nf") for side in ("model", "transistor")
+            ]
+        names += ["model_off_current_ua", "transistor_off_current_ua"]
+        figures = {name: found[name] for name in names}
         if args.compare:
-            figures["transistor_iip3_dbm"] = whole_twotone(folder, header)["iip3_dbm"]
-            figures["iip3_error_db"] = abs(figures["model_iip3_dbm"] - figures["transistor_iip3_dbm"])
+            for mode in (HIGH, LOW):
+                measured = whole_twotone(folder, header, mode=mode)["iip3_dbm"]
+                figures[f"transistor_iip3{mode.suffix}_dbm"] = measured
+                figures[f"iip3{mode.suffix}_error_db"] = abs(figures[f"model_iip3{mode.suffix}_dbm"] - measured)
         for name, value in figures.items():
             if not np.isfinite(value):
                 raise BenchError(f"{name} is not finite")

@@ -132,6 +132,36 @@ def band_poles(frequency, response, band=None):
     return {"gain": gain, "f_low": f_low, "q_low": q_low, "f_high": f_high, "q_high": q_high, "max_error_db": error}
 
 
+def gain_ratio(frequency, response, poles, band=None):
+    """The pole pairs of another fit with the gain alone fitted to this response, weighted
+    as in band_poles."""
+    frequency = np.asarray(frequency, float)
+    magnitude = np.abs(np.asarray(response, complex))
+    _finite("gain ratio", frequency, magnitude)
+    if np.any(magnitude <= 0):
+        raise FitError("gain ratio: a response of zero")
+    low, high = band if band else (frequency[0], frequency[-1])
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    if not inside.any():
+        raise FitError("gain ratio: no frequency in the band")
+    pairs = {key: poles[key] for key in ("f_low", "q_low", "f_high", "q_high")}
+    shape = 20 * np.log10(np.abs(bandpass(frequency, 1.0, **pairs)))
+    weight = np.where(inside, 1.0, OUTSIDE_WEIGHT) ** 2
+    offset = np.sum(weight * (20 * np.log10(magnitude) - shape)) / np.sum(weight)
+    error = np.abs(shape + offset - 20 * np.log10(magnitude))[inside].max()
+    return {"gain": 10 ** (offset / 20), **pairs, "max_error_db": error}
+
+
+def pole_fit(frequency, response, band=None, reference=None):
+    """band_poles, or with the poles of another fit as reference, whichever of band_poles
+    and gain_ratio fits the band better. kind names the one kept."""
+    poles = dict(band_poles(frequency, response, band), kind="poles")
+    if reference is None:
+        return poles
+    scaled = dict(gain_ratio(frequency, response, reference, band), kind="ratio")
+    return scaled if scaled["max_error_db"] < poles["max_error_db"] else poles
+
+
 # COMPLEX CUBIC FROM A TWO-TONE
 def cubic(tone_low, tone_high, product_low, product_high, drive):
     """Cubic k3 of y = G (x + k3 x^3), referred to the drive amplitude of each tone.
@@ -180,3 +210,15 @@ def noise_density(nf_db, input_impedance, source=50.0, temperature=290.0):
         raise FitError(f"noise figure {nf_db:.4g} dB is below 0 dB")
     divider = abs(input_impedance / (input_impedance + source)) ** 2
     return (factor - 1) * 4 * boltzmann * temperature * source * divider
+
+
+def scaled_density(density, target_db, first_db, floor_db):
+    """Density that gives target_db, from a run at density (first_db) and one without the
+    model's noise (floor_db), since F is the floor plus a term proportional to the density."""
+    target, first, floor = (10 ** (value / 10) for value in (target_db, first_db, floor_db))
+    if first <= floor or target <= floor:
+        raise FitError(
+            f"noise figure {target_db:.4g} dB wanted and {first_db:.4g} dB run over a floor of {floor_db:.4g} dB"
+        )
+    return density * (target - floor) / (first - floor)
+

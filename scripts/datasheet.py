@@ -17,7 +17,7 @@ from scipy.constants import k as boltzmann
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 from layout import rules  # noqa: E402
-from measure import common  # noqa: E402
+from measure import common, power as power_post, sparam as sparam_post  # noqa: E402
 from model import fit  # noqa: E402
 from records import (NUMBER, RecordError, check_closing, check_commit, check_core_extracted,  # noqa: E402
                      leading_comments, load_config, markdown_table, number, read_crossings, read_figures, read_json,
@@ -26,9 +26,11 @@ from records import (NUMBER, RecordError, check_closing, check_commit, check_cor
 from results_table import limit  # noqa: E402
 from block_map import BLANK_OK, BLOCKS, COLUMNS as BLOCK_MAP_COLUMNS, pair  # noqa: E402
 from temperature import COLUMNS as TEMPERATURE_COLUMNS  # noqa: E402
+from wake import (CLOSING as WAKE_CLOSING, COLUMNS as WAKE_COLUMNS, LATE, LONG_OFF_US, OFF_US, read_lines,  # noqa: E402
+                  slowest)
 
 CONFIGS = {"lna": "signoff/lna.toml", "lna_core": "signoff/lna_core.toml"}
-PORTS = ["rfin", "rfout", "vdd", "vss", "iref", "trim0", "trim1", "trim2", "trim3"]
+PORTS = ["rfin", "rfout", "vdd", "vss", "iref", "trim0", "trim1", "trim2", "trim3", "en", "gain_lo"]
 BAND = (3.1e9, 4.8e9)
 SPOT = 4e9
 GDS_INPUT = "build/gds/lna_core.gds"
@@ -43,6 +45,14 @@ MAP_SHARES = [*BLOCKS, "sum"]
 SUM_AGREEMENT = 1e-4             # of the summed magnitudes, since the record keeps six digits
 IIP3_AGREEMENT = 0.01            # dB between a row's iip3_dbm and its k3
 TT_MISMATCH = "mismatch_tt.txt"
+POWER_ROWS = ["off_current", "off_current_tt", "wake_time"]
+LOW_GAIN_ROWS = ["s21_lo", "s11_lo", "iip3_lo", "nf_lo"]
+CURVE_CORNER = "tt"
+WAKE_PLOTS = ["tt", "ss_hot"]
+WAKE_TRACES = 3                  # slowest lines drawn under the supply current
+WAKE_AGREEMENT = 1e-3            # ns, as power_lines.csv keeps four decimals
+STEP_AGREEMENT = 1e-4            # dB between the two sweeps and the s21_lo and s11_lo figures
+WAKE_RECORD = "wake.csv"
 FOLDER = re.compile(r"(?<![\w.:/-])(?:/[\w.-]+|build)(?:/[\w.-]+)*/")  # an absolute folder or one under build/
 
 LABELS = {
@@ -309,6 +319,129 @@ def read_temperature(runs, code):
             "columns": header, "rows": rows}
 
 
+# MODES
+def corner_values(data, name):
+    # The row's one figure at each corner, which must be there wherever the row is bound
+    found = [row for row in data["rows"] if row["config"] == "lna" and row["spec"]["name"] == name]
+    if len(found) != 1:
+        raise RecordError(f"signoff/lna.toml has {len(found)} rows {name}, expected 1")
+    row = found[0]
+    bound_at = row["spec"].get("corners", [corner["name"] for corner in data["corners"]])
+    values = {}
+    for value in row["values"]:
+        corner = value["where"].split()[0]
+        if corner not in bound_at:
+            continue  # signoff sim --corner runs every row at the corners that it names
+        if corner in values:
+            raise RecordError(f"lna/spec/values.csv has two {name} figures at {corner}")
+        values[corner] = value
+    missing = [corner for corner in bound_at if corner not in values]
+    if missing:
+        raise RecordError(f"lna/spec/values.csv has no {name} figure at {', '.join(missing)}")
+    return row, values
+
+
+def read_power_run(folder, wake_ns):
+    # One corner's power-down run, tied to the run's wake_time figure through its slowest signal
+    try:
+        steps = common.read_values(folder / "steps.txt", power_post.STEP_KEYS)
+        time, vectors = common.read_table(folder / "power.dat", "time", real=[power_post.SUPPLY])
+    except common.MeasureError as error:
+        raise RecordError(f"{folder}: {error}") from None
+    lines = read_lines(folder / "power_lines.csv")
+    absent = [row["signal"] for row in lines if row["signal"] not in vectors]
+    if absent:
+        raise RecordError(f"{folder / 'power.dat'} has no column {', '.join(absent)} of power_lines.csv")
+    last = slowest(lines)
+    if abs(last["wake_ns"] - wake_ns) > WAKE_AGREEMENT:
+        raise RecordError(f"{folder / 'power_lines.csv'} gives {last['wake_ns']:g} ns at most against wake_time "
+                          f"{wake_ns:g} ns in values.csv, so it is not from this run")
+    trace = vectors[last["signal"]]
+    band_width = power_post.options().get_default("band")
+    settled = power_post.settling(time, trace, trace[0], band_width, steps["t_on"])
+    if settled is None or abs(1e9 * settled - wake_ns) > WAKE_AGREEMENT:
+        found = "no settling" if settled is None else f"{1e9 * settled:g} ns"
+        raise RecordError(f"{folder / 'power.dat'} gives {found} for {last['signal']} against wake_time "
+                          f"{wake_ns:g} ns in values.csv")
+    return {"t_on": steps["t_on"], "off_us": 1e6 * (steps["t_on"] - steps["t_off"]), "time": time,
+            "vectors": vectors, "lines": sorted(lines, key=lambda row: -row["wake_ns"])}
+
+
+def read_low_gain(data):
+    spec = data["signoff"] / "lna" / "spec"
+    settings = sparam_post.options().parse_args([])
+    _, steps = corner_values(data, "s21_lo")
+    _, matches = corner_values(data, "s11_lo")
+    sweeps = {}
+    for corner, high in data["networks"].items():
+        path = spec / "sparam" / corner / "sparam_lo.s2p"
+        low = read_network(path)
+        try:
+            high_figures, low_figures = (sparam_post.figures(network, settings) for network in (high, low))
+        except common.MeasureError as error:
+            raise RecordError(f"{path}: {error}") from None
+        checks = (("s21_lo", high_figures["s21_4g_db"] - low_figures["s21_4g_db"], steps),
+                  ("s11_lo", low_figures["s11_max_db"], matches))
+        for name, value, found in checks:
+            if corner in found and abs(value - found[corner]["value"]) > STEP_AGREEMENT:
+                raise RecordError(f"{path} and sparam.s2p give {value:.4f} dB for {name} at {corner} against "
+                                  f"{found[corner]['value']:.4f} dB in values.csv, so they are not from this run")
+        sweeps[corner] = {"network": low, "s21_high_db": high_figures["s21_4g_db"],
+                          "s21_low_db": low_figures["s21_4g_db"]}
+
+    _, noise = corner_values(data, "nf_lo")
+    if CURVE_CORNER not in noise:
+        raise RecordError(f"lna/spec/values.csv has no nf_lo figure at {CURVE_CORNER}")
+    path = spec / "noise" / slug(noise[CURVE_CORNER]["where"]) / "noise.dat"
+    frequency, figure = read_noise(path)
+    if abs(at_spot(frequency, figure, path) - noise[CURVE_CORNER]["value"]) > NF_AGREEMENT:
+        raise RecordError(f"{path} gives {at_spot(frequency, figure, path):.3f} dB at 4 GHz against nf_lo "
+                          f"{noise[CURVE_CORNER]['value']:.3f} dB in values.csv, so it is not from this run")
+    return {"sweeps": sweeps, "noise": (frequency, figure)}
+
+
+def read_modes(data):
+    for name in POWER_ROWS + LOW_GAIN_ROWS:
+        corner_values(data, name)
+    _, wakes = corner_values(data, "wake_time")
+    spec = data["signoff"] / "lna" / "spec"
+    runs = {corner: read_power_run(spec / "power" / slug(value["where"]), value["value"])
+            for corner, value in wakes.items()}
+    absent = [corner for corner in WAKE_PLOTS if corner not in runs]
+    if absent:
+        raise RecordError(f"the run has no power-down run at {', '.join(absent)} for the wake-up plot")
+    return {"power": runs, "low_gain": read_low_gain(data)}
+
+
+def read_wake_record(runs, code, names):
+    path = runs / WAKE_RECORD
+    text_columns = ["case", "corner", "slowest"]
+    numeric = [name for name in WAKE_COLUMNS if name not in text_columns and name != "status"]
+    found = read_figures(path, numeric, text_columns)
+    if found["skipped"]:
+        raise RecordError(f"{path} holds {len(found['skipped'])} runs without a figure")
+    origin = record_origin(found["comments"], path, code)
+    summary = runs / "wake.txt"
+    text = read_text(summary)
+    check_closing(text, summary, WAKE_CLOSING)
+    if record_origin(leading_comments(text), summary, code)["date"] != origin["date"]:
+        raise RecordError(f"{WAKE_RECORD} and wake.txt were written by different runs")
+
+    rows = found["rows"]
+    plain = {row["corner"] for row in rows if row["off_us"] == OFF_US and not row["discharged"]}
+    missing = [name for name in names if name not in plain]
+    if missing:
+        raise RecordError(f"{path} has no run of {OFF_US} us off at {', '.join(missing)}")
+    special = {}
+    for kind, test in (("discharged", lambda row: row["discharged"] == 1),
+                       ("long", lambda row: row["off_us"] == LONG_OFF_US and not row["discharged"])):
+        chosen = [row for row in rows if test(row)]
+        if len(chosen) != 1:
+            raise RecordError(f"{path} has {len(chosen)} {kind} runs, expected 1")
+        special[kind] = chosen[0]
+    return {"name": WAKE_RECORD, "first": found["first"], "origin": origin, "rows": rows, **special}
+
+
 # INPUTS
 def gather(signoff, runs, gds, block_map=BLOCK_MAP):
     data = {"signoff": signoff, "runs": runs, "gds": gds, "records": []}
@@ -336,6 +469,7 @@ def gather(signoff, runs, gds, block_map=BLOCK_MAP):
             raise RecordError(f"{path} gives {at_spot(frequency, figure, path):.3f} dB at 4 GHz against "
                               f"nf {nf[corner]:.3f} dB in values.csv, so it is not from this run")
         data["noise"][corner] = (frequency, figure)
+    data["modes"] = read_modes(data)
     data["models"] = {corner: read_model(spec / "model" / corner / "model_params.json", corner, data["code"])
                       for corner in names}
 
@@ -348,10 +482,12 @@ def gather(signoff, runs, gds, block_map=BLOCK_MAP):
     data["block_map"] = read_block_map(runs / block_map, data["code"])
     data["mismatch_corner"] = read_mismatch_corner(runs, data["code"])
     data["temperature"] = read_temperature(runs, data["code"])
+    data["wake"] = read_wake_record(runs, data["code"], names)
     worst = data["mismatch_corner"]
     data["records"] += [(block_map, data["block_map"]["first"]), (worst["name"], worst["first"]),
                         (worst["samples"]["name"], worst["samples"]["first"]),
-                        (data["temperature"]["name"], data["temperature"]["first"])]
+                        (data["temperature"]["name"], data["temperature"]["first"]),
+                        (data["wake"]["name"], data["wake"]["first"])]
     data["levels"] = record(data, "levels_tt.csv", ["tone_dbm", "iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "im3_dbc",
                                                     "model_iip3_dbm"], optional="slope")
     data["spot"] = record(data, "spot_tt.csv", ["freq_ghz", "iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "gain_db",
@@ -512,6 +648,63 @@ def plot_noise(data, out):
     plt.close(figure)
 
 
+def signal_label(name):
+    # v(xdut.xgain.g_aux) -> xgain.g_aux
+    return re.sub(r"^v\((?:xdut\.)?(.+)\)$", r"\1", name)
+
+
+def plot_wake(data, out):
+    runs = data["modes"]["power"]
+    figure, axes = plt.subplots(2, len(WAKE_PLOTS), figsize=(8, 4.6), sharex=True, squeeze=False,
+                                constrained_layout=True)
+    for column, corner in enumerate(WAKE_PLOTS):
+        run = runs[corner]
+        time = 1e9 * (run["time"] - run["t_on"])
+        shown = time >= -100
+        current, voltage = axes[0][column], axes[1][column]
+        current.plot(time[shown], -1e3 * run["vectors"][power_post.SUPPLY][shown], color="k", linewidth=1)
+        traced = [row for row in run["lines"] if row["signal"] != power_post.SUPPLY][:WAKE_TRACES]
+        for row in traced:
+            voltage.plot(time[shown], run["vectors"][row["signal"]][shown], linewidth=1,
+                         label=f"{signal_label(row['signal'])}, {row['wake_ns']:.0f} ns")
+        for axis in (current, voltage):
+            axis.axvline(run["lines"][0]["wake_ns"], color="0.4", linewidth=0.8, linestyle=":")
+            axis.axvline(bound(data, "wake_time", "max"), color="k", linewidth=0.8, linestyle="--")
+            axis.grid(True, linewidth=0.3)
+        current.set_title(corner, fontsize=9)
+        voltage.set_xlabel("time from en rising (ns)")
+        voltage.legend(fontsize=7, loc="lower right")
+    axes[0][0].set_ylabel("supply current (mA)")
+    axes[1][0].set_ylabel("line (V)")
+    figure.savefig(out / "wake.png", dpi=DPI)
+    plt.close(figure)
+
+
+def plot_low_gain(data, out):
+    low_gain = data["modes"]["low_gain"]
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.2), constrained_layout=True)
+    sweeps = ((data["networks"][CURVE_CORNER], "high gain", "tab:blue"),
+              (low_gain["sweeps"][CURVE_CORNER]["network"], "low gain", "tab:red"))
+    for network, label, colour in sweeps:
+        axes[0].plot(network.f / 1e9, network.s_db[:, 1, 0], color=colour, label=label)
+        axes[1].plot(network.f / 1e9, network.s_db[:, 0, 0], color=colour, label=label)
+    for (frequency, nf), (_, label, colour) in zip((data["noise"][CURVE_CORNER], low_gain["noise"]), sweeps):
+        axes[2].plot(frequency / 1e9, nf, color=colour, label=label)
+    for axis, title, level in zip(axes, ["S21 (dB)", "S11 (dB)", "NF (dB)"],
+                                  [None, bound(data, "s11_lo", "max"), bound(data, "nf_lo", "max")]):
+        axis.set_title(f"{title} at {CURVE_CORNER}", fontsize=9)
+        if level is not None:
+            axis.axhline(level, color="k", linewidth=0.8, linestyle="--")
+    band(axes[0])
+    band(axes[1])
+    band(axes[2], BAND[0] / 1e9, BAND[1] / 1e9)
+    axes[0].set_ylim(-10, 20)
+    axes[1].set_ylim(-30, 0)
+    axes[0].legend(fontsize=7)
+    figure.savefig(out / "low_gain.png", dpi=DPI)
+    plt.close(figure)
+
+
 def model_curve(data, corner, code=None, freq=None):
     return [row for row in data["sweep"]["rows"] if row["corner"] == corner
             and (code is None or row["code"] == code) and (freq is None or abs(row["freq_ghz"] - freq) < 1e-6)]
@@ -630,6 +823,8 @@ def section_pins(data):
         level = "high" if data["code"] >> bit & 1 else "low"
         rows.append([f"`trim{bit}`", "in", f"trim code bit {bit}{' (LSB)' if bit == 0 else ''}, static CMOS level, "
                                            f"{level} at code {data['code']}"])
+    rows += [["`en`", "in", "enable, static CMOS level, high for on and low for power-down"],
+             ["`gain_lo`", "in", "gain select, static CMOS level, high for low gain"]]
     return "Pins", [
         table(["Pin", "Direction", "Function"], rows),
         f"The trim code is set once and held. Code {data['code']} is the committed code (`benches/trim.inc`), "
@@ -700,6 +895,79 @@ def section_curves(data):
         "![S-parameters at every corner](plots/sparam_corners.png)",
         "Noise figure over the band from `.noise` with a 290 K source (the `nf` row is the 4 GHz point):",
         "![Noise figure at every corner](plots/nf_band.png)",
+    ]
+
+
+def corner_cells(data, name, corners):
+    row, values = corner_values(data, name)
+    return row, [fmt(values[corner]["value"]) if corner in values else "" for corner in corners]
+
+
+def section_modes(data):
+    modes, record = data["modes"], data["wake"]
+    corners = [corner["name"] for corner in data["corners"]]
+    runs = modes["power"]
+    sweeps = modes["low_gain"]["sweeps"]
+
+    power_rows = []
+    for name in POWER_ROWS:
+        row, cells = corner_cells(data, name, corners)
+        power_rows.append([f"`{name}`", limit(row["spec"]), *cells, row["netlist"], row["verdict"][0]])
+    power_rows.append(["slowest signal", "", *[f"`{runs[corner]['lines'][0]['signal']}`" if corner in runs else ""
+                                               for corner in corners], "", ""])
+
+    gain_rows = []
+    for name in LOW_GAIN_ROWS:
+        row, cells = corner_cells(data, name, corners)
+        gain_rows.append([f"`{name}`", limit(row["spec"]), *cells, row["netlist"], row["verdict"][0]])
+    netlist_of_step = gain_rows[0][-2]
+    for label, key in (("S21 at 4 GHz, high gain (dB)", "s21_high_db"), ("S21 at 4 GHz, low gain (dB)", "s21_low_db")):
+        gain_rows.append([label, "", *[fmt(sweeps[corner][key]) for corner in corners], netlist_of_step, ""])
+
+    off_us = runs[WAKE_PLOTS[0]]["off_us"]
+    discharged, long = record["discharged"], record["long"]
+    limit_ns = bound(data, "wake_time", "max")
+    margin = limit_ns - discharged["wake_ns"]
+    verdict = (f"which holds the {limit_ns:g} ns limit" if margin >= 0
+               else f"which misses the {limit_ns:g} ns limit by {-margin:.0f} ns")
+    changed = " with uncommitted changes that the record lists" if "uncommitted changes" in record["origin"]["tree"] else ""
+    tail = discharged["record_ns"] - discharged["wake_ns"]
+    late = (f" That signal enters its band {tail:.1f} ns before the record ends, so the figure is a lower bound."
+            if tail < LATE * discharged["record_ns"] else "")
+    modes_table = [
+        ["High gain", "high", "low", "Normal operation. The rows without `_lo` in their names are judged in this mode."],
+        ["Low gain", "high", "high", "A series RC to vss (3 pF, about 55 ohm, 20 um NMOS switch) on the CG output "
+         "takes 8 to 9 dB ahead of M2, and a second one (about 75 ohm) on the gain stage output takes the rest "
+         "ahead of the follower. The trim code found in high gain is held."],
+        ["Power-down", "low", "either", "The iref pin is opened, vb_cg and vb_main are grounded, the gate of the sink "
+         "M7 is parted from vn and grounded, and the DAC mirror is turned off. The bias rail and the cascode clamp "
+         "are opened at their supply ends, so vb_cas keeps its charge."],
+    ]
+    return "Modes", [
+        "Two static pins set the mode, at CMOS levels like the trim pins:",
+        table(["Mode", "`en`", "`gain_lo`", "Operation"], modes_table),
+        f"The power-down rows come from the power bench, which takes `en` low for {off_us:g} us and then high "
+        "again, with the reference fed through a PMOS mirror from the supply pin, so that an open `iref` pin stops "
+        "the feed. The off current counts that feed. The wake time runs from `en` rising until the supply current "
+        "and every bias line stay within 1 % of their values at the operating point.",
+        table(["Row", "Limit", *corners, "Netlist", "Verdict"], power_rows),
+        "In the low-gain rows, `s21_lo` is the gain step at 4 GHz, the high-gain S21 less the low-gain S21, both "
+        "taken from the same run of the S-parameter bench.",
+        table(["Row", "Limit", *corners, "Netlist", "Verdict"], gain_rows),
+        f"Supply current and the {WAKE_TRACES} slowest lines at {' and '.join(WAKE_PLOTS)} against the time from "
+        "`en` rising (`spec/power/CORNER/power.dat` of the run). The dotted line marks the wake time and the dashed "
+        "line the limit.",
+        "![Wake-up at tt and ss_hot](plots/wake.png)",
+        f"S21, S11 and NF at {CURVE_CORNER} in both modes, from `sparam.s2p`, `sparam_lo.s2p` and the low-gain noise "
+        "run of the same run, with the low-gain limits dashed:",
+        "![High and low gain](plots/low_gain.png)",
+        f"Two further cases are kept as records in `runs/wake.txt` (written by `scripts/wake.py` on "
+        f"{record['origin']['date']} at commit {record['origin']['commit']}{changed}, core extracted) and gate nothing. With every bias line shorted to vss "
+        f"for the last 200 ns of the off time at {discharged['corner']}, the wake time is "
+        f"{discharged['wake_ns']:.0f} ns, {verdict}, and `{discharged['slowest']}` is the slowest signal.{late} After "
+        f"{long['off_us']:g} us off at {long['corner']}, the off current is {long['off_current_ua']:.2f} uA and the "
+        f"wake time {long['wake_ns']:.0f} ns, and when `en` rises vb_cas is {long['vb_cas_shift_mv']:+.1f} mV and "
+        f"g_cas {long['g_cas_shift_mv']:+.1f} mV from their on values.",
     ]
 
 
@@ -926,7 +1194,7 @@ def section_provenance(data):
 def document(data):
     description, diagram = data["readme"]
     parts = ["# pommel-front datasheet", description, diagram]
-    for section in (section_pins, section_conditions, section_rows, section_curves, section_linearity,
+    for section in (section_pins, section_conditions, section_rows, section_curves, section_modes, section_linearity,
                     section_block_map, section_mismatch, section_crossings, section_temperature, section_levels,
                     section_layout, section_model, section_assumptions, section_provenance):
         title, blocks = section(data)
@@ -952,7 +1220,8 @@ def main(argv=None):
         text = document(data)
         plots = args.out / "plots"
         plots.mkdir(parents=True, exist_ok=True)
-        for plot in (plot_sparam, plot_noise, plot_trim, plot_band_iip3, plot_block_map, plot_mismatch, plot_layout):
+        for plot in (plot_sparam, plot_noise, plot_wake, plot_low_gain, plot_trim, plot_band_iip3, plot_block_map,
+                     plot_mismatch, plot_layout):
             plot(data, plots)
     except (RecordError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -20,6 +20,7 @@ def run(schematic, cores):
     command = [
         "signoff", "sim", "signoff/lna.toml", "twotone", "--corner", "tt", "--samples", "0",
         "--at", "trim_code=" + ",".join(str(code) for code in CODES),
+        "--at", "gain_lo=0", "--at", "tone_dbm=-30",
         "-j", str(cores), "--out", out,
         *(["--schematic"] if schematic else []),
     ]
@@ -31,7 +32,7 @@ def run(schematic, cores):
 def parse(output):
     results = {code: {"status": "no line"} for code in CODES}
     for line in output.splitlines():
-        match = re.match(r"twotone tt trim_code=(\d+)(?:\.0)?: (.*)$", line)
+        match = re.match(r"twotone tt (?:gain_lo=0(?:\.0)? tone_dbm=-30(?:\.0)? )?trim_code=(\d+)(?:\.0)?: (.*)$", line)
         if not match:
             continue
         code, rest = int(match.group(1)), match.group(2)

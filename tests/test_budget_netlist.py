@@ -80,3 +80,43 @@ def test_garbled_value_fails(garbled):
     garbled("l=3n", "l={choke}")
     with pytest.raises(SystemExit, match="unreadable value l={choke}"):
         netlist.inductance("budget_cell", "XL1")
+
+
+# LOW-GAIN SHUNT
+def test_device_is_the_last_field_before_the_parameters(cases):
+    assert netlist.model("budget_shunt", "XRLO") == "rppd"
+    assert netlist.model("budget_shunt", "XMLO") == "sg13_lv_nmos"
+
+
+def test_resistors_carry_their_kit_device(cases):
+    places = {"tank": ("budget_shunt", "XR1"), "shunt": ("budget_shunt", "XRLO")}
+    assert netlist.resistors(places) == {"tank": dict(device="rsil", width=2.0, length=300.0),
+                                         "shunt": dict(device="rppd", width=10.0, length=1.9)}
+
+
+def test_untabled_resistor_fails(cases):
+    with pytest.raises(SystemExit, match="XRHI is a rhigh"):
+        netlist.resistors({"shunt": ("budget_shunt", "XRHI")})
+
+
+def test_switch_size(cases):
+    places = (("budget_shunt", "XMLO"), ("budget_shunt", "XMLP"))
+    assert netlist.switch(places) == dict(model="sg13_lv_nmos", width=20.0, length=0.13, fingers=4, rfmode=0)
+
+
+@pytest.mark.parametrize("other", ["XMLQ", "XMLR"])
+def test_unequal_switches_fail_in_either_order(cases, other):
+    for places in ((("budget_shunt", "XMLO"), ("budget_shunt", other)),
+                   (("budget_shunt", other), ("budget_shunt", "XMLO"))):
+        with pytest.raises(SystemExit, match="differ"):
+            netlist.switch(places)
+
+
+def test_instance_without_device_fails(garbled):
+    garbled("XL1 mid vss lumped_inductor l=3n", "XL1 l=3n")
+    with pytest.raises(SystemExit, match="names no device"):
+        netlist.model("budget_cell", "XL1")
+
+
+def test_group_holds_units_only(cases):
+    assert netlist.group("budget_shunt", "XP") == ["XP1", "XP2", "XPa"]

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 from scipy.constants import k as boltzmann
 
 from model import fit
@@ -331,3 +332,227 @@ def test_temperature_garbled(runs, old, new, message):
     edit(runs / "temperature_ff_1v08_wcs.txt", old, new)
     with pytest.raises(RecordError, match=re.escape(message)):
         datasheet.read_temperature(runs, 4)
+
+
+# MODES
+MODE_SPECS = {
+    "off_current": {"max": 50, "unit": "uA"},
+    "off_current_tt": {"max": 5, "unit": "uA", "corners": ["tt"]},
+    "wake_time": {"max": 1000, "unit": "ns"},
+    "s21_lo": {"min": 9, "max": 15, "unit": "dB"},
+    "s11_lo": {"max": -8, "unit": "dB"},
+    "iip3_lo": {"min": 5, "unit": "dBm"},
+    "nf_lo": {"max": 10, "unit": "dB"},
+}
+T_ON = 2.02e-6
+TAU = {"tt": 1.0, "ss_hot": 1.5}  # scale of every line's time constant
+# signal: (on value, off value, time constant at tt)
+TRACES = {"i(vsupply)": (-0.02, -1e-6, 20e-9), "v(xdut.vb_cas)": (1.1131, 1.1131, 1e-9),
+          "v(xdut.xgain.g_aux)": (0.33, 0.13, 100e-9)}
+
+
+def settled_ns(on, off, tau):
+    # First 2 ns sample inside 1 % of the on value after en rises
+    if abs(off - on) <= 0.01 * abs(on):
+        return 0.0
+    return 2 * np.ceil(1e9 * tau * np.log(abs(off - on) / (0.01 * abs(on))) / 2)
+
+
+def write_power(run, scale, lines=None):
+    run.mkdir(parents=True)
+    (run / "steps.txt").write_text("t_off 2E-08\nt_on 2.02E-06\n")
+    time = np.arange(1761) * 2e-9
+    columns = [" time " + " ".join(TRACES)]
+    traces = []
+    for on, off, tau in TRACES.values():
+        after = on + (off - on) * np.exp(-np.clip(time - T_ON, 0, None) / (tau * scale))
+        traces.append(np.where(time < 20e-9, on, np.where(time < T_ON, off, after)))
+    columns += [" ".join(f"{value:.15e}" for value in (t, *row)) for t, row in zip(time, np.transpose(traces))]
+    (run / "power.dat").write_text("\n".join(columns) + "\n")
+    lines = lines or {name: settled_ns(on, off, tau * scale) for name, (on, off, tau) in TRACES.items()}
+    table = "signal,on_value,off_value,wake_ns\n"
+    table += "".join(f"{name},{TRACES[name][0]},{TRACES[name][1]},{ns:.4f}\n" for name, ns in lines.items())
+    (run / "power_lines.csv").write_text(table)
+
+
+def two_port(s21_db, s11_db):
+    frequency = skrf.Frequency.from_f(np.linspace(0.1e9, 20e9, 200), unit="hz")
+    s = np.zeros((200, 2, 2), complex)
+    s[:, 1, 0], s[:, 0, 0], s[:, 0, 1], s[:, 1, 1] = 10 ** (s21_db / 20), 10 ** (s11_db / 20), 0.01, 0.3
+    return skrf.Network(frequency=frequency, s=s)
+
+
+@pytest.fixture
+def modes(tmp_path):
+    spec = tmp_path / "signoff" / "lna" / "spec"
+    values = [("off_current", "tt", 1.06), ("off_current", "ss_hot", 1.32), ("off_current_tt", "tt", 1.06),
+              ("s21_lo", "tt", 12.5), ("s21_lo", "ss_hot", 11.0), ("s11_lo", "tt", -10.0),
+              ("s11_lo", "ss_hot", -11.0), ("iip3_lo", "tt gain_lo=1 tone_dbm=-20", 7.8),
+              ("iip3_lo", "ss_hot gain_lo=1 tone_dbm=-20", 5.8), ("nf_lo", "tt gain_lo=1", 7.9),
+              ("nf_lo", "ss_hot gain_lo=1", 8.1)]
+    networks = {}
+    for corner, step, match in (("tt", 12.5, -10.0), ("ss_hot", 11.0, -11.0)):
+        write_power(spec / "power" / corner, TAU[corner])
+        values.append(("wake_time", corner, settled_ns(0.33, 0.13, 100e-9 * TAU[corner])))
+        (spec / "sparam" / corner).mkdir(parents=True)
+        networks[corner] = two_port(16.0, -9.5)
+        two_port(16.0 - step, match).write_touchstone("sparam_lo", dir=str(spec / "sparam" / corner))
+    (spec / "noise" / "tt_gain_lo_1").mkdir(parents=True)
+    frequency = np.linspace(3.1e9, 4.8e9, 35)
+    write_noise(spec / "noise" / "tt_gain_lo_1" / "noise.dat", frequency, np.linspace(7.0, 8.7, 35))
+    data = {"signoff": tmp_path / "signoff", "corners": [{"name": "tt"}, {"name": "ss_hot"}],
+            "values": [{"row": row, "where": where, "value": value} for row, where, value in values],
+            "networks": networks, "noise": {"tt": (frequency, np.linspace(3.5, 4.2, 35))}}
+    return rows_of(data)
+
+
+def rows_of(data):
+    data["rows"] = [{"config": "lna", "spec": {"name": name, **spec}, "verdict": ("met", None),
+                     "netlist": "core extracted", "values": [value for value in data["values"] if value["row"] == name]}
+                    for name, spec in MODE_SPECS.items()]
+    return data
+
+
+def test_modes_read(modes):
+    found = datasheet.read_modes(modes)
+    tt, hot = found["power"]["tt"], found["power"]["ss_hot"]
+    assert tt["lines"][0]["signal"] == "v(xdut.xgain.g_aux)" and tt["lines"][0]["wake_ns"] == 412
+    assert hot["lines"][0]["wake_ns"] == 616 and tt["off_us"] == pytest.approx(2)
+    assert [row["signal"] for row in tt["lines"]] == ["v(xdut.xgain.g_aux)", "i(vsupply)", "v(xdut.vb_cas)"]
+    sweeps = found["low_gain"]["sweeps"]
+    assert sweeps["tt"]["s21_low_db"] == pytest.approx(3.5) and sweeps["ss_hot"]["s21_high_db"] == pytest.approx(16)
+
+
+@pytest.mark.parametrize("row, where, value, message", [
+    ("wake_time", "tt", 824, "gives 412 ns at most against wake_time 824 ns"),
+    ("s21_lo", "tt", 25.0, "give 12.5000 dB for s21_lo at tt against 25.0000 dB"),
+    ("s21_lo", "ss_hot", -11.0, "give 11.0000 dB for s21_lo at ss_hot against -11.0000 dB"),
+    ("s11_lo", "tt", -11.0, "give -10.0000 dB for s11_lo at tt against -11.0000 dB"),
+    ("nf_lo", "tt gain_lo=1", 15.2, "against nf_lo 15.200 dB"),
+])
+def test_modes_other_run(modes, row, where, value, message):
+    [entry] = [entry for entry in modes["values"] if entry["row"] == row and entry["where"] == where]
+    entry["value"] = value
+    with pytest.raises(RecordError, match=re.escape(message)):
+        datasheet.read_modes(rows_of(modes))
+
+
+def test_modes_missing_corner(modes):
+    modes["values"] = [entry for entry in modes["values"] if (entry["row"], entry["where"]) != ("off_current", "ss_hot")]
+    with pytest.raises(RecordError, match="no off_current figure at ss_hot"):
+        datasheet.read_modes(rows_of(modes))
+
+
+def test_modes_tt_row_alone(modes):
+    modes["values"].append({"row": "off_current_tt", "where": "ss_hot", "value": 1.32})
+    _, values = datasheet.corner_values(rows_of(modes), "off_current_tt")
+    assert list(values) == ["tt"] and values["tt"]["value"] == 1.06
+
+
+def test_modes_two_figures(modes):
+    modes["values"].append({"row": "iip3_lo", "where": "tt gain_lo=1 tone_dbm=-25", "value": 7.0})
+    with pytest.raises(RecordError, match="two iip3_lo figures at tt"):
+        datasheet.corner_values(rows_of(modes), "iip3_lo")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda spec: (spec / "power" / "ss_hot" / "power.dat").unlink(), "power.dat is missing"),
+    (lambda spec: (spec / "sparam" / "tt" / "sparam_lo.s2p").unlink(), "sparam_lo.s2p is missing"),
+    (lambda spec: (spec / "noise" / "tt_gain_lo_1" / "noise.dat").write_text(""), "noise.dat is empty"),
+    (lambda spec: shutil.rmtree(spec / "power" / "tt"), "steps.txt is missing"),
+])
+def test_modes_missing_file(modes, change, message):
+    change(modes["signoff"] / "lna" / "spec")
+    with pytest.raises(RecordError, match=message):
+        datasheet.read_modes(modes)
+
+
+def test_modes_trace_of_another_run(modes):
+    # power_lines.csv agrees with values.csv, but power.dat settles twice as slowly.
+    run = modes["signoff"] / "lna" / "spec" / "power" / "tt"
+    shutil.rmtree(run)
+    write_power(run, 2.0, {name: settled_ns(on, off, tau) for name, (on, off, tau) in TRACES.items()})
+    with pytest.raises(RecordError, match="power.dat gives 822 ns for v\\(xdut.xgain.g_aux\\)"):
+        datasheet.read_modes(modes)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_modes_slowest_in_either_order(modes, order):
+    run = modes["signoff"] / "lna" / "spec" / "power" / "tt"
+    lines = (run / "power_lines.csv").read_text().splitlines()
+    (run / "power_lines.csv").write_text("\n".join([lines[0], *lines[1:][::order]]) + "\n")
+    assert datasheet.read_modes(modes)["power"]["tt"]["lines"][0]["signal"] == "v(xdut.xgain.g_aux)"
+
+
+# WAKE RECORD
+@pytest.fixture
+def wake_runs(tmp_path):
+    for name in ("wake.csv", "wake.txt"):
+        shutil.copy(CASES / name, tmp_path / name)
+    return tmp_path
+
+
+def test_wake_record_read(wake_runs):
+    found = datasheet.read_wake_record(wake_runs, 4, ["tt", "ss_hot"])
+    assert found["discharged"]["wake_ns"] == pytest.approx(1499.24)
+    assert found["discharged"]["slowest"] == "v(xdut.xgain.g_cas)"
+    assert found["long"]["off_us"] == 50 and found["long"]["vb_cas_shift_mv"] == pytest.approx(-3.5)
+    assert found["origin"]["date"] == "2026-12-26 09:30 UTC"
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("wake.txt", "Every run gave its figures.", "FAILED: ss_hot_discharged: no power lines", "records a failure"),
+    ("wake.txt", "Every run gave its figures.\n", "", "cut short"),
+    ("wake.txt", "09:30 UTC", "10:05 UTC", "written by different runs"),
+    ("wake.csv", "ss_hot_off50,ss_hot,ok,50,0,", "ss_hot_off50,ss_hot,ok,50,1,", "has 2 discharged runs"),
+    ("wake.csv", "ss_hot_off50,ss_hot,ok,50,0,", "ss_hot_off50,ss_hot,ok,5,0,", "has 0 long runs"),
+    ("wake.csv", "ss_hot,ss_hot,ok,2,0,1.3228", "ss_hot,ss_hot,no figure: no post.log,2,0,1.3228",
+     "1 runs without a figure"),
+    ("wake.csv", "tt,tt,ok,2,0,1.0553", "tt,tt,ok,2,0,1.0553uA", "row 1, off_current_ua"),
+    ("wake.csv", "trim code 4,", "trim code 6,", "taken at trim code 6"),
+])
+def test_wake_record_garbled(wake_runs, name, old, new, message):
+    edit(wake_runs / name, old, new)
+    with pytest.raises(RecordError, match=re.escape(message)):
+        datasheet.read_wake_record(wake_runs, 4, ["tt", "ss_hot"])
+
+
+def test_wake_record_without_a_corner(wake_runs):
+    with pytest.raises(RecordError, match="no run of 2 us off at ss_cold"):
+        datasheet.read_wake_record(wake_runs, 4, ["tt", "ss_cold", "ss_hot"])
+
+
+def test_wake_record_missing(wake_runs):
+    (wake_runs / "wake.txt").unlink()
+    with pytest.raises(RecordError, match="wake.txt is missing"):
+        datasheet.read_wake_record(wake_runs, 4, ["tt", "ss_hot"])
+
+
+def test_modes_section_and_plots(modes, wake_runs, tmp_path):
+    modes["modes"] = datasheet.read_modes(modes)
+    modes["wake"] = datasheet.read_wake_record(wake_runs, 4, ["tt", "ss_hot"])
+    title, blocks = datasheet.section_modes(modes)
+    text = "\n\n".join(blocks)
+    assert title == "Modes"
+    assert "| `wake_time` | <= 1000 ns | 412.00 | 616.00 | core extracted | met |" in text
+    assert "| `off_current_tt` | <= 5 uA | 1.06 |  | core extracted | met |" in text
+    assert "| slowest signal |  | `v(xdut.xgain.g_aux)` | `v(xdut.xgain.g_aux)` |  |  |" in text
+    assert "| `iip3_lo` | >= 5 dBm | 7.80 | 5.80 | core extracted | met |" in text
+    assert "| S21 at 4 GHz, low gain (dB) |  | 3.50 | 5.00 | core extracted |  |" in text
+    assert "the wake time is 1499 ns, which misses the 1000 ns limit by 499 ns" in text
+    assert "enters its band 0.8 ns before the record ends, so the figure is a lower bound" in text
+    assert "vb_cas is -3.5 mV and g_cas -3.2 mV" in text
+    assert "on 2026-12-26 09:30 UTC at commit d5933a3, core extracted" in text
+    for plot, name in ((datasheet.plot_wake, "wake.png"), (datasheet.plot_low_gain, "low_gain.png")):
+        plot(modes, tmp_path)
+        assert (tmp_path / name).read_bytes()[:4] == b"\x89PNG"
+
+
+def test_modes_discharged_within_limit(modes, wake_runs):
+    edit(wake_runs / "wake.csv", "ss_hot_discharged,ss_hot,ok,2,1,1.3228,20.4892,1499.24,",
+         "ss_hot_discharged,ss_hot,ok,2,1,1.3228,20.4892,750.5,")
+    modes["modes"] = datasheet.read_modes(modes)
+    modes["wake"] = datasheet.read_wake_record(wake_runs, 4, ["tt", "ss_hot"])
+    text = "\n\n".join(datasheet.section_modes(modes)[1])
+    assert "the wake time is 750 ns, which holds the 1000 ns limit, and" in text
+    assert "lower bound" not in text

@@ -636,3 +636,18 @@ def test_ripple_sidebands_that_coincide(folder):
 def test_ripple_sideband_on_im3_product(folder):
     write_ripple(folder, {20e6: 0.02})
     assert "IM3 product" in failure(ripple, folder)
+
+
+def test_low_gain_step(folder):
+    write_touchstone(folder / "sparam.s2p", SWEEP, 0.1, 4.0, 0.01, 0.2)
+    write_touchstone(folder / "sparam_lo.s2p", SWEEP, 0.3, 1.0, 0.01, 0.2)
+    result = figures(sparam, folder, "--low", "sparam_lo.s2p")
+    assert result["s21_step_db"] == pytest.approx(db(4.0) - db(1.0), abs=1e-6)
+    assert result["s21_lo_4g_db"] == pytest.approx(0.0, abs=1e-6)
+    assert result["s11_lo_max_db"] == pytest.approx(db(0.3), abs=1e-6)
+    assert result["s11_max_db"] == pytest.approx(db(0.1), abs=1e-6)
+
+
+def test_low_gain_sweep_missing(folder):
+    write_touchstone(folder / "sparam.s2p", SWEEP, 0.1, 4.0, 0.01, 0.2)
+    assert "sparam_lo.s2p is missing" in failure(sparam, folder, "--low", "sparam_lo.s2p")

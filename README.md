@@ -78,8 +78,12 @@ The S21 and trim plots are written by `scripts/plots.py` from the same run and f
 | `rfout` | out | RF output, 50 ohm, DC at ground through Lout |
 | `vdd` | supply | 1.08 to 1.32 V |
 | `vss` | supply | ground plane |
-| `iref` | in | 100 uA reference current into the chip |
+| `iref` | in | 100 uA reference current into the chip from a source on vdd, opened in power-down |
 | `trim0` to `trim3` | in | trim code, static CMOS levels, trim0 is the LSB |
+| `en` | in | on when high, power-down when low, static CMOS level |
+| `gain_lo` | in | low gain when high, about 12.5 dB under high gain at 4 GHz at tt, static CMOS level |
+
+Mode changes are static, and every row but `wake_time` is taken with the pins held. In power-down the LNA draws about 1 uA, counting the reference feed, and it is back within 1 % of its bias in under 1 us after `en` rises. The reference must come from a source on vdd, such as a PMOS mirror, so that the opened pin stops it. A reference that returns to ground would keep flowing. The trim code is the same in both gain modes. `doc/design.md` describes the modes.
 
 The trim code is chosen once at typical by `make trim` (transistor two-tone over all 16 codes with the core extracted, recorded in `runs/trim_tt.csv`) and committed in `benches/trim.inc`, which every bench includes. The replica current is about 8 uA plus 6.9 uA a code at tt, so code 0 leaves the aux nearly off. Ground is taken as the radio chip's ground plane, with Lout and the load returned to it. The supply is fed through 0.5 nH and 0.2 ohm in the RF benches.
 
@@ -90,7 +94,7 @@ The trim code is chosen once at typical by `make trim` (transistor two-tone over
 ```
 .include model/lna_model.spice      * subcircuit lna around the Verilog-A instance
 .include lna_fit.inc                * .model lna_fit lna ... of one corner
-Xlna rfin rfout vdd vss iref trim0 trim1 trim2 trim3 lna
+Xlna rfin rfout vdd vss iref trim0 trim1 trim2 trim3 en gain_lo lna
 .control
 pre_osdi build/model/lna.osdi       * from make model
 ...

@@ -1,12 +1,15 @@
 # Benches
 
-Every bench is a plain ngspice deck in `benches/` that includes `circuits/lna.spice` and `circuits/gain_stage.spice`, the committed trim code in `benches/trim.inc`, and the supply fixture in `benches/rails.inc` (0.5 nH and 0.2 ohm to the vdd pin, 100 uA into `iref`). The source and load are 50 ohm. `signoff` supplies the models, temperature, vdd and mismatch seed of each corner, and runs the matching module of `measure/` after each deck. Every module reads `run.log` and fails when ngspice fell back to a transient operating point.
+Every bench is a plain ngspice deck in `benches/` that includes `circuits/lna.spice` and `circuits/gain_stage.spice`, the committed trim code in `benches/trim.inc`, the supply fixture in `benches/rails.inc` (0.5 nH and 0.2 ohm to the vdd pin), the reference feed in `benches/reference.inc` and the mode pins in `benches/modes.inc` (`en` high, `gain_lo` low). The source and load are 50 ohm. `signoff` supplies the models, temperature, vdd and mismatch seed of each corner, and runs the matching module of `measure/` after each deck. Every module reads `run.log` and fails when ngspice fell back to a transient operating point.
+
+The reference feed is a PMOS mirror whose output runs from the vdd pin into `iref`, so that an opened pin stops it as it would on the chip, and its current is part of the supply current. Its input branch stands for the chip's reference generator, takes 100 uA from a copy of the pin voltage and is not counted. The mirror's output falls to about 97 uA at the ss corners, where the pin sits at 0.55 to 0.63 V under a 1.08 V supply (operating points of the whole LNA at ss_hot and ss_cold).
 
 | Bench | Analysis | Figures | Rows |
 |---|---|---|---|
-| `sparam` | `.sp`, 0.1 to 20 GHz in 50 MHz steps, Touchstone written by `wrs2p` | `s21_min_db`, `s11_max_db` (3.1 to 4.8 GHz), `k_min`, `b1_min` | `s21`, `s11`, `stability_k`, `stability_b1` |
-| `twotone` | transient, 3.99 and 4.01 GHz at -30 dBm each, 100 ns coherent window after 10 ns | `iip3_dbm` (worse of the two IM3 products), `cubic_sign` | `iip3`, `iip3_mismatch`, `iip3_stretch` |
-| `noise` | `.noise`, 3.1 to 4.8 GHz in 50 MHz steps, source resistor at 290 K, load noiseless | `nf_db` (at 4 GHz) | `nf`, `nf_stretch` |
+| `sparam` | `.sp`, 0.1 to 20 GHz in 50 MHz steps, Touchstone written by `wrs2p`, once in high gain and once in low gain | `s21_min_db`, `s11_max_db` (3.1 to 4.8 GHz), `k_min`, `b1_min`, and in low gain `s21_step_db` (at 4 GHz), `s11_lo_max_db`, `k_lo_min` | `s21`, `s11`, `stability_k`, `stability_b1`, `s21_lo`, `s11_lo` |
+| `twotone` | transient, 3.99 and 4.01 GHz at -30 dBm each, 100 ns coherent window after 10 ns, and in low gain at -20 dBm each | `iip3_dbm` (worse of the two IM3 products), `cubic_sign` | `iip3`, `iip3_mismatch`, `iip3_stretch`, `iip3_lo` |
+| `noise` | `.noise`, 3.1 to 4.8 GHz in 50 MHz steps, source resistor at 290 K, load noiseless, in both gain modes | `nf_db` (at 4 GHz) | `nf`, `nf_stretch`, `nf_lo` |
+| `power` | transient with no RF, `en` low from 20 ns to 2.02 us, 2 ns step with Gear | `off_current_ua` (100 ns average ending 200 ns before `en` rises), `wake_ns`, `on_current_ma` | `off_current`, `off_current_tt`, `wake_time` |
 | `supply` | AC, 10 mV on the vdd pin, 1 to 200 MHz | `rejection_db`, `ripple_mv` | `psr` |
 | `function` | transient, 4 GHz at -30 dBm, 20 ns window after 10 ns | `gain_db`, `power_mw`, `headroom_mv`, `spur_dbc` | `function_tt`, `function`, `power`, `headroom` |
 | `op` | operating point of the whole LNA | `aux_gm_id`, `aux_unit_ua` | `aux_weak` |
@@ -17,6 +20,8 @@ Every bench is a plain ngspice deck in `benches/` that includes `circuits/lna.sp
 | `modelfit` | command: block runs, model fit and the model's own benches | the same without the transistors' two-tone | `model_iip3_floor` (own row) |
 
 The two model benches are one script, `python3 -m model.bench`, which includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in its block decks (`benches/model_*.sp`) and swaps `circuits/lna.spice` for the Verilog-A wrapper to run the model through the same `sparam`, `noise` and `twotone` decks. Each step runs in its own folder under the bench's run folder. doc/model.md gives the fit.
+
+The low-gain runs of `twotone` and `noise` are the same decks with `gain_lo` set to 1 by the rows' `at` lists, and the low-gain two-tone sets `tone_dbm` to -20. The `power` bench judges the supply current and every bias line (the iref pin, `vb_cg`, `vb_main`, `vb_cas`, `vn`, `rep`, the gates of M1, M2, M3, M7, the aux and the follower, and `vddf`) against its own value at the operating point, and `wake_ns` is the time from `en` rising until the last of them stays within 1 % of it. A line still outside at the end of the record fails the run. With `discharged=1` (a record, `make wake`) every bias line is shorted to vss for the last 200 ns of the off time.
 
 Transients start from the operating point. The headroom figure is the least value over the window of vds - vdsat for M1, M2, M3, M4, M5 and M7, with vdsat taken from the operating point and M7's vds on its own drain behind the choke. The core is simulated as Magic's flat netlist, whose devices are single fingers with new names, so the `function` and `op` benches read vdsat and gm/ID of M2, M3 and one aux unit from copies of them that ideal behavioural sources drive with the core's node voltages. The copies load nothing in the LNA. The spur figure is the largest line of the output spectrum that is neither DC nor a harmonic of 4 GHz.
 

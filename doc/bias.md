@@ -33,11 +33,11 @@ The block draws 0.27 mA from `vdd` at tt and 0.28 mA at most over the corners. T
 
 ### Cascode gate
 
-The cascode gate used to sit at `vddf` through its rsil, so `mid` (M2's drain and M3's source) rose with the supply. At the fast-hot crossing with wcs passives that left M3 with 55 mV of saturation margin (`doc/failures/m3_headroom_ff_hot.md`), and it moved M5's drain against the replica's, so the aux current at one code followed the supply. `vb_cas` is now fed from the bias rail through 10 kohm (XRKF) and clamped by a copy of one M3 finger (XMK1, 1 um) stacked on a narrow diode (XMK2, 0.5 um). At 1.08 V the clamp carries almost nothing and the gate sits near the rail, as before. At 1.2 V and 1.32 V the clamp holds it at 1.12 V and 1.20 V, so `mid` no longer follows vdd. The line leaves through the same 2 kohm and 8.4 pF filter as the others, and the gain stage adds its own 2.1 kohm and 10 pF.
+The cascode gate used to sit at `vddf` through its rsil, so `mid` (M2's drain and M3's source) rose with the supply. At the fast-hot crossing with wcs passives that left M3 with 55 mV of saturation margin (`doc/failures/m3_headroom_ff_hot.md`), and it moved M5's drain against the replica's, so the aux current at one code followed the supply. `vb_cas` is now fed from the bias rail through 5 kohm (XRKF) and clamped by a copy of one M3 finger (XMK1, 1 um) stacked on a narrow diode (XMK2, 0.5 um). At 1.08 V the clamp carries almost nothing and the gate sits near the rail, as before. At 1.2 V and 1.32 V the clamp holds it at 1.12 V and 1.20 V, so `mid` no longer follows vdd. The line leaves through 2 kohm and 4.2 pF, half the others' capacitor, and the gain stage adds its own 2.1 kohm and 10 pF. The feed was 10 kohm and the capacitor 8.4 pF until the power-down mode, when a line discharged to vss took 1.5 us to come back within 1 % at ss_hot (`doc/design.md`, Modes).
 
 ### Filtering
 
-All PMOS sources sit on a bias rail fed from `vdd` through its own rsil and cap_cmim. The PMOS gate nodes are decoupled to this rail, never to vss, so ripple on the rail moves source and gate together. The rail resistor is 130 ohm, so the drop stays under 50 mV at 0.25 mA even with the hot worst-case rsil (42 mV at ss_hot).
+All PMOS sources sit on a bias rail fed from `vdd` through its own rsil and cap_cmim. The PMOS gate nodes are decoupled to this rail, never to vss, so ripple on the rail moves source and gate together. The rail is fed through a 160 um PMOS switch, open in power-down, and a 110 ohm rsil, about 130 ohm together, so the drop stays under 50 mV at 0.25 mA even with the hot worst-case rsil.
 
 Each output leaves through a 2 kohm rsil and an 8.4 pF cap_cmim to vss. The lines carry only gate current, so the resistor drop is negligible.
 
@@ -45,7 +45,7 @@ Each output leaves through a 2 kohm rsil and an 8.4 pF cap_cmim to vss. The line
 |---|---|---|---|
 | Output rsil | w=0.5u l=146u | 2.0 kohm | |
 | Output cap_cmim | 75 um x 75 um | 8.4 pF | 17 ns at tt, 11 ns to 25 ns over the corners |
-| Rail rsil | w=2u l=36u | 130 ohm | |
+| Rail rsil | w=2u l=31u | 110 ohm, and about 20 ohm of switch | |
 | Rail cap_cmim | 60 um x 60 um | 5.4 pF | 0.7 ns at tt |
 
 ## Trim DAC

@@ -55,8 +55,33 @@ The map of the reworked circuit (`runs/block_map.txt`, trim code 6) gives, in si
 
 ## Cascode gate
 
-The cascode gate comes from the bias block's `vb_cas`, a 10 kohm feed from the bias rail clamped by a copy of an M3 finger on a narrow diode (`doc/bias.md`). At 1.08 V the clamp is off and the gate sits near the rail, and at 1.2 V and above it holds the gate near 1.1 V. So `mid` no longer rises with vdd, M3 keeps its headroom at the fast-hot crossing, and M5's drain stays closer to the replica's over the supply range. The least vds - vdsat of the signal-path devices is set by M2 at the hot corners.
+The cascode gate comes from the bias block's `vb_cas`, a 5 kohm feed from the bias rail clamped by a copy of an M3 finger on a narrow diode (`doc/bias.md`). At 1.08 V the clamp is off and the gate sits near the rail, and at 1.2 V and above it holds the gate near 1.1 V. So `mid` no longer rises with vdd, M3 keeps its headroom at the fast-hot crossing, and M5's drain stays closer to the replica's over the supply range. The least vds - vdsat of the signal-path devices is set by M2 at the hot corners.
 
 ## Supply
 
 The load rail `vddf` feeds L1 and the gain stage load through 5 ohm, and the follower's drain and gate bias sit on vdd. Supply ripple reaches the output only through the output network, which is two high-pass sections in a row (Cout with Lout, then Cr with Lr). The second section is nearly transparent in the band and takes the 1 to 200 MHz rejection from about 28 dB to over 50 dB, worst at 200 MHz. Ripple that modulates the 4 GHz signal is held off the gain-stage gates by the ripple trap, and the `ripple_sideband` and `iip3_ripple` rows check the signal with 10 mV on vdd.
+
+## Modes
+
+Two static CMOS pins set the mode. The trim code found at tt in high gain is held in low gain.
+
+| Pin | High | Low |
+|---|---|---|
+| `en` | on | power-down, under 5 uA at tt and 50 uA at every corner with the reference feed counted |
+| `gain_lo` | low gain, about 12.5 dB under high gain at 4 GHz | high gain |
+
+### Power-down
+
+In power-down no node that is fed through a resistor from a supply is pulled against that resistor. The follower's gate stays on its 10 kohm feed at vdd, and the follower is turned off at its sink instead. M7's gate is isolated from `vn` by a transmission gate and grounded, so the long `vn` line and the DAC units only lose their charge slowly through the reference diode. The iref pin is opened by a transmission gate rather than sunk, so the reference feed, a PMOS mirror on the chip's rail, simply stops. One device alone would pass the 0.5 V of the reference diode poorly at ss and -20 C, where it pushed the pin to 0.98 V and the feed into triode. The bias rail is opened at vdd, and the cascode clamp is opened at the rail and at its foot, so `vb_cas` and M3's gate keep their charge and never have to wake through the clamp feed. Should they leak away in a long power-down, the feed (5 kohm into 4.2 pF, then 2.1 kohm into 10 pF) brings them back within 1 % in under 1 us at ss_hot. With the earlier 10 kohm and 8.4 pF that took 1.5 us. `vb_cg` and `vb_main` are fed by mirrors and are grounded, because held up by their capacitors they would keep M1 and M2 running from `vddf`. The DAC's output mirror is pulled to vdd.
+
+Behind the pass gate M7's gate no longer sits on the 8.4 pF of `vn`, so a 2.4 pF capacitor holds it against supply ripple coupled through M7's Cgd. Without it the 200 MHz ripple sideband at ss_cold read -50.2 dBc, and with it -50.9 dBc (ripple bench at 30 and 200 MHz on copies of the working tree).
+
+Every PMOS switch next to a held line has its well on vdd. With the clamp feed switch's well on the bias rail, the rail fell in power-down and the switch's drain junction discharged `vb_cas` from 1.11 V to 1.00 V in 2 us.
+
+On wake-up the mirrors recharge `vb_cg`, `vb_main`, `vn` and the aux gate line. The slowest is the aux gate (20 kohm onto 4 pF), about 450 ns at tt and 640 ns at ss_hot to come within 1 % of its on value (schematic runs of `benches/power.sp`).
+
+### Low gain
+
+The step is taken by two switched series RC shunts to vss, one on the CG output and one on the gain stage's output. The first takes 8.0 to 9.4 dB ahead of M2 and the second the rest ahead of the follower, so the later stages' noise rises by less than it would with the whole step at the CG load. Each shunt is a 3 pF capacitor, a p+ poly resistor (about 55 and 75 ohm) and a 20 um NMOS switch. The switch sits at the vss end, so in high gain its capacitance is seen only through the small resistor and costs no gain. The resistors are p+ poly because its value moves by under 2 % from -20 to 85 C, where silicided poly moves by about 30 %. With silicided poly the step ran from 9.9 dB at ss_hot to 14.8 dB at ff_cold, and with p+ poly it runs from 11.0 to 13.5 dB. The CG's input impedance is set by gm1 and not by its load, so S11 stays under -9.9 dB in low gain.
+
+In low gain the CG's own cubic is a large share of the residue, since the CG sees the full -20 dBm a tone while the later stages see 9 and 12.5 dB less. The least low-gain IIP3 is at ss_hot, where the gain stage's residue is compressive and adds to the CG's.

@@ -17,8 +17,12 @@ The signal runs from the input pin through the input network, a complex cubic an
 | Output network | source A H w behind R_s + (R_p ‖ sL_p ‖ 1/sC_p) to `rfout` | `rout_series`, `rout_shunt`, `lout_shunt`, `cout_shunt` |
 | Supply | I(vdd) = I_0 + ΔI code | `idd_base`, `idd_step` |
 | Reference | `iref` is a resistor at the reference diode's voltage | `riref` |
+| Mode pins | e = L(V(en)), g = L(V(gain_lo)), L(v) = 1 / (1 + exp(-(v - V(vdd)/2) / v_w)) as for each trim pin | `vlogic_width` |
+| Low gain | each parameter p of the port networks, poles, cubic law and input noise becomes p + g (p_lo - p) | `lo_` and the high-gain name |
+| Power-down | gain and port series conductances times e, a resistor (1 - e) / R_off from `rfin` and from `rfout` to `vss`, I(vdd) = e (I_0 + ΔI code) + (1 - e) I_off, I(iref) times e | `roff_port`, `idd_off` |
+| Decoupling | R_dec in series with C_dec from `vdd` to `vss`, the top's XRdec and XCdec | `rdec`, `cdec` |
 
-The quadrature term is the cubic turned by 90 degrees at f_cubic, because the aux device's cubic lags the main device's at 4 GHz. The two pole pairs sit near the band edges and together give the band-pass shape of the CG tank and the output L-match. The trim pins are read with a smooth threshold, so the model stays continuous as OpenVAF needs.
+The quadrature term is the cubic turned by 90 degrees at f_cubic, because the aux device's cubic lags the main device's at 4 GHz. The two pole pairs sit near the band edges and together give the band-pass shape of the CG tank and the output L-match. The trim and mode pins are read with a smooth threshold, so the model stays continuous as OpenVAF needs.
 
 ## Fit
 
@@ -34,9 +38,49 @@ The cubic is taken at the specified level of -30 dBm a tone, so the fifth-order 
 
 The model is never fitted on the whole-LNA two-tone. The bench runs that two-tone only to print `iip3_error_db`, the gap between the model's IIP3 and the transistors' at 3.99 and 4.01 GHz, -30 dBm a tone and the committed code. The `modelfit` bench fits and runs the model alone, for the planted fault.
 
+## Modes
+
+`en` and `gain_lo` come last in the port list, as on the top, and are read as static logic like the trim pins.
+
+| Pin | High | Low |
+|---|---|---|
+| `en` | on | power-down: no gain, each RF port is 1 Mohm to `vss`, `vdd` draws `idd_off` and `iref` draws nothing |
+| `gain_lo` | low gain, with the `lo_` parameters | high gain |
+
+In power-down the ports are left open rather than matched, because a receiver that turns its LNA off expects the antenna line unloaded, and the resistor keeps each node at DC. The trim law, supply current and reference are shared by both gain modes, since the low-gain shunts are AC-coupled and carry no DC. The decoupling is there for transients. Without it the step of supply current at `en` has to pass the bench's bond wire alone, and ngspice stops on it.
+
+The low-gain set is fitted by the same bench and in the same way as the high-gain one, with `gain_lo` high in every block run:
+
+- The second sweep of `benches/sparam.sp` (`sparam_lo.s2p`) gives the low-gain port networks and band poles. The fit also tries the high-gain poles with the gain alone refitted, and keeps whichever has the smaller error in band (`band_fit` in `model_params.json`). Free poles won at the three corners run, because the shunts move the lower pole pair from about 2.5 to 1.8 GHz.
+- `benches/noise.sp` with `gain_lo=1` gives `lo_noise_density`.
+- `benches/model_port.sp`, `benches/model_cg.sp` and `benches/model_gain.sp` give the split at the CG output and the block cubics at codes 0, 4 and 15, driven at -20 dBm a tone (63 mV of EMF). The low-gain block runs take tones at 3.9 and 4.1 GHz with a 10 ns window and a 12.5 ps step, so that the fit stays within its cost. At tt this moved the model's low-gain IIP3 by 0.02 dB against a `model` run with the high-gain tones and step (folder not kept), in 41 % of its Newton iterations.
+- The off current comes from `benches/model_off.sp`, a transient of the whole LNA that starts on at its operating point, drops `en` at 20 ns and averages the supply current 1.7 to 1.8 us after the fall, the window of `benches/power.sp`. The step may grow to 20 ns once the fall has settled, so the run took 6 to 8 s against 22 to 30 s for `power.sp`. It read 1.0536, 1.3220 and 0.8686 uA at tt, ss_hot and ff_cold, against 1.0553, 1.3228 and 0.8730 uA from `signoff sim signoff/lna.toml power` on the same tree, at most 0.5 % apart. A DC operating point with `en` low is not used, because vb_cas and other held lines float by design.
+
+The model's noise density is scaled by two runs of the model in each mode, one at the density from the formula and one without the model's noise. `benches/noise.sp` reads 0.39 dB at every corner with a noiseless device, because ngspice 45 gives its 50 ohm source the noise of 317 K rather than 290 K, so the figure is that floor plus a term proportional to the density. The transistors' NF figures carry the same floor.
+
+### Figures
+
+From `signoff sim signoff/lna.toml model --corner CORNER --samples 0 -j 1` on 2026-12-25, tree on commit 2ab6a6d with the modes uncommitted, `lna_core` extracted and the other blocks on their schematics. IIP3 is at 3.99 and 4.01 GHz, -30 dBm a tone in high gain and -20 dBm in low gain, at code 6. S-parameters are the worst over 3.1 to 4.8 GHz, NF is at 4 GHz. The model's NF and off current equal the transistors' by construction.
+
+| Figure | tt model | tt transistors | ss_hot model | ss_hot transistors | ff_cold model | ff_cold transistors |
+|---|---|---|---|---|---|---|
+| IIP3, high gain (dBm) | 2.36 | 2.52 | -3.35 | -3.00 | -2.15 | -1.78 |
+| IIP3, low gain (dBm) | 8.27 | 7.90 | 6.45 | 5.68 | 6.85 | 7.82 |
+| S21, low gain (dB) | 1.63 | 1.58 | 1.52 | 1.55 | 1.41 | 1.29 |
+| S11, low gain (dB) | -10.57 | -10.02 | -10.90 | -10.17 | -10.43 | -9.97 |
+| S22, low gain (dB) | -4.03 | -3.91 | -4.00 | -3.89 | -3.76 | -3.79 |
+| NF, low gain (dB) | 7.63 | 7.63 | 8.05 | 8.05 | 7.27 | 7.27 |
+| Off current (uA) | 1.054 | 1.054 | 1.322 | 1.322 | 0.869 | 0.869 |
+
+`iip3_error_db` was 0.16, 0.34 and 0.37 dB and `iip3_lo_error_db` (row `model_iip3_lo`, at most 1.5 dB) 0.37, 0.77 and 0.97 dB at tt, ss_hot and ff_cold. The high-gain figures at tt are the same to every printed digit as those of a run with the low-gain block runs at the high-gain tones and step, and `modelfit` at tt printed the same model figures as `model`.
+
+Every ngspice run logs its time (`rusage all`). On this machine, shared with other runs, the low-gain steps and the noise floor runs added 3.9, 4.3 and 5.0 core-minutes to `model` at tt, ss_hot and ff_cold, of which the transistors' low-gain two-tone took 2.8, 2.9 and 3.5. The rest of the same runs took 5.6, 9.9 and 8.2 core-minutes against about 5 on a quiet machine, so the ss_hot and ff_cold figures are inflated by the load. The same steps added 1.25 core-minutes to `modelfit` at tt (gain stage 59 s, off current 6 s, port, CG and noise 10 s), which took 3.7 in all. With the low-gain block runs at the high-gain tones and step, the low-gain steps had added 6.1 core-minutes to `model` at tt.
+
 ## Limits of the model
 
 - The cubic is fitted at 4 GHz and does not follow the transistors across the band, where their IIP3 rises toward 3.1 GHz (`runs/spot_tt.csv` against `runs/model_sweep.csv`).
 - Outside the band the model's S21 is at most 1.3 dB over the transistors' from 1 to 3.1 GHz and 7.3 dB up to 12 GHz. Below 1 GHz and above 12 GHz it falls off more slowly, by up to 20 dB at 100 MHz and 11 dB at 20 GHz (`runs/model_out_of_band.txt`), so a blocker there sees more gain than in the transistors. The port networks are not fitted outside the band.
 - Noise is white and fitted at 4 GHz only.
 - The supply current does not follow the supply voltage within a corner, and the model rejects no supply ripple.
+- The model switches modes at once. The transistors take 450 ns at tt to wake, and their off current is still falling in the window that `idd_off` is taken from (3.7 uA 0.5 us after the fall, 1.05 uA after 1.75 us).
+- In low gain the cubic law through codes 0, 4 and 15 reads 0.53 dB under a block run at the committed code at ff_cold, which is most of the 0.97 dB error there. At tt and ss_hot the law is within 0.33 and 0.20 dB of such a run. These block runs were copies of each corner's `gain_lo` deck with code 6 alone, outside the bench, and were not kept.
