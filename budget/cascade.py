@@ -97,10 +97,11 @@ OPERATING_BIAS = {
 }
 
 # SIMULATED LOW GAIN
-# signoff sim signoff/lna.toml sparam noise --corner tt,ss_hot,ss_hot_bcs --samples 0 -j 1, and the
-# twotone bench the same way with --at gain_lo=1 --at tone_dbm=-20, run once with --schematic and
-# once with the core extracted on 2026-12-25 at trim code 6. S21 and the step are s21_lo_4g_db and
-# s21_step_db of the sparam bench, NF is nf_db at gain_lo=1, IIP3 is iip3_dbm.
+# Schematic: signoff sim signoff/lna.toml sparam noise --corner tt,ss_hot,ss_hot_bcs --samples 0
+# -j 1 --schematic, and the twotone bench the same way with --at gain_lo=1 --at tone_dbm=-20, on
+# 2026-12-25 at trim code 6 on the tree before the noise source went to 290 K and the clamp feed
+# to 5 kohm, so its NF reads about 0.07 dB high. Extracted core: the clean-clone sign-off run of
+# 2026-12-25 on commit dab2154 (s21_lo_4g_db and s21_step_db of the sparam bench, nf_lo, iip3_lo).
 LOW_GAIN_CODE = 6
 LOW_GAIN_SIMULATED = {
     "schematic": {
@@ -109,9 +110,9 @@ LOW_GAIN_SIMULATED = {
         "ss_hot_bcs": dict(s21_db=1.866, step_db=11.610, nf_db=9.196, iip3_dbm=7.238),
     },
     "extracted core": {
-        "tt": dict(s21_db=4.000, step_db=12.646, nf_db=7.625, iip3_dbm=7.898),
-        "ss_hot": dict(s21_db=4.213, step_db=11.187, nf_db=8.054, iip3_dbm=5.678),
-        "ss_hot_bcs": dict(s21_db=2.377, step_db=11.835, nf_db=8.914, iip3_dbm=6.737),
+        "tt": dict(s21_db=4.075, step_db=12.637, nf_db=7.532, iip3_dbm=7.823),
+        "ss_hot": dict(s21_db=4.258, step_db=11.183, nf_db=7.975, iip3_dbm=6.016),
+        "ss_hot_bcs": dict(s21_db=2.415, step_db=11.833, nf_db=8.847, iip3_dbm=6.968),
     },
 }
 LOW_GAIN_FIGURES = ["s21_db", "step_db", "nf_db", "iip3_dbm"]

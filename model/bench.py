@@ -427,15 +427,19 @@ def fit_mode(folder, header, network, dc, committed, currents, fit_codes, mode, 
     return params, poles, details, figures
 
 
-def fit_model(folder, header, code, fit_codes):
+def fit_model(folder, header, code, fit_codes, modes):
     dc = operating_points(folder, header)
     committed, currents = block_currents(dc, code)
     networks = sparameters(folder, header)
     high, poles, details, transistor = fit_mode(folder, header, networks[HIGH], dc, committed, currents, fit_codes, HIGH)
-    low, _, low_details, low_transistor = fit_mode(
-        folder, header, networks[LOW], dc, committed, currents, fit_codes, LOW, reference=poles
-    )
-    idd_off = off_current(folder, header)
+    # In low gain the cubic moves faster with the code near the committed one, so its law
+    # runs through the committed code and the two ends of the fit codes.
+    low_codes = sorted({min(fit_codes), code, max(fit_codes)})
+    if LOW in modes:
+        low, _, low_details, low_transistor = fit_mode(
+            folder, header, networks[LOW], dc, committed, currents, low_codes, LOW, reference=poles
+        )
+        idd_off = off_current(folder, header)
 
     dac = np.polyfit(dc["code"], dc["irep"], 1)
     supply = np.polyfit(dc["code"], dc["idd"], 1)
@@ -449,18 +453,19 @@ def fit_model(folder, header, code, fit_codes):
         "idd_step": supply[0],
         "riref": dc["viref"][committed] / 100e-6,
     })
-    params.update({LOW.prefix + name: value for name, value in low.items()})
-    params["idd_off"] = idd_off
     details.update({
         "fit_codes": list(fit_codes),
         "dac_error_a": float(np.abs(np.polyval(dac, dc["code"]) - dc["irep"]).max()),
         "idd_error_a": float(np.abs(np.polyval(supply, dc["code"]) - dc["idd"]).max()),
         "irep": dc["irep"].tolist(),
         "idd": dc["idd"].tolist(),
-        "low_gain": low_details,
     })
-    transistor.update(low_transistor)
-    transistor["transistor_off_current_ua"] = 1e6 * idd_off
+    if LOW in modes:
+        params.update({LOW.prefix + name: value for name, value in low.items()})
+        params["idd_off"] = idd_off
+        details.update({"low_fit_codes": low_codes, "low_gain": low_details})
+        transistor.update(low_transistor)
+        transistor["transistor_off_current_ua"] = 1e6 * idd_off
     return params, details, transistor
 
 
@@ -483,36 +488,36 @@ def place_model(folder, params):
     (folder / "lna_fit.inc").write_text(model_card(params))
 
 
-def run_model(folder, params, vdd, temperature):
+def run_model(folder, params, vdd, temperature, modes):
     """The model's own S-parameters, noise, two-tones and off current, each in its own
     folder, with its figures and the parameters as run."""
     params = dict(params)
-    targets = {mode: params.pop(f"{mode.prefix}noise_target_db") for mode in (HIGH, LOW)}
+    targets = {mode: params.pop(f"{mode.prefix}noise_target_db") for mode in modes}
     header = model_header(folder, vdd, temperature)
-    steps = ["model_sparam", "model_off"]
-    steps += [name + mode.suffix for name in ("model_noise", "model_twotone") for mode in (HIGH, LOW)]
-    for name in steps:
+    steps = ["model_sparam", "model_off"] if LOW in modes else ["model_sparam"]
+    noisy = [name + mode.suffix for name in ("model_noise", "model_twotone") for mode in modes]
+    for name in steps + noisy:
         place_model(folder / name, params)
     networks = sparameters(folder, header, model=True)
 
-    # The density from the formula misses the model's own NF by a few percent, and the
-    # noise bench reads about 0.39 dB with no noise in the model, since ngspice 45 runs its
-    # source at 317 K. A run at the formula's density and one without noise scale it.
-    for mode in (HIGH, LOW):
+    # The density from the formula misses the model's own NF by a few percent. A run at
+    # the formula's density and one without noise, the bench's own floor, scale it.
+    for mode in modes:
         name = f"{mode.prefix}noise_density"
         first = noise_figure(folder, header, model=True, mode=mode)
         place_model(folder / f"model_noise_floor{mode.suffix}", {**params, name: 0.0})
         floor = noise_figure(folder, header, model=True, mode=mode, name=f"model_noise_floor{mode.suffix}")
         params[name] = fit.scaled_density(params[name], targets[mode], first, floor)
-    for name in steps[2:]:
+    for name in noisy:
         place_model(folder / name, params)
 
     figures = {}
-    for mode in (HIGH, LOW):
+    for mode in modes:
         figures[f"model_iip3{mode.suffix}_dbm"] = whole_twotone(folder, header, model=True, mode=mode)["iip3_dbm"]
         figures.update({f"model_{name}": value for name, value in sparam_figures(networks[mode], mode).items()})
         figures[f"model_nf{mode.suffix}_db"] = noise_figure(folder, header, model=True, mode=mode)
-    figures["model_off_current_ua"] = 1e6 * off_current(folder, header, model=True)
+    if LOW in modes:
+        figures["model_off_current_ua"] = 1e6 * off_current(folder, header, model=True)
     return figures, params
 
 
@@ -528,6 +533,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.bench")
     parser.add_argument("--compare", action="store_true", help="run the transistors' two-tone beside the model's")
     parser.add_argument("--codes", default="0,4,15", help="trim codes of the gain-stage two-tone fit")
+    parser.add_argument("--high-only", action="store_true", help="fit and run high gain alone, leaving the low-gain and off parameters at their defaults")
     args = parser.parse_args(argv)
 
     try:
@@ -540,19 +546,21 @@ def main(argv=None):
         fit_codes = sorted({int(value) for value in args.codes.split(",")})
         header = transistor_header(folder)
 
-        params, details, transistor = fit_model(folder, header, code, fit_codes)
-        model, params = run_model(folder, params, vdd, temperature)
+        modes = (HIGH,) if args.high_only else (HIGH, LOW)
+        params, details, transistor = fit_model(folder, header, code, fit_codes, modes)
+        model, params = run_model(folder, params, vdd, temperature, modes)
         found = {**model, **transistor}
         names = []
-        for mode in (HIGH, LOW):
+        for mode in modes:
             names.append(f"model_iip3{mode.suffix}_dbm")
             names += [
                 f"{side}_{name}{mode.suffix}_db" for name in ("s21", "s11", "s22", "nf") for side in ("model", "transistor")
             ]
-        names += ["model_off_current_ua", "transistor_off_current_ua"]
+        if LOW in modes:
+            names += ["model_off_current_ua", "transistor_off_current_ua"]
         figures = {name: found[name] for name in names}
         if args.compare:
-            for mode in (HIGH, LOW):
+            for mode in modes:
                 measured = whole_twotone(folder, header, mode=mode)["iip3_dbm"]
                 figures[f"transistor_iip3{mode.suffix}_dbm"] = measured
                 figures[f"iip3{mode.suffix}_error_db"] = abs(figures[f"model_iip3{mode.suffix}_dbm"] - measured)

@@ -174,15 +174,15 @@ def subckt_ports(path):
     return match.group(1).split()
 
 
-def read_rails(path):
-    text = read_text(path)
+def read_rails(path, reference):
+    # The bond wire from the supply fixture, the reference from the feed's input branch
     scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
     found = {}
-    for name, element in (("iref", r"IREF\s+\S+\s+iref"), ("lbond", r"Lbond\s+\S+\s+\S+"),
-                          ("rbond", r"Rbond\s+\S+\s+\S+")):
-        match = re.search(rf"^{element}\s+({NUMBER})(meg|[fpnumkg]?)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    for source, name, element in ((reference, "iref", r"IREFIN\s+\S+\s+0"), (path, "lbond", r"Lbond\s+\S+\s+\S+"),
+                                  (path, "rbond", r"Rbond\s+\S+\s+\S+")):
+        match = re.search(rf"^{element}\s+({NUMBER})(meg|[fpnumkg]?)\s*$", read_text(source), re.MULTILINE | re.IGNORECASE)
         if not match:
-            raise RecordError(f"{path} has no readable {name} line")
+            raise RecordError(f"{source} has no readable {name} line")
         found[name] = float(match.group(1)) * scale[match.group(2).lower()]
     return found
 
@@ -497,7 +497,7 @@ def gather(signoff, runs, gds, block_map=BLOCK_MAP):
     ports = subckt_ports(ROOT / "circuits" / "lna.spice")
     if ports != PORTS:
         raise RecordError(f"circuits/lna.spice has ports {' '.join(ports)}, the pin table knows {' '.join(PORTS)}")
-    data["rails"] = read_rails(ROOT / "benches" / "rails.inc")
+    data["rails"] = read_rails(ROOT / "benches" / "rails.inc", ROOT / "benches" / "reference.inc")
     data["readme"] = readme()
     data["layout"] = layout_figures(gds, data["reports"]["lna_core"])
     return data

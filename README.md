@@ -123,6 +123,7 @@ On a fresh machine, from the project root:
 | Two-tone at tt at 3.1, 4.0 and 4.8 GHz | `make spot` |
 | Two-tone and ripple at tt and ss_hot with the committed step beside the replaced one | `make step-check` |
 | Every bench at the crossings | `make crossings` |
+| Power-down and wake-up at every corner, from discharged lines and after 50 us off at ss_hot | `make wake` |
 | Two-tone floor on the passive networks | `make floor` |
 | Core layout into `build/gds/lna_core.gds` | `make layout` |
 | LU.b and wide-metal spacing measured on the GDS | `make rules` |
@@ -133,7 +134,7 @@ On a fresh machine, from the project root:
 | Datasheet and its plots from `build/signoff` and the records, into `build/datasheet` | `make datasheet` |
 | Core-minutes of every simulation of a sign-off run, into `build/ci_cost.csv` | `.venv/bin/python scripts/ci_cost.py --wall-seconds N` |
 
-The two-tone bench takes three parameters through `--at`: `centre_mhz` (default 4000), `spacing_mhz` (20) and `tone_dbm`, the available power of each tone from 50 ohm (-30, which is 20 mV of EMF). For example, `signoff sim signoff/lna.toml twotone --corner tt --samples 0 --at tone_dbm=-35,-25` runs two levels. The deck writes the tones and level that it ran into `tones.txt` in its run folder, and the post measures at those values. Without that file, or with a garbled one, the post fails. The 100 ns window is coherent only while the tones sit on a 10 MHz grid, so keep `centre_mhz` on that grid and `spacing_mhz` at 20. The ripple bench takes `ripple_mhz` and `ripple2_mhz`, two 10 mV tones on vdd in one run, writes them into `ripples.txt`, and its post refuses a pair whose sidebands fall on each other or on the IM3 products.
+The two-tone bench takes three parameters through `--at`: `centre_mhz` (default 4000), `spacing_mhz` (20) and `tone_dbm`, the available power of each tone from 50 ohm (-30, which is 20 mV of EMF). For example, `signoff sim signoff/lna.toml twotone --corner tt --samples 0 --at tone_dbm=-35,-25` runs two levels. The deck writes the tones and level that it ran into `tones.txt` in its run folder, and the post measures at those values. Without that file, or with a garbled one, the post fails. The 100 ns window is coherent only while the tones sit on a 10 MHz grid, so keep `centre_mhz` on that grid and `spacing_mhz` at 20. The `twotone` and `noise` decks take `gain_lo` (0 or 1) the same way, and the `power` deck takes `off_us` (2), `wake_us` (1.5) and `discharged` (0 or 1). The ripple bench takes `ripple_mhz` and `ripple2_mhz`, two 10 mV tones on vdd in one run, writes them into `ripples.txt`, and its post refuses a pair whose sidebands fall on each other or on the IM3 products.
 
 The project needs these tools of the machine: ngspice 45 with the kit's OSDI models, OpenVAF for the model, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command of this workplace. `signoff` judges every row of the specification at every corner. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, gdstk) are installed into `.venv` by the Makefile and by `.ci/run`.
 
@@ -158,5 +159,5 @@ The cost came down from 6171 s of CI (run of 2026-12-24 on commit e2a001b) in fo
 | `scripts/` | trim search, results table, plots, model sweep, datasheet generator |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design notes, benches, review table, failure notes, plots |
-| `runs/` | records of runs made outside CI (trim searches, aux-off, mismatch, crossings, block map, temperature sweep, floor, step check, tone levels, band spot check) |
+| `runs/` | records of runs made outside CI (trim searches, aux-off, mismatch, crossings, block map, temperature sweep, wake-up, floor, step check, tone levels, band spot check) |
 | `tests/` | measurement, rule, record and unit-count tests, their inputs, planted faults |

@@ -59,6 +59,7 @@ The crossings that the specification's ranges allow are run outside CI by `make 
 | `make temperature` | `runs/temperature_ss_1v08_wcs.txt` | two-tone and operating point at -20, 27, 50 and 85 C at ss, 1.08 V, wcs passives |
 | `make block-map` | `runs/block_map.csv`, `runs/block_map.txt` | residual cubic by block at tt, ss_cold, ss_hot, ss_hot_bcs and ff_hot_wcs, from block two-tones and the whole LNA's inner nodes (`runs/block_map_start.*` for the circuit before the buffer and load rework) |
 | `make crossings` | `runs/crossings.txt` | every bench but `ripple` and `floor` at each crossing |
+| `make wake` | `runs/wake.txt`, `runs/wake.csv` | the power-down bench at every corner, once from discharged lines (with 3 us after `en` rises) and once after 50 us off at ss_hot |
 | `make floor` | `runs/floor_tt.txt` | IM3 of the method on the passive networks |
 | `make step-check` | `runs/step_check.txt` | two-tone and ripple at tt and ss_hot with the committed step beside the replaced one and a finer one |
 | `.ci/run` | `runs/ci_cost.csv` | core-minutes of every simulation of the sign-off, copied from the last clean-clone run |

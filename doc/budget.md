@@ -180,7 +180,7 @@ Where the budget and the simulation disagree, we think the causes are these.
 
 ## Low gain
 
-With `gain_lo` high the two switches are on, and the shunts load the CG drain with 87 ohm and the gain stage output with 106 ohm at tt. The budget solves the same node equations with the mlo tables at VGS = vdd, at the design currents and with the trim code held at 6. It gives the low-gain figures at tt, ss_hot and ss_hot_bcs, and `low_gain.csv` prints them beside the simulated ones. The simulated figures come from runs made on 2026-12-25 on commit 2ab6a6d with the modes uncommitted, once with `--schematic` and once with the core extracted:
+With `gain_lo` high the two switches are on, and the shunts load the CG drain with 87 ohm and the gain stage output with 106 ohm at tt. The budget solves the same node equations with the mlo tables at VGS = vdd, at the design currents and with the trim code held at 6. It gives the low-gain figures at tt, ss_hot and ss_hot_bcs, and `low_gain.csv` prints them beside the simulated ones. The schematic figures come from runs made on 2026-12-25 on commit 2ab6a6d with the modes uncommitted, before the noise source went to 290 K (`doc/failures/noise_source_temperature.md`), so their NF reads about 0.07 dB high. The extracted-core figures come from the clean-clone sign-off run of 2026-12-25 on commit dab2154. The schematic runs were:
 
 - `signoff sim signoff/lna.toml sparam noise --corner tt,ss_hot,ss_hot_bcs --samples 0 -j 1`, for `s21_lo_4g_db`, `s21_step_db` and `nf_db` at `gain_lo=1`.
 - `signoff sim signoff/lna.toml twotone --corner tt,ss_hot,ss_hot_bcs --samples 0 -j 1 --at gain_lo=1 --at tone_dbm=-20`, for `iip3_dbm`.
@@ -189,9 +189,9 @@ The budget's IIP3 is the intercept of its third-order terms and does not depend 
 
 | corner | S21 at 4 GHz, budget / schematic / core extracted (dB) | gain step at 4 GHz (dB) | NF (dB) | IIP3 (dBm) |
 |---|---|---|---|---|
-| tt | 3.71 / 3.45 / 4.00 | 12.55 / 12.30 / 12.65 | 7.81 / 7.91 / 7.62 | 4.41 / 8.79 / 7.90 |
-| ss_hot | 4.95 / 3.66 / 4.21 | 11.17 / 10.88 / 11.19 | 7.99 / 8.33 / 8.05 | 5.28 / 6.15 / 5.68 |
-| ss_hot_bcs | 3.36 / 1.87 / 2.38 | 11.96 / 11.61 / 11.84 | 8.64 / 9.20 / 8.91 | 6.28 / 7.24 / 6.74 |
+| tt | 3.71 / 3.45 / 4.08 | 12.55 / 12.30 / 12.64 | 7.81 / 7.91 / 7.53 | 4.41 / 8.79 / 7.82 |
+| ss_hot | 4.95 / 3.66 / 4.26 | 11.17 / 10.88 / 11.18 | 7.99 / 8.33 / 7.97 | 5.28 / 6.15 / 6.02 |
+| ss_hot_bcs | 3.36 / 1.87 / 2.42 | 11.96 / 11.61 / 11.83 | 8.64 / 9.20 / 8.85 | 6.28 / 7.24 / 6.97 |
 
 | corner | CG gain, high / low (dB) | gain stage gain, high / low (dB) | IIP3 at input, CG / gain stage / follower (dBm) | net cubic phase (deg) |
 |---|---|---|---|---|
@@ -199,7 +199,7 @@ The budget's IIP3 is the intercept of its third-order terms and does not depend 
 | ss_hot | 6.70 / -1.37 | 5.66 / 2.57 | 11.3 / 3.2 / 9.2 | 17 |
 | ss_hot_bcs | 6.29 / -1.98 | 5.40 / 1.70 | 11.3 / 4.2 / 11.0 | 15 |
 
-The step is 8.1 to 8.9 dB in the CG block and 3.1 to 3.7 dB in the gain stage, and the follower's gain does not change. The budget's step lies within 0.35 dB of both simulations at the three corners, and its NF lies 0.10 to 0.56 dB under the schematic and within 0.27 dB of the extracted core.
+The step is 8.1 to 8.9 dB in the CG block and 3.1 to 3.7 dB in the gain stage, and the follower's gain does not change. The budget's step lies within 0.35 dB of both simulations at the three corners, and its NF lies 0.10 to 0.56 dB under the schematic and within 0.28 dB of the extracted core.
 
 Where the low-gain noise comes from (`low_noise.csv`, noise factors referred to the source):
 
@@ -216,8 +216,8 @@ Where the low-gain IIP3 comes from:
 
 The budget misses the simulation by more than 1 dB in two figures.
 
-- IIP3 at tt is 4.4 dB under the schematic and 3.5 dB under the extracted core. In low gain the budget's IIP3 is nearly that of its gain stage alone, and the block map above finds the budget's gain stage cubic 6.8 dB too strong at tt, against 3.0 and 4.3 dB at ss_hot and ss_hot_bcs. At the hot corners the budget lands within 1 dB of both simulations, but on the wrong phase, so we read that agreement as chance rather than as a check of the gain stage.
-- S21 in low gain is 1.28 dB over the schematic at ss_hot and 1.49 dB at ss_hot_bcs (0.74 and 0.98 dB over the extracted core). This is the high-gain S21 miss at the design currents carried through, since the high-gain budget is 1.56 and 1.84 dB over the schematic there, and the step itself agrees within 0.35 dB.
+- IIP3 at tt is 4.4 dB under the schematic and 3.4 dB under the extracted core. In low gain the budget's IIP3 is nearly that of its gain stage alone, and the block map above finds the budget's gain stage cubic 6.8 dB too strong at tt, against 3.0 and 4.3 dB at ss_hot and ss_hot_bcs. At the hot corners the budget lands within 1 dB of both simulations, but on the wrong phase, so we read that agreement as chance rather than as a check of the gain stage.
+- S21 in low gain is 1.28 dB over the schematic at ss_hot and 1.49 dB at ss_hot_bcs (0.69 and 0.94 dB over the extracted core). This is the high-gain S21 miss at the design currents carried through, since the high-gain budget is 1.56 and 1.84 dB over the schematic there, and the step itself agrees within 0.35 dB.
 
 ## Limits
 

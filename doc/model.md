@@ -36,7 +36,7 @@ The `model` bench (`python3 -m model.bench --compare`) fits the parameters at ea
 
 The cubic is taken at the specified level of -30 dBm a tone, so the fifth-order terms that show there (V5) are folded into it. The model holds no fifth-order term, so its IM3 slope is 3 at every level, while the transistors' steepens above -30 dBm (`runs/levels_tt.csv`).
 
-The model is never fitted on the whole-LNA two-tone. The bench runs that two-tone only to print `iip3_error_db`, the gap between the model's IIP3 and the transistors' at 3.99 and 4.01 GHz, -30 dBm a tone and the committed code. The `modelfit` bench fits and runs the model alone, for the planted fault.
+The model is never fitted on the whole-LNA two-tone. The bench runs that two-tone only to print `iip3_error_db`, the gap between the model's IIP3 and the transistors' at 3.99 and 4.01 GHz, -30 dBm a tone and the committed code, and the same in low gain at -20 dBm a tone. The low-gain transistor run is also the figure of the `iip3_lo` row, so that the sign-off runs it once. The `modelfit` bench fits and runs the high-gain model alone (`--high-only`), for the floor row and the planted fault.
 
 ## Modes
 
@@ -53,10 +53,10 @@ The low-gain set is fitted by the same bench and in the same way as the high-gai
 
 - The second sweep of `benches/sparam.sp` (`sparam_lo.s2p`) gives the low-gain port networks and band poles. The fit also tries the high-gain poles with the gain alone refitted, and keeps whichever has the smaller error in band (`band_fit` in `model_params.json`). Free poles won at the three corners run, because the shunts move the lower pole pair from about 2.5 to 1.8 GHz.
 - `benches/noise.sp` with `gain_lo=1` gives `lo_noise_density`.
-- `benches/model_port.sp`, `benches/model_cg.sp` and `benches/model_gain.sp` give the split at the CG output and the block cubics at codes 0, 4 and 15, driven at -20 dBm a tone (63 mV of EMF). The low-gain block runs take tones at 3.9 and 4.1 GHz with a 10 ns window and a 12.5 ps step, so that the fit stays within its cost. At tt this moved the model's low-gain IIP3 by 0.02 dB against a `model` run with the high-gain tones and step (folder not kept), in 41 % of its Newton iterations.
+- `benches/model_port.sp`, `benches/model_cg.sp` and `benches/model_gain.sp` give the split at the CG output and the block cubics at codes 0, 15 and the committed code, driven at -20 dBm a tone (63 mV of EMF). The low-gain law runs through the committed code because near it the cubic moves faster with the code than a quadratic through codes 0, 4 and 15 follows. The low-gain block runs take tones at 3.9 and 4.1 GHz with a 10 ns window and a 12.5 ps step, so that the fit stays within its cost. At tt this moved the model's low-gain IIP3 by 0.02 dB against a `model` run with the high-gain tones and step (folder not kept), in 41 % of its Newton iterations.
 - The off current comes from `benches/model_off.sp`, a transient of the whole LNA that starts on at its operating point, drops `en` at 20 ns and averages the supply current 1.7 to 1.8 us after the fall, the window of `benches/power.sp`. The step may grow to 20 ns once the fall has settled, so the run took 6 to 8 s against 22 to 30 s for `power.sp`. It read 1.0536, 1.3220 and 0.8686 uA at tt, ss_hot and ff_cold, against 1.0553, 1.3228 and 0.8730 uA from `signoff sim signoff/lna.toml power` on the same tree, at most 0.5 % apart. A DC operating point with `en` low is not used, because vb_cas and other held lines float by design.
 
-The model's noise density is scaled by two runs of the model in each mode, one at the density from the formula and one without the model's noise. `benches/noise.sp` reads 0.39 dB at every corner with a noiseless device, because ngspice 45 gives its 50 ohm source the noise of 317 K rather than 290 K, so the figure is that floor plus a term proportional to the density. The transistors' NF figures carry the same floor.
+The model's noise density is scaled by two runs of the model in each mode, one at the density from the formula and one without the model's noise, which gives the bench's own floor. The floor was 0.39 dB while `benches/noise.sp` put its source at 317 K (`doc/failures/noise_source_temperature.md`), and the source now sits at 290 K, so the floor run reads about 0 dB.
 
 ### Figures
 
