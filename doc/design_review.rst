@@ -310,7 +310,7 @@ quoted here come from the runs named in the README and in ``runs/``.
      - A switched series RC on the CG output takes 8.0 to 9.4 dB ahead of M2
        and a second one on the gain stage's output takes the rest ahead of
        the follower. The resistors are p+ poly, whose value barely moves with
-       temperature, so the step holds 11 to 13.5 dB over the corners. The
+       temperature, so the step holds 11.2 to 13.6 dB over the corners. The
        CG's input impedance is set by gm1, so the match holds.
      - Own rows ``s21_lo``, ``s11_lo``, ``nf_lo`` and ``iip3_lo`` at every
        corner, the budget's low-gain column (``doc/budget.md``) and the

@@ -121,12 +121,18 @@ def compose(deck, folder, header, params=None, variables=None, model=False, over
     (folder / "run.sp").write_text("\n".join(out) + "\n")
 
 
-def simulate(folder, outputs):
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+def start(folder):
+    log = open(folder / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def finish(folder, outputs, started):
+    process, log = started
+    returncode = process.wait()
+    log.close()
     text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice failed in {folder} (exit {done.returncode})")
+    if returncode != 0:
+        raise BenchError(f"ngspice failed in {folder} (exit {returncode})")
     for number, line in enumerate(text.splitlines(), 1):
         if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line:
             raise BenchError(f"{folder}/run.log line {number}: {line.strip()}")
@@ -138,6 +144,10 @@ def simulate(folder, outputs):
         if not (folder / name).is_file():
             raise BenchError(f"{folder} wrote no {name}")
     return text
+
+
+def simulate(folder, outputs):
+    return finish(folder, outputs, start(folder))
 
 
 def transistor_header(folder):
@@ -293,23 +303,30 @@ def cg_cubic(folder, header, load, currents, mode=HIGH):
 
 
 def gain_twotones(folder, header, source, norton, currents, codes, mode=HIGH):
-    """Runs the gain-stage two-tone at each code, and gives its folder and the drive of each tone."""
+    """Runs the gain-stage two-tone at each code, and gives each code's folder and the drive
+    of each tone."""
+    # The codes run side by side, one ngspice each, since they are the longest steps of the
+    # fit and the planted model fault runs the fit on one core at each corner in turn.
     step = folder / ("gain" + mode.suffix)
     params = {"norton_amp": norton, "source_r": source["r"], "source_l": source["l"], "source_c": source["c"], **currents}
-    compose(
-        "benches/model_gain.sp", step, header, params=params, variables={"fit_codes": codes},
-        overrides=mode.block_overrides(),
-    )
-    simulate(step, [f"gain_twotone_{code}.dat" for code in codes])
+    folders = {code: step / f"code_{code}" for code in codes}
+    for code, place in folders.items():
+        compose(
+            "benches/model_gain.sp", place, header, params=params, variables={"fit_codes": [code]},
+            overrides=mode.block_overrides(),
+        )
+    started = {code: start(place) for code, place in folders.items()}
+    for code, place in folders.items():
+        finish(place, [f"gain_twotone_{code}.dat"], started[code])
 
     # The drive of each tone is the Norton source's open-circuit voltage.
-    return step, norton * abs(1 / fit.parallel_rlc_admittance(4e9, **source))
+    return folders, norton * abs(1 / fit.parallel_rlc_admittance(4e9, **source))
 
 
 def gain_cubics(folder, header, source, norton, currents, codes, mode=HIGH):
-    step, drive = gain_twotones(folder, header, source, norton, currents, codes, mode)
+    folders, drive = gain_twotones(folder, header, source, norton, currents, codes, mode)
     return {
-        code: block_cubic(step / f"gain_twotone_{code}.dat", "v(rfout)", drive, mode.block_tones, mode.block_window)
+        code: block_cubic(folders[code] / f"gain_twotone_{code}.dat", "v(rfout)", drive, mode.block_tones, mode.block_window)
         for code in codes
     }
 

@@ -183,8 +183,8 @@ def block_map(folder, header, code):
     source, load, open_gain, norton = bench.split_at_cg(folder, header, currents)
 
     cg = bench.cg_cubic(folder, header, load, currents)
-    step, drive = bench.gain_twotones(folder, header, source, norton, currents, [code])
-    path = step / f"gain_twotone_{code}.dat"
+    folders, drive = bench.gain_twotones(folder, header, source, norton, currents, [code])
+    path = folders[code] / f"gain_twotone_{code}.dat"
     gain, gain_input, gain_and_buffer = (bench.block_cubic(path, node, drive) for node in (GAIN_OUT, "v(gain_in)", "v(rfout)"))
 
     transfer, gain_source, gain_source_error = gain_port(folder, header, source, currents)
