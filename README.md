@@ -18,41 +18,56 @@ iref - bias (mirrors, RC-filtered lines, cascode clamp) - vb_cg, vb_main, vb_cas
 
 ## Results
 
-The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-25 on commit 6ce3630, trim code 6, SIGNOFF PASS, see Sign-off), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple runs (30 with 200 MHz, and 50 with 200 MHz). `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. The rows `headroom`, `aux_weak`, `ripple_sideband`, `iip3_ripple`, `iip3_aim`, `power_aim`, `s22` and `psr_aim` are the project's own. The last four are aims past the specification on figures that the benches already print. `power_aim` and `psr_aim` are met and gate CI. `iip3_aim` misses at ss_hot by 0.14 dB and `s22` at every corner, so both are printed as stretch rows and stand in `signoff/pending` with their attempts (`doc/failures/hot_corner_margin.md`, `doc/failures/output_match.md`). `model_iip3` is the gap between the Verilog-A model's IIP3 and the transistors' at 3.99 and 4.01 GHz, with the model fitted at each corner from block runs (doc/model.md). `model_iip3_floor` is the project's own row on the model alone, held at every corner. With the aux-gate fault planted, the fitted model fell to between -12.5 and -14.7 dBm at all five corners in this run (`runs/ci_cost.csv`). On the circuit before the buffer and load rework it stayed near -1.2 dBm at tt (`runs/model_fault.txt`).
+The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-25 on commit 93e70a8, trim code 6, SIGNOFF PASS, see Sign-off), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple runs (30 with 200 MHz, and 50 with 200 MHz). `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. Every row is taken with `en` high and `gain_lo` low, except the mode rows.
+
+The rows from `headroom` on are the project's own. `iip3_aim`, `power_aim`, `s22` and `psr_aim` are aims past the specification on figures that the benches already print. `power_aim` and `psr_aim` are met and gate CI. `iip3_aim` is now met at the five corners, but the crossings were not run again with the modes, and `s22` misses at every corner, so both stay stretch rows in `signoff/pending` (`doc/failures/hot_corner_margin.md`, `doc/failures/output_match.md`). `model_iip3` is the gap between the Verilog-A model's IIP3 and the transistors' at 3.99 and 4.01 GHz, with the model fitted at each corner from block runs (doc/model.md), and `model_iip3_floor` is the project's own row on the model alone. `model_iip3_lo` is the same gap in low gain at -20 dBm a tone. It misses at ss_cold after three recorded attempts (`doc/failures/model_low_gain_cold.md`), so it is a stretch row and stands in `signoff/pending`. The mode rows (`off_current` to `nf_lo`) come from the power-down transient, the low-gain sweep of the S-parameter deck, the low-gain noise run and the model bench's transistor two-tone in low gain. With its planted fault the fitted model fell to between -13.1 and -14.8 dBm at all five corners in this run, the sink left on in power-down drew 12.7 to 14.8 mA, and the CG's low-gain switch left open gave a step of 3.0 to 4.0 dB (`runs/ci_cost.csv`).
+
+Against the run on commit 6ce3630 before the modes, NF reads 0.13 to 0.21 dB lower at every corner, most of it because the noise source now sits at 290 K rather than 317 K (`doc/failures/noise_source_temperature.md`). IIP3 at tt fell from +3.23 to +2.34 dBm, so `iip3_stretch` now misses, while ss_hot rose from -3.14 to -2.73 dBm. At tt about 0.26 dB of that is the reference feed, whose PMOS mirror gives 99.4 uA where the ideal source gave 100, and about 0.36 dB the open low-gain shunts on the CG and gain-stage outputs. The least S21 fell by 0.8 dB at the ss corners (9.67 dB at ss_hot_bcs), where the feed gives 97 uA.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|
-| `s21` | >= 7 dB | 11.79 | 11.43 | 10.55 | 12.52 | 10.50 |
-| `iip3` | >= -5 dBm | 3.23 | -0.48 | -3.14 | -1.74 | -1.27 |
-| `iip3_mismatch` | >= -5 dBm | 1.32 to 5.24 |  |  |  |  |
-| `nf` | <= 5 dB | 3.87 | 3.46 | 4.32 | 3.56 | 4.73 |
-| `s11` | <= -8 dB | -9.40 | -9.34 | -9.42 | -9.38 | -10.44 |
-| `psr` | >= 25 dB | 52.94 | 51.42 | 52.10 | 54.35 | 54.85 |
-| `power` | <= 32 mW | 26.70 |  |  |  |  |
-| `model_iip3` | <= 1.5 dB | 0.11 | 0.43 | 0.24 | 0.34 | 0.38 |
-| `function_tt` | >= 7 dB | 16.80 |  |  |  |  |
-| `function` | >= 7 dB | 16.80 | 16.95 | 15.71 | 17.21 | 14.51 |
-| `stability_k` | >= 1 | 40.59 | 46.42 | 31.33 | 35.13 | 47.92 |
-| `stability_b1` | >= 0 | 0.40 | 0.36 | 0.29 | 0.49 | 0.44 |
-| `iip3_stretch` | >= 3 dBm (stretch) | 3.23 |  |  |  |  |
-| `nf_stretch` | <= 4 dB (stretch) | 3.87 |  |  |  |  |
-| `headroom` | >= 50 mV | 207.44 | 106.50 | 96.72 | 310.44 | 110.94 |
-| `aux_weak` | >= 20 1/V | 26.87 | 34.29 | 25.23 | 29.39 | 25.23 |
-| `ripple_sideband` | <= -50 dBc | -51.82 to -51.81 | -50.97 to -50.96 | -51.44 to -51.44 | -52.17 to -52.16 | -52.09 to -52.08 |
-| `iip3_ripple` | >= -5 dBm | 3.32 to 3.36 | -0.64 to -0.59 | -3.18 to -3.17 | -1.66 to -1.63 | -1.38 to -1.34 |
-| `model_iip3_floor` | >= -5 dBm | 3.12 | -0.05 | -3.38 | -2.08 | -1.65 |
-| `iip3_aim` | >= -3 dBm (stretch) | 3.23 | -0.48 | -3.14 | -1.74 | -1.27 |
-| `power_aim` | <= 28 mW | 26.70 |  |  |  |  |
-| `s22` | <= -10 dB (stretch) | -4.01 | -3.60 | -3.88 | -4.02 | -4.11 |
-| `psr_aim` | >= 35 dB | 52.94 | 51.42 | 52.10 | 54.35 | 54.85 |
+| `s21` | >= 7 dB | 11.18 | 10.56 | 9.73 | 12.02 | 9.67 |
+| `iip3` | >= -5 dBm | 2.34 | 0.46 | -2.73 | -2.03 | -0.98 |
+| `iip3_mismatch` | >= -5 dBm | -1.05 to 5.33 |  |  |  |  |
+| `nf` | <= 5 dB | 3.68 | 3.29 | 4.18 | 3.35 | 4.60 |
+| `s11` | <= -8 dB | -9.46 | -9.57 | -9.62 | -9.40 | -10.67 |
+| `psr` | >= 25 dB | 53.27 | 51.73 | 52.40 | 54.59 | 55.17 |
+| `power` | <= 32 mW | 26.62 |  |  |  |  |
+| `model_iip3` | <= 1.5 dB | 0.29 | 0.73 | 0.28 | 0.40 | 0.40 |
+| `function_tt` | >= 7 dB | 16.72 |  |  |  |  |
+| `function` | >= 7 dB | 16.72 | 16.56 | 15.43 | 17.23 | 14.26 |
+| `stability_k` | >= 1 | 41.06 | 49.22 | 35.01 | 34.96 | 50.17 |
+| `stability_b1` | >= 0 | 0.41 | 0.38 | 0.31 | 0.51 | 0.46 |
+| `iip3_stretch` | >= 3 dBm (stretch) | 2.34 |  |  |  |  |
+| `nf_stretch` | <= 4 dB (stretch) | 3.68 |  |  |  |  |
+| `headroom` | >= 50 mV | 224.19 | 113.15 | 108.67 | 338.25 | 120.76 |
+| `aux_weak` | >= 20 1/V | 26.87 | 34.33 | 25.25 | 29.36 | 25.25 |
+| `ripple_sideband` | <= -50 dBc | -51.32 to -51.31 | -50.85 to -50.85 | -51.11 to -51.11 | -51.34 to -51.33 | -51.62 to -51.62 |
+| `iip3_ripple` | >= -5 dBm | 2.49 to 2.56 | 0.17 to 0.26 | -2.79 to -2.77 | -1.92 to -1.88 | -1.15 to -1.09 |
+| `model_iip3_floor` | >= -5 dBm | 2.04 | 1.19 | -3.01 | -2.42 | -1.38 |
+| `model_iip3_lo` | <= 1.5 dB (stretch) | 0.42 | 2.19 | 0.73 | 0.53 | 1.18 |
+| `iip3_aim` | >= -3 dBm (stretch) | 2.34 | 0.46 | -2.73 | -2.03 | -0.98 |
+| `power_aim` | <= 28 mW | 26.62 |  |  |  |  |
+| `s22` | <= -10 dB (stretch) | -4.25 | -3.85 | -4.19 | -4.21 | -4.39 |
+| `psr_aim` | >= 35 dB | 53.27 | 51.73 | 52.40 | 54.59 | 55.17 |
+| `off_current` | <= 50 uA | 1.06 | 0.61 | 1.33 | 0.88 | 1.19 |
+| `off_current_tt` | <= 5 uA | 1.06 |  |  |  |  |
+| `wake_time` | <= 1000 ns | 466.32 | 461.87 | 662.38 | 323.30 | 444.30 |
+| `s21_lo` | >= 9 and <= 15 dB | 12.64 | 11.92 | 11.18 | 13.57 | 11.83 |
+| `s11_lo` | <= -8 dB | -10.02 | -10.08 | -10.17 | -9.97 | -11.33 |
+| `stability_k_lo` | >= 1 | 257.16 | 283.43 | 268.39 | 250.05 | 291.53 |
+| `stability_b1_lo` | >= 0 | 0.65 | 0.62 | 0.64 | 0.63 | 0.67 |
+| `iip3_lo` | >= 5 dBm | 7.82 | 8.28 | 6.02 | 7.58 | 6.97 |
+| `nf_lo` | <= 10 dB | 7.53 | 6.74 | 7.97 | 7.16 | 8.85 |
 
-Stretch rows at tt: `iip3_stretch` 3.23 dBm against +3 dBm and `nf_stretch` 3.87 dB against 4 dB, both met on the extracted core.
+Stretch rows at tt: `iip3_stretch` 2.34 dBm against +3 dBm, missed, and `nf_stretch` 3.68 dB against 4 dB, met, both on the extracted core.
 
-`signoff run signoff/lna_core.toml` on the same run found no DRC violation, an LVS match, and `s21_core` at least 10.55 dB (ss_hot) at every corner on the extracted core, SIGNOFF PASS. The configuration lists the drawn core alone, and its S-parameter deck includes the other four blocks, which stay on their schematics. The layout is 45.5 x 29.3 um. LU.b is 3.5 um against 20 um, and the least space beside a wide line is 0.40 um on Metal1, 0.45 um on Metal2 and 0.40 um on Metal3 (`make rules`, `doc/layout.md`).
+`signoff run signoff/lna_core.toml` on the same run found no DRC violation, an LVS match, and `s21_core` at least 9.73 dB (ss_hot) at every corner on the extracted core, SIGNOFF PASS. The configuration lists the drawn core alone, and its S-parameter deck includes the other four blocks, which stay on their schematics. The layout is 45.5 x 29.3 um. LU.b is 3.5 um against 20 um, and the least space beside a wide line is 0.40 um on Metal1, 0.45 um on Metal2 and 0.40 um on Metal3 (`make rules`, `doc/layout.md`).
 
-Records outside CI on the present circuit, all with the core extracted and at trim code 6, made on 2026-12-25 on commits f51e106 (trim search) to 448026d (each record but the trim search names its own):
+Records outside CI, all with the core extracted and at trim code 6. The wake-up record and the trim search were made on the circuit with the modes, and the wake-up record on its final form. The others were made on the circuit before the modes (commits f51e106 to 448026d, each record names its own) and were not run again, so their figures describe that circuit:
 
-- Trim search (`runs/trim_tt.csv`, `make trim`): best code 6 at +3.23 dBm, 6.5 dB above code 0 and 2.8 dB above code 15. With the aux gate returned to vss in a copy, IIP3 at tt falls to -4.71 dBm, 7.94 dB under the biased figure (`runs/aux_off_tt.txt`).
+- Wake-up (`runs/wake.txt`, `make wake`): the power-down bench at every corner gives the same figures as the sign-off. From every bias line discharged to vss at ss_hot the LNA is back within 1 % in 790 ns, with the cascode gate last, and after 50 us off at ss_hot the held lines are within 1.6 mV of their on values and the off current is 0.52 uA.
+- Trim search (`runs/trim_tt.csv`, `make trim`), run with the low-gain shunts and the reference feed but before the sink gate capacitor and the 5 kohm clamp feed: code 6 stays best at +2.52 dBm, +2.49 dBm at code 5 and +2.16 dBm at code 7. On the circuit before the modes it was +3.23 dBm, and with the aux gate returned to vss in a copy of that circuit IIP3 at tt fell to -4.71 dBm (`runs/aux_off_tt.txt`).
 - Block map (`runs/block_map.txt`, `make block-map`): the residual cubic split by block at tt, ss_cold, ss_hot, ss_hot_bcs and the ff_hot_wcs crossing. The CG alone is nearly linear, the gain stage stays compressive at the hot corners, and the buffer's share is about half what it was before the rework (`runs/block_map_start.txt`). The design note gives the figures (`doc/design.md`).
 - Mismatch (`runs/mismatch_tt.txt`, `runs/mismatch_ss_hot.txt`): 30 fixed-seed samples at tt give IIP3 from +0.25 dBm with a mean of +3.82 dBm and a standard deviation of 1.96 dB. At ss_hot, the corner with the least nominal IIP3 (-3.14 dBm), 8 samples give -4.13 dBm at least, a mean of -3.31 dBm and a standard deviation of 0.53 dB, so every sample holds -5 dBm.
 - Temperature (`runs/temperature_ss_1v08_wcs.txt`, `make temperature`): at ss devices, 1.08 V and wcs passives, IIP3 is -0.48, -2.00, -2.60 and -3.14 dBm at -20, 27, 50 and 85 C, while the aux unit's current rises from 4.6 to 5.9 uA and its gm/ID falls from 34 to 25 1/V.
@@ -66,7 +81,7 @@ Records made on the circuit before the buffer and load rework (trim code 4 of th
 
 - What extraction moved against the schematic is in `doc/extraction.md`.
 
-![S21 and S11 at the five corners](doc/plots/sparam.png) ![IIP3 against trim code at tt](doc/plots/trim.png) ![core layout](doc/plots/layout.png)
+![S21 and S11 at the five corners](doc/plots/sparam.png) ![IIP3 against trim code at tt](doc/plots/trim.png) ![core layout](doc/plots/layout.png) ![wake-up at tt and ss_hot](doc/plots/wake.png)
 
 The S21 and trim plots are written by `scripts/plots.py` from the same run and from the trim record, and the layout plot by `make layout-plot`. `doc/datasheet.md` and its plots were written by `scripts/datasheet.py` from that same run (`--signoff` its `build/signoff`, `--gds` its GDS).
 
@@ -142,7 +157,7 @@ The project needs these tools of the machine: ngspice 45 with the kit's OSDI mod
 
 `.ci/run` installs what it uses, builds the budget tables, runs the tests (`pytest tests`: measurements, rule measurements, records, the unit count, the model fit, the datasheet reader and the cost record), compiles the Verilog-A model (`make model`), draws the core (`make layout`), measures its rules (`make rules`), counts the aux and replica fingers in its extracted netlist (`make units`), writes the run's date and commit into `build/signoff/ci_run.txt`, runs `signoff run` on every configuration in `signoff/`, writes the datasheet of that run into `build/datasheet`, prints `signoff/pending` and writes the core-minutes of every simulation into `build/ci_cost.csv`. `signoff/lna.toml` (kind models) holds every row of the specification at the five corners, with the core extracted, and the model's rows through the `model` and `modelfit` benches. `signoff/lna_core.toml` (kind analog) lists the drawn core alone, checks it with KLayout DRC and netgen LVS, extracts it, holds `s21_core` with the other four blocks on their schematics, and plants the layout fault.
 
-A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, nothing else running) took 1299 s, 21.6 minutes (run of 2026-12-25 on commit 6ce3630), and ended with exit 0 and the lines `SIGNOFF PASS lna: 3 passed` (`spec` 19 of 19 in 820 s, faults 3 of 3 in 400 s) and `SIGNOFF PASS lna_core: 6 passed`. Its simulations took 114.3 core-minutes, 102.8 for the rows and 11.6 for the faults (`runs/ci_cost.csv`, a copy of that run's `build/ci_cost.csv`). The four aims added no simulation, since they read figures that the benches already print. The largest shares are the 13 two-tones (35 core-minutes), the 10 ripple runs (27), the `model` bench (25) and the `modelfit` bench with its planted fault (22). On a 2-core machine the same simulations would take about 57 minutes, an estimate from the core-minutes that was not run. The record also gives each planted fault's row and figure at every corner, and all three faults fail their rows at all five corners. The faulted model now reads -14.7 dBm at tt, where it read -1.24 dBm on the circuit before the buffer and load rework.
+A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, nothing else running) took 1515 s, 25.2 minutes (run of 2026-12-25 on commit 93e70a8), and ended with exit 0 and the lines `SIGNOFF PASS lna: 3 passed` (`spec` 28 of 28 in 972 s, faults 5 of 5 in 441 s) and `SIGNOFF PASS lna_core: 6 passed`. Its simulations took 158.6 core-minutes, 142.2 for the rows and 16.4 for the faults (`runs/ci_cost.csv`, a copy of that run's `build/ci_cost.csv`). The largest shares are the `model` bench (54.2, with the transistors' two-tone in both gains at every corner), the 13 two-tones (35.5), the 10 ripple runs (26.7) and the `modelfit` bench with its planted fault (29.6). The modes added about 44 core-minutes against the run on commit 6ce3630 (114.3): the low-gain fit and two-tone in the `model` bench, the power-down bench and its fault, the low-gain sweep and noise run. On a 2-core machine the same simulations would take about 80 minutes plus 11 outside simulation, an estimate from the core-minutes that was not run. The record also gives each planted fault's row and figure at every corner, and all five faults fail their rows at all five corners. Each fault gets one core when five run, so the model fault's five `modelfit` runs go in turn. The fit's gain-stage two-tones run side by side, one ngspice a code, which holds that fault to 441 s. Before that change the same sign-off took 32.2 minutes (run on commit c08bbdc).
 
 The cost came down from 6171 s of CI (run of 2026-12-24 on commit e2a001b) in four steps. Every transient runs the trapezoidal rule at a fixed 8 ps step with KLU instead of Gear at 4 ps (`runs/step_check.txt`, `doc/benches.md`), the ripple rows carry two ripple tones a run, the aux-gate fault fails `aux_weak` on an operating-point bench instead of the two-tone, and the replica M6 takes the kit's DC model (`runs/replica_dc_model.txt`). Settings that were tried and dropped are in `doc/failures/step_and_settling.md`. Each planted fault reruns its row at every corner with the cores split between the faults, so the model fault's five `modelfit` runs go two at a time on 8 cores.
 

@@ -29,6 +29,8 @@ iref - bias (mirrors, RC-filtered lines, cascode clamp) - vb_cg, vb_main, vb_cas
 | `trim1` | in | trim code bit 1, static CMOS level, high at code 6 |
 | `trim2` | in | trim code bit 2, static CMOS level, high at code 6 |
 | `trim3` | in | trim code bit 3, static CMOS level, low at code 6 |
+| `en` | in | enable, static CMOS level, high for on and low for power-down |
+| `gain_lo` | in | gain select, static CMOS level, high for low gain |
 
 The trim code is set once and held. Code 6 is the committed code (`benches/trim.inc`), chosen by the transistor two-tone at tt over all 16 codes with the core extracted.
 
@@ -46,34 +48,44 @@ The part works from 1.08 to 1.32 V and from -20 to 85 C. Every row is judged at 
 
 ## Specification
 
-The figures come from the sign-off run of 2026-12-25 on commit 6ce3630 (lna PASS, lna_core PASS, signoff 1.6c), at trim code 6. Least and greatest are taken over every corner, mismatch sample and swept parameter of the row. The netlist column says whether the figure is taken with the core (M2, M3, M5, M6) extracted by Magic and the other blocks on their schematics, on the schematic alone, or on the Verilog-A model.
+The figures come from the sign-off run of 2026-12-25 on commit 93e70a8 (lna PASS, lna_core PASS, signoff 1.6c), at trim code 6. Least and greatest are taken over every corner, mismatch sample and swept parameter of the row. The netlist column says whether the figure is taken with the core (M2, M3, M5, M6) extracted by Magic and the other blocks on their schematics, on the schematic alone, or on the Verilog-A model.
 
 | Row | What | Limit | Least | Greatest | Over | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| `s21` | S21, least from 3.1 to 4.8 GHz (extracted core) | >= 7 dB | 10.50 | 12.52 | 5 corners | core extracted | met |
-| `iip3` | IIP3, two tones at 3.99 and 4.01 GHz of -30 dBm each, 50 ohm source (extracted core) | >= -5 dBm | -3.14 | 3.23 | 5 corners | core extracted | met |
-| `iip3_mismatch` | IIP3 in each mismatch sample at typical (extracted core) | >= -5 dBm | 1.32 | 5.24 | 8 samples at tt | core extracted | met |
-| `nf` | noise figure at 4 GHz from .noise, 290 K source | <= 5 dB | 3.46 | 4.73 | 5 corners | core extracted | met |
-| `s11` | S11, greatest from 3.1 to 4.8 GHz | <= -8 dB | -10.44 | -9.34 | 5 corners | core extracted | met |
-| `psr` | supply rejection, 10 mV tone on VDD from 1 to 200 MHz against the 50 ohm load | >= 25 dB | 51.42 | 54.85 | 5 corners | core extracted | met |
-| `power` | supply power, from a transient | <= 32 mW | 26.70 | 26.70 | tt | core extracted | met |
-| `model_iip3` | Verilog-A model IIP3 against the transistors at 4 GHz | <= 1.5 dB | 0.11 | 0.43 | 5 corners | model | met |
-| `function_tt` | whole LNA in transient, 4 GHz tone through 50 ohm, gain to the 50 ohm load | >= 7 dB | 16.80 | 16.80 | tt | core extracted | met |
-| `function` | whole LNA in transient at every corner | >= 7 dB | 14.51 | 17.21 | 5 corners | core extracted | met |
-| `stability_k` | Rollett factor K, least from 0.1 to 20 GHz | >= 1 | 31.33 | 47.92 | 5 corners | core extracted | met |
-| `stability_b1` | stability measure B1, least from 0.1 to 20 GHz | >= 0 | 0.29 | 0.49 | 5 corners | core extracted | met |
-| `iip3_stretch` | IIP3 at typical (extracted core) | >= 3 dBm (stretch) | 3.23 | 3.23 | tt | core extracted | met |
-| `nf_stretch` | noise figure at typical | <= 4 dB (stretch) | 3.87 | 3.87 | tt | core extracted | met |
-| `headroom` | least vds - vdsat of M1, M2, M3, M4, M5 and M7 over the 4 GHz transient | >= 50 mV | 96.72 | 310.44 | 5 corners | core extracted | met |
-| `aux_weak` | gm/ID of one aux unit at the operating point, which holds M5 in weak inversion | >= 20 1/V | 25.23 | 34.29 | 5 corners | core extracted | met |
-| `ripple_sideband` | largest sideband of the 3.99 and 4.01 GHz tones with two 10 mV ripple tones on vdd | <= -50 dBc | -52.17 | -50.96 | 5 corners x 2 `ripple_mhz` | core extracted | met |
-| `iip3_ripple` | IIP3 with two 10 mV ripple tones on vdd | >= -5 dBm | -3.18 | 3.36 | 5 corners x 2 `ripple_mhz` | core extracted | met |
-| `model_iip3_floor` | IIP3 of the model fitted from block runs, at 4 GHz and the committed code | >= -5 dBm | -3.38 | 3.12 | 5 corners | model | met |
-| `iip3_aim` | IIP3 at 3.99 and 4.01 GHz, -30 dBm a tone, 2 dB over the limit (extracted core) | >= -3 dBm (stretch) | -3.14 | 3.23 | 5 corners | core extracted | missed |
-| `power_aim` | supply power at typical, from a transient | <= 28 mW | 26.70 | 26.70 | tt | core extracted | met |
-| `s22` | S22, greatest from 3.1 to 4.8 GHz | <= -10 dB (stretch) | -4.11 | -3.60 | 5 corners | core extracted | missed |
-| `psr_aim` | supply rejection, 10 mV on vdd from 1 to 200 MHz, 10 dB over the limit | >= 35 dB | 51.42 | 54.85 | 5 corners | core extracted | met |
-| `s21_core` (lna_core) | S21, least from 3.1 to 4.8 GHz, with the core drawn and extracted and the other blocks on their schematics | >= 7 dB | 10.55 | 12.52 | 4 corners | core extracted | met |
+| `s21` | S21, least from 3.1 to 4.8 GHz (extracted core) | >= 7 dB | 9.67 | 12.02 | 5 corners | core extracted | met |
+| `iip3` | IIP3, two tones at 3.99 and 4.01 GHz of -30 dBm each, 50 ohm source (extracted core) | >= -5 dBm | -2.73 | 2.34 | 5 corners | core extracted | met |
+| `iip3_mismatch` | IIP3 in each mismatch sample at typical (extracted core) | >= -5 dBm | -1.05 | 5.33 | 8 samples at tt | core extracted | met |
+| `nf` | noise figure at 4 GHz from .noise, 290 K source | <= 5 dB | 3.29 | 4.60 | 5 corners | core extracted | met |
+| `s11` | S11, greatest from 3.1 to 4.8 GHz | <= -8 dB | -10.67 | -9.40 | 5 corners | core extracted | met |
+| `psr` | supply rejection, 10 mV tone on VDD from 1 to 200 MHz against the 50 ohm load | >= 25 dB | 51.73 | 55.17 | 5 corners | core extracted | met |
+| `power` | supply power, from a transient | <= 32 mW | 26.62 | 26.62 | tt | core extracted | met |
+| `model_iip3` | Verilog-A model IIP3 against the transistors at 4 GHz | <= 1.5 dB | 0.28 | 0.73 | 5 corners | model | met |
+| `function_tt` | whole LNA in transient, 4 GHz tone through 50 ohm, gain to the 50 ohm load | >= 7 dB | 16.72 | 16.72 | tt | core extracted | met |
+| `function` | whole LNA in transient at every corner | >= 7 dB | 14.26 | 17.23 | 5 corners | core extracted | met |
+| `stability_k` | Rollett factor K, least from 0.1 to 20 GHz | >= 1 | 34.96 | 50.17 | 5 corners | core extracted | met |
+| `stability_b1` | stability measure B1, least from 0.1 to 20 GHz | >= 0 | 0.31 | 0.51 | 5 corners | core extracted | met |
+| `iip3_stretch` | IIP3 at typical (extracted core) | >= 3 dBm (stretch) | 2.34 | 2.34 | tt | core extracted | missed |
+| `nf_stretch` | noise figure at typical | <= 4 dB (stretch) | 3.68 | 3.68 | tt | core extracted | met |
+| `headroom` | least vds - vdsat of M1, M2, M3, M4, M5 and M7 over the 4 GHz transient | >= 50 mV | 108.67 | 338.25 | 5 corners | core extracted | met |
+| `aux_weak` | gm/ID of one aux unit at the operating point, which holds M5 in weak inversion | >= 20 1/V | 25.25 | 34.33 | 5 corners | core extracted | met |
+| `ripple_sideband` | largest sideband of the 3.99 and 4.01 GHz tones with two 10 mV ripple tones on vdd | <= -50 dBc | -51.62 | -50.85 | 5 corners x 2 `ripple_mhz` | core extracted | met |
+| `iip3_ripple` | IIP3 with two 10 mV ripple tones on vdd | >= -5 dBm | -2.79 | 2.56 | 5 corners x 2 `ripple_mhz` | core extracted | met |
+| `model_iip3_floor` | IIP3 of the model fitted from block runs, at 4 GHz and the committed code | >= -5 dBm | -3.01 | 2.04 | 5 corners | model | met |
+| `model_iip3_lo` | model's low-gain IIP3 against the transistors', -20 dBm a tone | <= 1.5 dB (stretch) | 0.42 | 2.19 | 5 corners | model | missed |
+| `iip3_aim` | IIP3 at 3.99 and 4.01 GHz, -30 dBm a tone, 2 dB over the limit (extracted core) | >= -3 dBm (stretch) | -2.73 | 2.34 | 5 corners | core extracted | met |
+| `power_aim` | supply power at typical, from a transient | <= 28 mW | 26.62 | 26.62 | tt | core extracted | met |
+| `s22` | S22, greatest from 3.1 to 4.8 GHz | <= -10 dB (stretch) | -4.39 | -3.85 | 5 corners | core extracted | missed |
+| `psr_aim` | supply rejection, 10 mV on vdd from 1 to 200 MHz, 10 dB over the limit | >= 35 dB | 51.73 | 55.17 | 5 corners | core extracted | met |
+| `off_current` | vdd current with en low, iref feed counted, averaged over the 100 ns that end 200 ns before en rises | <= 50 uA | 0.61 | 1.33 | 5 corners | core extracted | met |
+| `off_current_tt` | vdd current with en low at typical, iref feed counted | <= 5 uA | 1.06 | 1.06 | tt | core extracted | met |
+| `wake_time` | from en rising after 2 us off until the supply current and every bias line stay within 1 % of their on values | <= 1000 ns | 323.30 | 662.38 | 5 corners | core extracted | met |
+| `s21_lo` | gain step at 4 GHz, high-gain S21 less low-gain S21 | >= 9 and <= 15 dB | 11.18 | 13.57 | 5 corners | core extracted | met |
+| `s11_lo` | S11 in low gain, greatest from 3.1 to 4.8 GHz | <= -8 dB | -11.33 | -9.97 | 5 corners | core extracted | met |
+| `stability_k_lo` | Rollett K in low gain, least from 0.1 to 20 GHz | >= 1 | 250.05 | 291.53 | 5 corners | core extracted | met |
+| `stability_b1_lo` | B1 in low gain, least from 0.1 to 20 GHz | >= 0 | 0.62 | 0.67 | 5 corners | core extracted | met |
+| `iip3_lo` | IIP3 in low gain, 3.99 and 4.01 GHz at -20 dBm a tone, high-gain trim code held (extracted core) | >= 5 dBm | 6.02 | 8.28 | 5 corners | model | met |
+| `nf_lo` | noise figure in low gain at 4 GHz | <= 10 dB | 6.74 | 8.85 | 5 corners x 1 `gain_lo` | core extracted | met |
+| `s21_core` (lna_core) | S21, least from 3.1 to 4.8 GHz, with the core drawn and extracted and the other blocks on their schematics | >= 7 dB | 9.73 | 12.02 | 4 corners | core extracted | met |
 
 ## Curves
 
@@ -85,9 +97,49 @@ Noise figure over the band from `.noise` with a 290 K source (the `nf` row is th
 
 ![Noise figure at every corner](plots/nf_band.png)
 
+## Modes
+
+Two static pins set the mode, at CMOS levels like the trim pins:
+
+| Mode | `en` | `gain_lo` | Operation |
+|---|---|---|---|
+| High gain | high | low | Normal operation. The rows without `_lo` in their names are judged in this mode. |
+| Low gain | high | high | A series RC to vss (3 pF, about 55 ohm, 20 um NMOS switch) on the CG output takes 8 to 9 dB ahead of M2, and a second one (about 75 ohm) on the gain stage output takes the rest ahead of the follower. The trim code found in high gain is held. |
+| Power-down | low | either | The iref pin is opened, vb_cg and vb_main are grounded, the gate of the sink M7 is parted from vn and grounded, and the DAC mirror is turned off. The bias rail and the cascode clamp are opened at their supply ends, so vb_cas keeps its charge. |
+
+The power-down rows come from the power bench, which takes `en` low for 2 us and then high again, with the reference fed through a PMOS mirror from the supply pin, so that an open `iref` pin stops the feed. The off current counts that feed. The wake time runs from `en` rising until the supply current and every bias line stay within 1 % of their values at the operating point.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | Netlist | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| `off_current` | <= 50 uA | 1.06 | 0.61 | 1.33 | 0.88 | 1.19 | core extracted | met |
+| `off_current_tt` | <= 5 uA | 1.06 |  |  |  |  | core extracted | met |
+| `wake_time` | <= 1000 ns | 466.32 | 461.87 | 662.38 | 323.30 | 444.30 | core extracted | met |
+| slowest signal |  | `v(xdut.xgain.g_aux)` | `v(xdut.xgain.g_aux)` | `v(xdut.xgain.g_aux)` | `v(xdut.xgain.g_aux)` | `v(xdut.xgain.g_aux)` |  |  |
+
+In the low-gain rows, `s21_lo` is the gain step at 4 GHz, the high-gain S21 less the low-gain S21, both taken from the same run of the S-parameter bench.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | Netlist | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| `s21_lo` | >= 9 and <= 15 dB | 12.64 | 11.92 | 11.18 | 13.57 | 11.83 | core extracted | met |
+| `s11_lo` | <= -8 dB | -10.02 | -10.08 | -10.17 | -9.97 | -11.33 | core extracted | met |
+| `iip3_lo` | >= 5 dBm | 7.82 | 8.28 | 6.02 | 7.58 | 6.97 | model | met |
+| `nf_lo` | <= 10 dB | 7.53 | 6.74 | 7.97 | 7.16 | 8.85 | core extracted | met |
+| S21 at 4 GHz, high gain (dB) |  | 16.71 | 16.57 | 15.44 | 17.21 | 14.25 | core extracted |  |
+| S21 at 4 GHz, low gain (dB) |  | 4.07 | 4.65 | 4.26 | 3.64 | 2.42 | core extracted |  |
+
+Supply current and the 3 slowest lines at tt and ss_hot against the time from `en` rising (`spec/power/CORNER/power.dat` of the run). The dotted line marks the wake time and the dashed line the limit.
+
+![Wake-up at tt and ss_hot](plots/wake.png)
+
+S21, S11 and NF at tt in both modes, from `sparam.s2p`, `sparam_lo.s2p` and the low-gain noise run of the same run, with the low-gain limits dashed:
+
+![High and low gain](plots/low_gain.png)
+
+Two further cases are kept as records in `runs/wake.txt` (written by `scripts/wake.py` on 2026-12-25 16:34 UTC at commit 2ab6a6d with uncommitted changes that the record lists, core extracted) and gate nothing. With every bias line shorted to vss for the last 200 ns of the off time at ss_hot, the wake time is 790 ns, which holds the 1000 ns limit, and `v(xdut.xgain.g_cas)` is the slowest signal. After 50 us off at ss_hot, the off current is 0.52 uA and the wake time 733 ns, and when `en` rises vb_cas is +1.6 mV and g_cas +1.6 mV from their on values.
+
 ## Linearity
 
-IIP3 at tt and 4 GHz against the trim code, from the transistor two-tone with the core extracted (`runs/trim_tt.csv`) and from the model (`runs/model_sweep.csv`). The best transistor code is 6 at 3.23 dBm, and the dotted line marks the committed code 6.
+IIP3 at tt and 4 GHz against the trim code, from the transistor two-tone with the core extracted (`runs/trim_tt.csv`) and from the model (`runs/model_sweep.csv`). The best transistor code is 6 at 2.52 dBm, and the dotted line marks the committed code 6.
 
 ![IIP3 against trim code](plots/iip3_trim.png)
 
@@ -236,43 +288,64 @@ The Verilog-A model is fitted at every corner to the transistor benches at code 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
-| IIP3 (dBm), model | 3.12 | -0.05 | -3.38 | -2.08 | -1.65 |
-| IIP3 (dBm), transistors | 3.23 | -0.48 | -3.14 | -1.74 | -1.27 |
-| S21 (dB), model | 11.79 | 11.45 | 10.55 | 12.51 | 10.44 |
-| S21 (dB), transistors | 11.79 | 11.43 | 10.55 | 12.52 | 10.50 |
-| NF (dB), model | 3.88 | 3.47 | 4.33 | 3.57 | 4.74 |
-| NF (dB), transistors | 3.87 | 3.46 | 4.32 | 3.56 | 4.73 |
-| IIP3 error (dB) | 0.11 | 0.43 | 0.24 | 0.34 | 0.38 |
+| IIP3 (dBm), model | 2.04 | 1.19 | -3.01 | -2.42 | -1.38 |
+| IIP3 (dBm), transistors | 2.34 | 0.46 | -2.73 | -2.03 | -0.98 |
+| S21 (dB), model | 11.20 | 10.60 | 9.76 | 12.05 | 9.66 |
+| S21 (dB), transistors | 11.18 | 10.56 | 9.73 | 12.02 | 9.67 |
+| NF (dB), model | 3.68 | 3.29 | 4.18 | 3.35 | 4.60 |
+| NF (dB), transistors | 3.68 | 3.29 | 4.18 | 3.35 | 4.60 |
+| IIP3 error (dB) | 0.29 | 0.73 | 0.28 | 0.40 | 0.40 |
 
 Fitted parameters, SI units:
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
-| `rin_series` | 26.09 | 25.75 | 25.89 | 26.39 | 28.66 |
-| `rin_shunt` | 12.38 | 11.21 | 13.45 | 11.08 | 13.48 |
-| `lin_shunt` | 7.1e-11 | 6.66e-11 | 7.818e-11 | 6.204e-11 | 7.342e-11 |
-| `cin_shunt` | 1.949e-11 | 2.105e-11 | 1.77e-11 | 2.222e-11 | 1.825e-11 |
-| `rout_series` | 17.22 | 15.96 | 17.38 | 17.32 | 18.73 |
-| `rout_shunt` | 8.814e+39 | 3.102e+11 | 2.813e+10 | 2.868e+22 | 8.915e+10 |
-| `lout_shunt` | 3.71e+11 | 2.198 | 120.3 | 2122 | 31.27 |
-| `cout_shunt` | 2.62e-12 | 3.123e-12 | 3.619e-12 | 2.002e-12 | 2.323e-12 |
-| `gain` | 23.53 | 22.59 | 22.89 | 22.29 | 18.28 |
-| `f_low` | 2.506e+09 | 2.536e+09 | 2.517e+09 | 2.492e+09 | 2.543e+09 |
-| `q_low` | 1.76 | 1.718 | 2.054 | 1.448 | 1.806 |
-| `f_high` | 4.148e+09 | 4.113e+09 | 4.158e+09 | 4.136e+09 | 4.222e+09 |
-| `q_high` | 2.673 | 2.797 | 2.721 | 2.609 | 2.611 |
-| `k3_real0` | -52.14 | -89.74 | -85.71 | -30.98 | -61.45 |
-| `k3_real1` | 1.548e+06 | 2.279e+06 | 1.309e+06 | 1.679e+06 | 1.001e+06 |
-| `k3_real2` | -8.358e+09 | -1.419e+10 | -6.767e+09 | -9.554e+09 | -5.092e+09 |
-| `k3_quad0` | 22.26 | 25.44 | 25.7 | 13.98 | 14.76 |
-| `k3_quad1` | -3.725e+05 | -1.186e+06 | -3.179e+05 | -5.143e+05 | -1.693e+05 |
-| `k3_quad2` | 2.007e+09 | 7.943e+09 | 1.697e+09 | 2.902e+09 | 8.904e+08 |
-| `irep_base` | 9.099e-06 | 7.756e-06 | 8.51e-06 | 9.842e-06 | 8.51e-06 |
-| `irep_step` | 6.938e-06 | 5.955e-06 | 6.191e-06 | 7.735e-06 | 6.191e-06 |
-| `noise_density` | 1.768e-19 | 1.453e-19 | 2.161e-19 | 1.501e-19 | 2.602e-19 |
-| `idd_base` | 0.02195 | 0.0201 | 0.02074 | 0.02302 | 0.02029 |
-| `idd_step` | 2.475e-05 | 1.934e-05 | 2.081e-05 | 2.921e-05 | 2.095e-05 |
-| `riref` | 4697 | 5465 | 5005 | 4355 | 5005 |
+| `rin_series` | 26.07 | 26.09 | 26.17 | 26.3 | 28.99 |
+| `rin_shunt` | 12.44 | 11.24 | 13.47 | 11.16 | 13.54 |
+| `lin_shunt` | 7.371e-11 | 6.912e-11 | 8.074e-11 | 6.461e-11 | 7.61e-11 |
+| `cin_shunt` | 1.913e-11 | 2.066e-11 | 1.746e-11 | 2.173e-11 | 1.795e-11 |
+| `rout_series` | 17.41 | 16.24 | 17.67 | 16.73 | 19.07 |
+| `rout_shunt` | 2.631e+13 | 1.042e+12 | 8.842e+10 | 568.8 | 3.51e+22 |
+| `lout_shunt` | 3.971e+05 | 237.3 | 5.298 | 2220 | 1543 |
+| `cout_shunt` | 2.559e-12 | 3.072e-12 | 3.526e-12 | 1.964e-12 | 2.291e-12 |
+| `gain` | 23.62 | 21.92 | 22.34 | 23.14 | 17.86 |
+| `f_low` | 2.497e+09 | 2.531e+09 | 2.509e+09 | 2.463e+09 | 2.53e+09 |
+| `q_low` | 1.816 | 1.785 | 2.114 | 1.517 | 1.856 |
+| `f_high` | 4.111e+09 | 4.082e+09 | 4.124e+09 | 4.097e+09 | 4.184e+09 |
+| `q_high` | 2.711 | 2.848 | 2.772 | 2.643 | 2.655 |
+| `k3_real0` | -48.76 | -82.74 | -78.22 | -28.55 | -57.46 |
+| `k3_real1` | 1.553e+06 | 2.242e+06 | 1.321e+06 | 1.669e+06 | 1.021e+06 |
+| `k3_real2` | -8.517e+09 | -1.431e+10 | -7.004e+09 | -9.63e+09 | -5.321e+09 |
+| `k3_quad0` | 23.62 | 28.99 | 28.12 | 14.58 | 16.85 |
+| `k3_quad1` | -3.921e+05 | -1.174e+06 | -3.192e+05 | -5.391e+05 | -1.74e+05 |
+| `k3_quad2` | 2.142e+09 | 8.1e+09 | 1.753e+09 | 3.07e+09 | 9.414e+08 |
+| `irep_base` | 9.051e-06 | 7.519e-06 | 8.288e-06 | 9.852e-06 | 8.288e-06 |
+| `irep_step` | 6.904e-06 | 5.787e-06 | 6.045e-06 | 7.743e-06 | 6.045e-06 |
+| `noise_density` | 1.807e-19 | 1.522e-19 | 2.259e-19 | 1.52e-19 | 2.717e-19 |
+| `idd_base` | 0.02188 | 0.01956 | 0.02028 | 0.0231 | 0.01984 |
+| `idd_step` | 2.484e-05 | 1.882e-05 | 2.043e-05 | 2.964e-05 | 2.054e-05 |
+| `riref` | 4813 | 6346 | 5451 | 4411 | 5451 |
+| `lo_rin_series` | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
+| `lo_rin_shunt` | 27.77 | 27.86 | 28.39 | 27.59 | 30.86 |
+| `lo_lin_shunt` | 1.672e-08 | 1.328e-08 | 9.915e-09 | 4.302e-08 | 1.561e-08 |
+| `lo_cin_shunt` | 2.704e-13 | 2.752e-13 | 3.023e-13 | 2.411e-13 | 2.492e-13 |
+| `lo_rout_series` | 12.13 | 12.38 | 13.67 | 10.51 | 13.39 |
+| `lo_rout_shunt` | 307.4 | 1556 | 5.138e+19 | 199.7 | 264.1 |
+| `lo_lout_shunt` | 3.558e-09 | 2.994e-09 | 2.642e-09 | 4.015e-09 | 3.597e-09 |
+| `lo_cout_shunt` | 2.525e-12 | 2.996e-12 | 3.304e-12 | 2.046e-12 | 2.289e-12 |
+| `lo_gain` | 7.925 | 7.27 | 7.174 | 8.74 | 6.234 |
+| `lo_f_low` | 1.786e+09 | 1.75e+09 | 1.796e+09 | 1.86e+09 | 1.908e+09 |
+| `lo_q_low` | 1.392 | 1.161 | 1.254 | 1.697 | 1.499 |
+| `lo_f_high` | 4.128e+09 | 4.112e+09 | 4.126e+09 | 4.139e+09 | 4.177e+09 |
+| `lo_q_high` | 1.371 | 1.49 | 1.555 | 1.225 | 1.413 |
+| `lo_k3_real0` | -5.754 | -12 | -12.81 | -2.921 | -8.467 |
+| `lo_k3_real1` | 2.202e+05 | 3.619e+05 | 2.532e+05 | 1.949e+05 | 1.757e+05 |
+| `lo_k3_real2` | -1.141e+09 | -2.151e+09 | -1.299e+09 | -1.051e+09 | -8.853e+08 |
+| `lo_k3_quad0` | 2.661 | 2.795 | 2.692 | 2.007 | 1.913 |
+| `lo_k3_quad1` | 8074 | -2.263e+04 | 1.577e+04 | -588.8 | 1.551e+04 |
+| `lo_k3_quad2` | -3.766e+07 | 2.089e+08 | -6.907e+07 | 7.389e+06 | -7.254e+07 |
+| `lo_noise_density` | 4.843e-19 | 3.881e-19 | 5.638e-19 | 4.32e-19 | 7.893e-19 |
+| `idd_off` | 1.058e-06 | 6.097e-07 | 1.325e-06 | 8.8e-07 | 1.182e-06 |
 
 ## Assumptions
 
@@ -283,14 +356,14 @@ Fitted parameters, SI units:
 
 ## Source of this datasheet
 
-Written by `scripts/datasheet.py` on 2026-12-25 14:20 UTC from the sign-off run of 2026-12-25 on commit 6ce3630, tree: commit 6ce3630, no uncommitted change in circuits, benches, measure or signoff.
+Written by `scripts/datasheet.py` on 2026-12-25 19:02 UTC from the sign-off run of 2026-12-25 on commit 93e70a8, tree: commit 93e70a8, no uncommitted change in circuits, benches, measure or signoff.
 
 Verdicts of the run:
 
 - `lna`: PASS (signoff 1.6c; lock pass, spec pass, faults pass)
 - `lna_core`: PASS (signoff 1.6c; lock pass, drc pass, lvs pass, pex pass, spec pass, faults pass)
 
-The 20 inputs of the run that git tracks are those of commit 6ce3630, and each matches the tree. The layout figures come from the GDS that the run read.
+The 25 inputs of the run that git tracks are those of commit 93e70a8, and each matches the tree. The layout figures come from the GDS that the run read.
 
 Records read:
 
@@ -303,5 +376,6 @@ Records read:
 - `runs/mismatch_ss_hot.txt`, first line `# Two-tone IIP3 at ss_hot over mismatch, lna_core extracted, trim code 6, 2026-12-25 13:27 UTC`
 - `runs/mismatch_ss_hot.csv`, first line `# Two-tone at ss_hot over mismatch, lna_core extracted, trim code 6, 2026-12-25 13:27 UTC`
 - `runs/temperature_ss_1v08_wcs.txt`, first line `# Temperature sweep at ss, 1.08 V, res wcs, cap wcs, hbt wcs, lna_core extracted, trim code 6, 2026-12-25 13:01 UTC`
+- `runs/wake.csv`, first line `# Power-down and wake-up at every corner, from discharged lines and after 50 us off at ss_hot, lna_core extracted, trim code 6, 2026-12-25 16:34 UTC`
 - `runs/levels_tt.csv`, first line `# Transistor two-tone at tt against tone level, lna_core extracted, trim code 6, 3.99 and 4.01 GHz, 2026-12-25 13:19 UTC`
 - `runs/spot_tt.csv`, first line `# Transistor two-tone at tt across the band, lna_core extracted, trim code 6, -30 dBm available a tone, 2026-12-25 13:27 UTC`

@@ -60,21 +60,20 @@ The model's noise density is scaled by two runs of the model in each mode, one a
 
 ### Figures
 
-From `signoff sim signoff/lna.toml model --corner CORNER --samples 0 -j 1` on 2026-12-25, tree on commit 2ab6a6d with the modes uncommitted, `lna_core` extracted and the other blocks on their schematics. IIP3 is at 3.99 and 4.01 GHz, -30 dBm a tone in high gain and -20 dBm in low gain, at code 6. S-parameters are the worst over 3.1 to 4.8 GHz, NF is at 4 GHz. The model's NF and off current equal the transistors' by construction.
+From the clean-clone sign-off run of 2026-12-25 on commit 93e70a8 (`build/signoff/lna/spec/model/CORNER/model_params.json`), `lna_core` extracted and the other blocks on their schematics. IIP3 is at 3.99 and 4.01 GHz, -30 dBm a tone in high gain and -20 dBm in low gain, at code 6. S-parameters are the worst over 3.1 to 4.8 GHz, NF is at 4 GHz. The model's NF and off current equal the transistors' by construction.
 
-| Figure | tt model | tt transistors | ss_hot model | ss_hot transistors | ff_cold model | ff_cold transistors |
-|---|---|---|---|---|---|---|
-| IIP3, high gain (dBm) | 2.36 | 2.52 | -3.35 | -3.00 | -2.15 | -1.78 |
-| IIP3, low gain (dBm) | 8.27 | 7.90 | 6.45 | 5.68 | 6.85 | 7.82 |
-| S21, low gain (dB) | 1.63 | 1.58 | 1.52 | 1.55 | 1.41 | 1.29 |
-| S11, low gain (dB) | -10.57 | -10.02 | -10.90 | -10.17 | -10.43 | -9.97 |
-| S22, low gain (dB) | -4.03 | -3.91 | -4.00 | -3.89 | -3.76 | -3.79 |
-| NF, low gain (dB) | 7.63 | 7.63 | 8.05 | 8.05 | 7.27 | 7.27 |
-| Off current (uA) | 1.054 | 1.054 | 1.322 | 1.322 | 0.869 | 0.869 |
+| Figure, model / transistors | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|
+| IIP3, high gain (dBm) | 2.04 / 2.34 | 1.19 / 0.46 | -3.01 / -2.73 | -2.42 / -2.03 | -1.38 / -0.98 |
+| IIP3, low gain (dBm) | 8.24 / 7.82 | 10.47 / 8.28 | 6.74 / 6.02 | 7.06 / 7.58 | 8.15 / 6.97 |
+| S21, low gain (dB) | 1.70 / 1.65 | 2.07 / 2.09 | 1.57 / 1.59 | 1.38 / 1.41 | 0.20 / 0.06 |
+| S11, low gain (dB) | -10.57 / -10.02 | -10.67 / -10.08 | -10.90 / -10.17 | -10.44 / -9.97 | -12.07 / -11.33 |
+| NF, low gain (dB) | 7.53 / 7.53 | 6.74 / 6.74 | 7.97 / 7.97 | 7.16 / 7.16 | 8.85 / 8.85 |
+| Off current (uA) | 1.06 / 1.06 | 0.61 / 0.61 | 1.32 / 1.32 | 0.88 / 0.88 | 1.18 / 1.18 |
 
-`iip3_error_db` was 0.16, 0.34 and 0.37 dB and `iip3_lo_error_db` (row `model_iip3_lo`, at most 1.5 dB) 0.37, 0.77 and 0.97 dB at tt, ss_hot and ff_cold. The high-gain figures at tt are the same to every printed digit as those of a run with the low-gain block runs at the high-gain tones and step, and `modelfit` at tt printed the same model figures as `model`.
+`iip3_error_db` is 0.29 to 0.73 dB. `iip3_lo_error_db` (row `model_iip3_lo`, at most 1.5 dB) is 0.42, 2.19, 0.73, 0.53 and 1.18 dB at tt, ss_cold, ss_hot, ff_cold and ss_hot_bcs, so it misses at ss_cold (`doc/failures/model_low_gain_cold.md`) and the row is a stretch row in `signoff/pending`.
 
-Every ngspice run logs its time (`rusage all`). On this machine, shared with other runs, the low-gain steps and the noise floor runs added 3.9, 4.3 and 5.0 core-minutes to `model` at tt, ss_hot and ff_cold, of which the transistors' low-gain two-tone took 2.8, 2.9 and 3.5. The rest of the same runs took 5.6, 9.9 and 8.2 core-minutes against about 5 on a quiet machine, so the ss_hot and ff_cold figures are inflated by the load. The same steps added 1.25 core-minutes to `modelfit` at tt (gain stage 59 s, off current 6 s, port, CG and noise 10 s), which took 3.7 in all. With the low-gain block runs at the high-gain tones and step, the low-gain steps had added 6.1 core-minutes to `model` at tt.
+In that run the `model` bench took 48.5 core-minutes over the five corners and `modelfit`, in high gain alone, 14.1 (`runs/ci_cost.csv`). The transistors' low-gain two-tone is about 3 core-minutes of each `model` run, and it is also the figure of the `iip3_lo` row. The gain-stage two-tones of a fit run side by side, one ngspice a code, which took `modelfit` at tt from about 125 s to 66 s on a quiet machine.
 
 ## Limits of the model
 
@@ -83,4 +82,4 @@ Every ngspice run logs its time (`rusage all`). On this machine, shared with oth
 - Noise is white and fitted at 4 GHz only.
 - The supply current does not follow the supply voltage within a corner, and the model rejects no supply ripple.
 - The model switches modes at once. The transistors take 450 ns at tt to wake, and their off current is still falling in the window that `idd_off` is taken from (3.7 uA 0.5 us after the fall, 1.05 uA after 1.75 us).
-- In low gain the cubic law through codes 0, 4 and 15 reads 0.53 dB under a block run at the committed code at ff_cold, which is most of the 0.97 dB error there. At tt and ss_hot the law is within 0.33 and 0.20 dB of such a run. These block runs were copies of each corner's `gain_lo` deck with code 6 alone, outside the bench, and were not kept.
+- In low gain a cubic law through codes 0, 4 and 15 read 0.53 dB under a block run at the committed code at ff_cold, so the low-gain law now runs through the committed code. At ss_cold the model still reads about 2 dB over the transistors in low gain, where the CG's and the gain stage's cubics nearly cancel.
