@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before design work, by reviewers who had only the
 requirements and the plan, and the whole LNA was reviewed again on its
 schematic at every corner (V1 to V5), and again with its core extracted
-(W1 to W10). W1 to W10 are built or run here, with ``iip3_aim`` at
+(W1 to W10, and W11 on the benches' reference feed). W1 to W11 are built or run here, with ``iip3_aim`` at
 ss_hot, ``s22`` and W10's replicas still in ``signoff/pending``. Each finding below was worked as a
 concrete case and the design was fixed where it held. The last column names the
 test or run that covers it, or says that the part is not built yet. Figures
@@ -325,3 +325,9 @@ quoted here come from the runs named in the README and in ``runs/``.
        spread IIP3 by a sigma of 0.53 dB and hold -5 dBm.
      - ``runs/mismatch_ss_hot.txt``. ``bias_dc`` with mismatch at the worst
        corner is not built, and the row stands in ``signoff/pending``.
+   * - W11
+     - The benches' PMOS reference mirror gave the pin 97 uA at the ss
+       corners, so the model was fitted and judged there.
+     - Moderate
+     - Cascoded mirror, both devices at one source-drain voltage.
+     - Own rows ``iref_current`` and ``iref_current_mismatch`` (op bench).

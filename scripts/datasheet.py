@@ -947,7 +947,7 @@ def section_modes(data):
         "Two static pins set the mode, at CMOS levels like the trim pins:",
         table(["Mode", "`en`", "`gain_lo`", "Operation"], modes_table),
         f"The power-down rows come from the power bench, which takes `en` low for {off_us:g} us and then high "
-        "again, with the reference fed through a PMOS mirror from the supply pin, so that an open `iref` pin stops "
+        "again, with the reference fed through a cascoded PMOS mirror from the supply pin, so that an open `iref` pin stops "
         "the feed. The off current counts that feed. The wake time runs from `en` rising until the supply current "
         "and every bias line stay within 1 % of their values at the operating point.",
         table(["Row", "Limit", *corners, "Netlist", "Verdict"], power_rows),

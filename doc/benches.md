@@ -12,7 +12,7 @@ The reference feed is a PMOS mirror whose output runs from the vdd pin into `ire
 | `power` | transient with no RF, `en` low from 20 ns to 2.02 us, 2 ns step with Gear | `off_current_ua` (100 ns average ending 200 ns before `en` rises), `wake_ns`, `on_current_ma` | `off_current`, `off_current_tt`, `wake_time` |
 | `supply` | AC, 10 mV on the vdd pin, 1 to 200 MHz | `rejection_db`, `ripple_mv` | `psr` |
 | `function` | transient, 4 GHz at -30 dBm, 20 ns window after 10 ns | `gain_db`, `power_mw`, `headroom_mv`, `spur_dbc` | `function_tt`, `function`, `power`, `headroom` |
-| `op` | operating point of the whole LNA | `aux_gm_id`, `aux_unit_ua` | `aux_weak` |
+| `op` | operating point of the whole LNA | `aux_gm_id`, `aux_unit_ua`, `iref_ua` (current into the `iref` pin) | `aux_weak`, `iref_current`, `iref_current_mismatch` |
 | `ripple` | the two-tone with two 10 mV ripple tones on vdd, 30 and 200 MHz in one run and 50 and 200 MHz in the other | `sideband_dbc` (worst of both ripple tones), `sideband_30mhz_dbc` and the like, `iip3_dbm` | `ripple_sideband`, `iip3_ripple` |
 | `floor` | the two-tone on the passive networks alone | IM3 of the method | none (`make floor`) |
 | `bias_dc` | operating points of the bias block and DAC over all 16 codes | currents, DNL, saturation margins | none (`doc/bias.md`) |
