@@ -100,7 +100,7 @@ The S21 and trim plots are written by `scripts/plots.py` from the same run and f
 
 Mode changes are static, and every row but `wake_time` is taken with the pins held. In power-down the LNA draws about 1 uA, counting the reference feed, and it is back within 1 % of its bias in under 1 us after `en` rises. The reference must come from a source on vdd, such as a PMOS mirror, so that the opened pin stops it. A reference that returns to ground would keep flowing. The trim code is the same in both gain modes. `doc/design.md` describes the modes.
 
-The trim code is chosen once at typical by `make trim` (transistor two-tone over all 16 codes with the core extracted, recorded in `runs/trim_tt.csv`) and committed in `benches/trim.inc`, which every bench includes. The replica current is about 8 uA plus 6.9 uA a code at tt, so code 0 leaves the aux nearly off. Ground is taken as the radio chip's ground plane, with Lout and the load returned to it. The supply is fed through 0.5 nH and 0.2 ohm in the RF benches.
+The trim code is chosen once at typical by `make trim` (transistor two-tone over all 16 codes with the core extracted, recorded in `runs/trim_tt.csv`) and committed in `benches/trim.inc`, which every bench includes. The replica current is about 8 uA plus 6.9 uA a code at tt, so code 0 leaves the aux nearly off. Every row is taken with the RF source, the load and Lout all returned to the radio chip's ground plane, with no inductance between them and vss. A ground return of 0.2 nH between the source's ground and vss was seen to fail the input match and the stability factor (S11 above -8 dB at typical, K below 1 at ss devices, 85 C and 1.32 V) in runs that are not among the project's records, and no row is taken with any inductance there. The supply is fed through 0.5 nH and 0.2 ohm in the RF benches.
 
 ### Behavioural model
 
@@ -115,7 +115,7 @@ pre_osdi build/model/lna.osdi       * from make model
 ...
 ```
 
-The model follows the transistors' ports, gain, band shape, 4 GHz noise, supply current and IIP3 at 4 GHz and -30 dBm a tone for any trim code. It does not follow the transistors' IIP3 away from 4 GHz, nor their IM3 slope above -30 dBm, and it rejects no supply ripple. Its gain peaks in band at every corner, but below 1 GHz and above 12 GHz it falls off more slowly than the transistors (up to 20 dB more gain at 100 MHz, `runs/model_out_of_band.txt`). `make model-sweep` fits it at every corner and records its IIP3 over the band and the 16 codes in `runs/model_sweep.csv`, with its figures beside the transistors' in `runs/spot_tt.csv` and `runs/levels_tt.csv`.
+The model follows the transistors' ports, gain, band shape, 4 GHz noise, supply current and IIP3 at 4 GHz and -30 dBm a tone for any trim code, at the 100 uA reference at which it is fitted. Its IIP3 does not follow the reference current, while near the cancellation the transistors' IIP3 moves steeply with it: at ss_cold it fell by 1.1 dB when the pin's current rose from 96.9 to 100 uA (`doc/failures/reference_feed.md`). It does not follow the transistors' IIP3 away from 4 GHz, nor their IM3 slope above -30 dBm, and it rejects no supply ripple. Its gain peaks in band at every corner, but below 1 GHz and above 12 GHz it falls off more slowly than the transistors (up to 20 dB more gain at 100 MHz, `runs/model_out_of_band.txt`). `make model-sweep` fits it at every corner and records its IIP3 over the band and the 16 codes in `runs/model_sweep.csv`, with its figures beside the transistors' in `runs/spot_tt.csv` and `runs/levels_tt.csv`.
 
 ## Commands
 
