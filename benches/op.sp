@@ -22,7 +22,7 @@ set num_threads=1
 op
 let aux_gm_id = @n.xp5.nsg13_lv_nmos[gm] / @n.xp5.nsg13_lv_nmos[ids]
 let aux_unit_ua = 1e6 * @n.xp5.nsg13_lv_nmos[ids]
-let iref_ua = 1e6 * i(vpin)
+let iref_ua = 1e6 * i(vfeed)
 echo aux_gm_id = $&aux_gm_id
 echo aux_unit_ua = $&aux_unit_ua
 echo iref_ua = $&iref_ua

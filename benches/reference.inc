@@ -11,5 +11,5 @@ XPRD ref_a ref_gate ref_rail ref_rail sg13_lv_pmos w=128u l=2u ng=16  ; wide for
 XPRDC ref_gate ref_cas ref_a ref_a sg13_lv_pmos w=128u l=2u ng=16  ; well on its source, as the output cascode's
 XPRO feed_a ref_gate vdd_pin vdd_pin sg13_lv_pmos w=128u l=2u ng=16  ; 256 um2 a device, for a current mismatch near 0.15 % at tt
 XPROC iref_feed ref_cas feed_a feed_a sg13_lv_pmos w=128u l=2u ng=16  ; holds feed_a at ref_a over the pin's range
-VPIN iref_feed iref 0  ; senses the current into the pin
+VFEED iref_feed iref 0  ; senses the current into the pin
 .nodeset v(iref)=0.45 v(xdut.vn)=0.45
