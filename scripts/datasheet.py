@@ -843,6 +843,10 @@ def section_conditions(data):
         f"{max(temperature):g} C. Every row is judged at the corners below, and the passives column gives the "
         "kit's resistor, capacitor and HBT corners.",
         table(["Corner", "Process", "VDD (V)", "Temp (C)", "res / cap / hbt"], rows),
+        "Every row is taken with the RF source, the load and Lout all returned to the radio chip's ground plane, "
+        "with no inductance between them and vss. A ground return of 0.2 nH between the source's ground and vss "
+        "was seen to fail the input match and the stability factor, in runs that are not among the project's "
+        "records.",
     ]
 
 
@@ -1161,10 +1165,6 @@ def section_model(data):
 def section_assumptions(data):
     rails = data["rails"]
     return "Assumptions", ["\n".join([
-        "- Every row is taken with the RF source, the load and Lout all returned to the radio chip's ground plane, "
-        "with no inductance between them and vss. A ground return of 0.2 nH between the source's ground and vss "
-        "was seen to fail the input match and the stability factor, in runs that are not among the project's "
-        "records.",
         "- Every inductor is a lumped model with a Q of 10 at 4 GHz and lies outside the layout.",
         f"- The supply is fed through {rails['lbond'] * 1e9:g} nH and {rails['rbond']:g} ohm in the RF "
         "benches, and the source and load are 50 ohm.",
