@@ -18,56 +18,58 @@ iref - bias (mirrors, RC-filtered lines, cascode clamp) - vb_cg, vb_main, vb_cas
 
 ## Results
 
-The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-25 on commit 93e70a8, trim code 6, SIGNOFF PASS, see Sign-off), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple runs (30 with 200 MHz, and 50 with 200 MHz). `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. Every row is taken with `en` high and `gain_lo` low, except the mode rows.
+The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-26 on commit 8848e92, trim code 6, SIGNOFF PASS, see Sign-off), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple runs (30 with 200 MHz, and 50 with 200 MHz). `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. Every row is taken with `en` high and `gain_lo` low, except the mode rows.
 
-The rows from `headroom` on are the project's own. `iip3_aim`, `power_aim`, `s22` and `psr_aim` are aims past the specification on figures that the benches already print. `power_aim` and `psr_aim` are met and gate CI. `iip3_aim` is now met at the five corners, but the crossings were not run again with the modes, and `s22` misses at every corner, so both stay stretch rows in `signoff/pending` (`doc/failures/hot_corner_margin.md`, `doc/failures/output_match.md`). `model_iip3` is the gap between the Verilog-A model's IIP3 and the transistors' at 3.99 and 4.01 GHz, with the model fitted at each corner from block runs (doc/model.md), and `model_iip3_floor` is the project's own row on the model alone. `model_iip3_lo` is the same gap in low gain at -20 dBm a tone. It misses at ss_cold after three recorded attempts (`doc/failures/model_low_gain_cold.md`), so it is a stretch row and stands in `signoff/pending`. The mode rows (`off_current` to `nf_lo`) come from the power-down transient, the low-gain sweep of the S-parameter deck, the low-gain noise run and the model bench's transistor two-tone in low gain. With its planted fault the fitted model fell to between -13.1 and -14.8 dBm at all five corners in this run, the sink left on in power-down drew 12.7 to 14.8 mA, and the CG's low-gain switch left open gave a step of 3.0 to 4.0 dB (`runs/ci_cost.csv`).
+The rows from `headroom` on are the project's own. `iref_current` and `iref_current_mismatch` hold the benches' reference feed to 99 to 101 uA into the `iref` pin. `iip3_aim`, `power_aim`, `s22` and `psr_aim` are aims past the specification on figures that the benches already print. `power_aim` and `psr_aim` are met and gate CI. `iip3_aim` is now met at the five corners, but the crossings were not run again with the modes, and `s22` misses at every corner, so both stay stretch rows in `signoff/pending` (`doc/failures/hot_corner_margin.md`, `doc/failures/output_match.md`). `model_iip3` is the gap between the Verilog-A model's IIP3 and the transistors' at 3.99 and 4.01 GHz, with the model fitted at each corner from block runs (doc/model.md), and `model_iip3_floor` is the project's own row on the model alone. `model_iip3_lo` is the same gap in low gain at -20 dBm a tone. It misses at ss_cold after three recorded attempts (`doc/failures/model_low_gain_cold.md`), so it is a stretch row and stands in `signoff/pending`. The mode rows (`off_current` to `nf_lo`) come from the power-down transient, the low-gain sweep of the S-parameter deck, the low-gain noise run and the model bench's transistor two-tone in low gain. With its planted fault the fitted model fell to between -13.1 and -14.8 dBm at all five corners in this run, the sink left on in power-down drew 13.0 to 14.8 mA, and the CG's low-gain switch left open gave a step of 3.0 to 4.0 dB (`runs/ci_cost.csv`).
 
-Against the run on commit 6ce3630 before the modes, NF reads 0.13 to 0.21 dB lower at every corner, most of it because the noise source now sits at 290 K rather than 317 K (`doc/failures/noise_source_temperature.md`). IIP3 at tt fell from +3.23 to +2.34 dBm, so `iip3_stretch` now misses, while ss_hot rose from -3.14 to -2.73 dBm. At tt about 0.26 dB of that is the reference feed, whose PMOS mirror gives 99.4 uA where the ideal source gave 100, and about 0.36 dB the open low-gain shunts on the CG and gain-stage outputs. The least S21 fell by 0.8 dB at the ss corners (9.67 dB at ss_hot_bcs), where the feed gives 97 uA.
+The benches feed `iref` through a cascoded PMOS mirror from the vdd pin (`benches/reference.inc`), which an opened pin stops. In this run the pin took 99.94 to 100.06 uA at the five corners and 99.72 to 100.13 uA over the eight mismatch samples at tt (rows `iref_current` and `iref_current_mismatch`), so every row and the model's fit are at the 100 uA of the pin table.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|
-| `s21` | >= 7 dB | 11.18 | 10.56 | 9.73 | 12.02 | 9.67 |
-| `iip3` | >= -5 dBm | 2.34 | 0.46 | -2.73 | -2.03 | -0.98 |
-| `iip3_mismatch` | >= -5 dBm | -1.05 to 5.33 |  |  |  |  |
-| `nf` | <= 5 dB | 3.68 | 3.29 | 4.18 | 3.35 | 4.60 |
-| `s11` | <= -8 dB | -9.46 | -9.57 | -9.62 | -9.40 | -10.67 |
-| `psr` | >= 25 dB | 53.27 | 51.73 | 52.40 | 54.59 | 55.17 |
-| `power` | <= 32 mW | 26.62 |  |  |  |  |
-| `model_iip3` | <= 1.5 dB | 0.29 | 0.73 | 0.28 | 0.40 | 0.40 |
-| `function_tt` | >= 7 dB | 16.72 |  |  |  |  |
-| `function` | >= 7 dB | 16.72 | 16.56 | 15.43 | 17.23 | 14.26 |
-| `stability_k` | >= 1 | 41.06 | 49.22 | 35.01 | 34.96 | 50.17 |
-| `stability_b1` | >= 0 | 0.41 | 0.38 | 0.31 | 0.51 | 0.46 |
-| `iip3_stretch` | >= 3 dBm (stretch) | 2.34 |  |  |  |  |
+| `s21` | >= 7 dB | 11.22 | 10.79 | 9.92 | 12.02 | 9.87 |
+| `iip3` | >= -5 dBm | 2.63 | -0.65 | -2.97 | -2.02 | -1.17 |
+| `iip3_mismatch` | >= -5 dBm | -1.96 to 7.02 |  |  |  |  |
+| `nf` | <= 5 dB | 3.68 | 3.25 | 4.14 | 3.35 | 4.55 |
+| `s11` | <= -8 dB | -9.42 | -9.37 | -9.45 | -9.40 | -10.47 |
+| `psr` | >= 25 dB | 53.27 | 51.73 | 52.40 | 54.60 | 55.17 |
+| `power` | <= 32 mW | 26.76 |  |  |  |  |
+| `model_iip3` | <= 1.5 dB | 0.33 | 0.60 | 0.23 | 0.41 | 0.39 |
+| `function_tt` | >= 7 dB | 16.77 |  |  |  |  |
+| `function` | >= 7 dB | 16.77 | 16.82 | 15.65 | 17.22 | 14.48 |
+| `stability_k` | >= 1 | 40.71 | 47.03 | 33.20 | 34.99 | 48.25 |
+| `stability_b1` | >= 0 | 0.41 | 0.38 | 0.30 | 0.51 | 0.45 |
+| `iip3_stretch` | >= 3 dBm (stretch) | 2.63 |  |  |  |  |
 | `nf_stretch` | <= 4 dB (stretch) | 3.68 |  |  |  |  |
-| `headroom` | >= 50 mV | 224.19 | 113.15 | 108.67 | 338.25 | 120.76 |
-| `aux_weak` | >= 20 1/V | 26.87 | 34.33 | 25.25 | 29.36 | 25.25 |
-| `ripple_sideband` | <= -50 dBc | -51.32 to -51.31 | -50.85 to -50.85 | -51.11 to -51.11 | -51.34 to -51.33 | -51.62 to -51.62 |
-| `iip3_ripple` | >= -5 dBm | 2.49 to 2.56 | 0.17 to 0.26 | -2.79 to -2.77 | -1.92 to -1.88 | -1.15 to -1.09 |
-| `model_iip3_floor` | >= -5 dBm | 2.04 | 1.19 | -3.01 | -2.42 | -1.38 |
-| `model_iip3_lo` | <= 1.5 dB (stretch) | 0.42 | 2.19 | 0.73 | 0.53 | 1.18 |
-| `iip3_aim` | >= -3 dBm (stretch) | 2.34 | 0.46 | -2.73 | -2.03 | -0.98 |
-| `power_aim` | <= 28 mW | 26.62 |  |  |  |  |
-| `s22` | <= -10 dB (stretch) | -4.25 | -3.85 | -4.19 | -4.21 | -4.39 |
-| `psr_aim` | >= 35 dB | 53.27 | 51.73 | 52.40 | 54.59 | 55.17 |
-| `off_current` | <= 50 uA | 1.06 | 0.61 | 1.33 | 0.88 | 1.19 |
-| `off_current_tt` | <= 5 uA | 1.06 |  |  |  |  |
-| `wake_time` | <= 1000 ns | 466.32 | 461.87 | 662.38 | 323.30 | 444.30 |
-| `s21_lo` | >= 9 and <= 15 dB | 12.64 | 11.92 | 11.18 | 13.57 | 11.83 |
-| `s11_lo` | <= -8 dB | -10.02 | -10.08 | -10.17 | -9.97 | -11.33 |
-| `stability_k_lo` | >= 1 | 257.16 | 283.43 | 268.39 | 250.05 | 291.53 |
+| `headroom` | >= 50 mV | 223.06 | 107.63 | 103.41 | 338.36 | 115.66 |
+| `aux_weak` | >= 20 1/V | 26.86 | 34.29 | 25.23 | 29.36 | 25.23 |
+| `iref_current` | >= 99 and <= 101 uA | 100.03 | 99.94 | 99.98 | 100.06 | 99.98 |
+| `iref_current_mismatch` | >= 99 and <= 101 uA | 99.72 to 100.13 |  |  |  |  |
+| `ripple_sideband` | <= -50 dBc | -51.35 to -51.34 | -50.97 to -50.96 | -51.29 to -51.29 | -51.35 to -51.35 | -51.71 to -51.70 |
+| `iip3_ripple` | >= -5 dBm | 2.78 to 2.85 | -0.88 to -0.81 | -3.02 to -3.00 | -1.91 to -1.87 | -1.33 to -1.28 |
+| `model_iip3_floor` | >= -5 dBm | 2.30 | -0.06 | -3.20 | -2.43 | -1.56 |
+| `model_iip3_lo` | <= 1.5 dB (stretch) | 0.43 | 2.38 | 0.64 | 0.53 | 1.10 |
+| `iip3_aim` | >= -3 dBm (stretch) | 2.63 | -0.65 | -2.97 | -2.02 | -1.17 |
+| `power_aim` | <= 28 mW | 26.76 |  |  |  |  |
+| `s22` | <= -10 dB (stretch) | -4.24 | -3.83 | -4.17 | -4.21 | -4.36 |
+| `psr_aim` | >= 35 dB | 53.27 | 51.73 | 52.40 | 54.60 | 55.17 |
+| `off_current` | <= 50 uA | 1.07 | 0.61 | 1.32 | 0.89 | 1.19 |
+| `off_current_tt` | <= 5 uA | 1.07 |  |  |  |  |
+| `wake_time` | <= 1000 ns | 455.53 | 451.10 | 652.54 | 311.95 | 432.67 |
+| `s21_lo` | >= 9 and <= 15 dB | 12.64 | 11.93 | 11.20 | 13.57 | 11.85 |
+| `s11_lo` | <= -8 dB | -9.98 | -9.87 | -9.99 | -9.97 | -11.13 |
+| `stability_k_lo` | >= 1 | 254.71 | 269.80 | 257.07 | 250.32 | 279.50 |
 | `stability_b1_lo` | >= 0 | 0.65 | 0.62 | 0.64 | 0.63 | 0.67 |
-| `iip3_lo` | >= 5 dBm | 7.82 | 8.28 | 6.02 | 7.58 | 6.97 |
-| `nf_lo` | <= 10 dB | 7.53 | 6.74 | 7.97 | 7.16 | 8.85 |
+| `iip3_lo` | >= 5 dBm | 7.91 | 8.57 | 5.97 | 7.58 | 7.05 |
+| `nf_lo` | <= 10 dB | 7.51 | 6.65 | 7.89 | 7.17 | 8.75 |
 
-Stretch rows at tt: `iip3_stretch` 2.34 dBm against +3 dBm, missed, and `nf_stretch` 3.68 dB against 4 dB, met, both on the extracted core.
+Stretch rows at tt: `iip3_stretch` 2.63 dBm against +3 dBm, missed, and `nf_stretch` 3.68 dB against 4 dB, met, both on the extracted core.
 
-`signoff run signoff/lna_core.toml` on the same run found no DRC violation, an LVS match, and `s21_core` at least 9.73 dB (ss_hot) at every corner on the extracted core, SIGNOFF PASS. The configuration lists the drawn core alone, and its S-parameter deck includes the other four blocks, which stay on their schematics. The layout is 45.5 x 29.3 um. LU.b is 3.5 um against 20 um, and the least space beside a wide line is 0.40 um on Metal1, 0.45 um on Metal2 and 0.40 um on Metal3 (`make rules`, `doc/layout.md`).
+`signoff run signoff/lna_core.toml` on the same run found no DRC violation, an LVS match, and `s21_core` at least 9.92 dB (ss_hot) at every corner on the extracted core, SIGNOFF PASS. The configuration lists the drawn core alone, and its S-parameter deck includes the other four blocks, which stay on their schematics. The layout is 45.5 x 29.3 um. LU.b is 3.5 um against 20 um, and the least space beside a wide line is 0.40 um on Metal1, 0.45 um on Metal2 and 0.40 um on Metal3 (`make rules`, `doc/layout.md`).
 
-Records outside CI, all with the core extracted and at trim code 6. The wake-up record and the trim search were made on the circuit with the modes, and the wake-up record on its final form. The others were made on the circuit before the modes (commits f51e106 to 448026d, each record names its own) and were not run again, so their figures describe that circuit:
+Records outside CI, all with the core extracted and at trim code 6. The wake-up record and the trim search were made on the circuit with the modes, the wake-up record on its final form, and both with the earlier, uncascoded reference feed (`doc/failures/reference_feed.md`). The others were made on the circuit before the modes (commits f51e106 to 448026d, each record names its own) and were not run again, so their figures describe that circuit:
 
-- Wake-up (`runs/wake.txt`, `make wake`): the power-down bench at every corner gives the same figures as the sign-off. From every bias line discharged to vss at ss_hot the LNA is back within 1 % in 790 ns, with the cascode gate last, and after 50 us off at ss_hot the held lines are within 1.6 mV of their on values and the off current is 0.52 uA.
-- Trim search (`runs/trim_tt.csv`, `make trim`), run with the low-gain shunts and the reference feed but before the sink gate capacitor and the 5 kohm clamp feed: code 6 stays best at +2.52 dBm, +2.49 dBm at code 5 and +2.16 dBm at code 7. On the circuit before the modes it was +3.23 dBm, and with the aux gate returned to vss in a copy of that circuit IIP3 at tt fell to -4.71 dBm (`runs/aux_off_tt.txt`).
+- Wake-up (`runs/wake.txt`, `make wake`): the power-down bench at every corner gave off currents within 0.01 uA of this sign-off run's and wake times 10 to 12 ns longer. From every bias line discharged to vss at ss_hot the LNA is back within 1 % in 790 ns, with the cascode gate last, and after 50 us off at ss_hot the held lines are within 1.6 mV of their on values and the off current is 0.52 uA.
+- Trim search (`runs/trim_tt.csv`, `make trim`), run with the low-gain shunts and the earlier reference feed but before the sink gate capacitor and the 5 kohm clamp feed: code 6 stays best at +2.52 dBm, +2.49 dBm at code 5 and +2.16 dBm at code 7. On the circuit before the modes it was +3.23 dBm, and with the aux gate returned to vss in a copy of that circuit IIP3 at tt fell to -4.71 dBm (`runs/aux_off_tt.txt`).
 - Block map (`runs/block_map.txt`, `make block-map`): the residual cubic split by block at tt, ss_cold, ss_hot, ss_hot_bcs and the ff_hot_wcs crossing. The CG alone is nearly linear, the gain stage stays compressive at the hot corners, and the buffer's share is about half what it was before the rework (`runs/block_map_start.txt`). The design note gives the figures (`doc/design.md`).
 - Mismatch (`runs/mismatch_tt.txt`, `runs/mismatch_ss_hot.txt`): 30 fixed-seed samples at tt give IIP3 from +0.25 dBm with a mean of +3.82 dBm and a standard deviation of 1.96 dB. At ss_hot, the corner with the least nominal IIP3 (-3.14 dBm), 8 samples give -4.13 dBm at least, a mean of -3.31 dBm and a standard deviation of 0.53 dB, so every sample holds -5 dBm.
 - Temperature (`runs/temperature_ss_1v08_wcs.txt`, `make temperature`): at ss devices, 1.08 V and wcs passives, IIP3 is -0.48, -2.00, -2.60 and -3.14 dBm at -20, 27, 50 and 85 C, while the aux unit's current rises from 4.6 to 5.9 uA and its gm/ID falls from 34 to 25 1/V.
@@ -115,7 +117,7 @@ pre_osdi build/model/lna.osdi       * from make model
 ...
 ```
 
-The model follows the transistors' ports, gain, band shape, 4 GHz noise, supply current and IIP3 at 4 GHz and -30 dBm a tone for any trim code, at the 100 uA reference at which it is fitted. Its IIP3 does not follow the reference current, while near the cancellation the transistors' IIP3 moves steeply with it: at ss_cold it fell by 1.1 dB when the pin's current rose from 96.9 to 100 uA (`doc/failures/reference_feed.md`). It does not follow the transistors' IIP3 away from 4 GHz, nor their IM3 slope above -30 dBm, and it rejects no supply ripple. Its gain peaks in band at every corner, but below 1 GHz and above 12 GHz it falls off more slowly than the transistors (up to 20 dB more gain at 100 MHz, `runs/model_out_of_band.txt`). `make model-sweep` fits it at every corner and records its IIP3 over the band and the 16 codes in `runs/model_sweep.csv`, with its figures beside the transistors' in `runs/spot_tt.csv` and `runs/levels_tt.csv`.
+The model follows the transistors' ports, gain, band shape, 4 GHz noise, supply current and IIP3 at 4 GHz and -30 dBm a tone for any trim code, at the 100 uA reference at which it is fitted. Its IIP3 does not follow the reference current, while near the cancellation the transistors' IIP3 moves steeply with it: at ss_cold it read +0.46 dBm with 96.9 uA into the pin (sign-off run of 2026-12-25 on commit 93e70a8) and -0.65 dBm with 100 uA (the run above), 1.1 dB apart (`doc/failures/reference_feed.md`). It does not follow the transistors' IIP3 away from 4 GHz, nor their IM3 slope above -30 dBm, and it rejects no supply ripple. Its gain peaks in band at every corner, but below 1 GHz and above 12 GHz it falls off more slowly than the transistors (up to 20 dB more gain at 100 MHz, `runs/model_out_of_band.txt`). `make model-sweep` fits it at every corner and records its IIP3 over the band and the 16 codes in `runs/model_sweep.csv`, with its figures beside the transistors' in `runs/spot_tt.csv` and `runs/levels_tt.csv`.
 
 ## Commands
 
@@ -157,7 +159,7 @@ The project needs these tools of the machine: ngspice 45 with the kit's OSDI mod
 
 `.ci/run` installs what it uses, builds the budget tables, runs the tests (`pytest tests`: measurements, rule measurements, records, the unit count, the model fit, the datasheet reader and the cost record), compiles the Verilog-A model (`make model`), draws the core (`make layout`), measures its rules (`make rules`), counts the aux and replica fingers in its extracted netlist (`make units`), writes the run's date and commit into `build/signoff/ci_run.txt`, runs `signoff run` on every configuration in `signoff/`, writes the datasheet of that run into `build/datasheet`, prints `signoff/pending` and writes the core-minutes of every simulation into `build/ci_cost.csv`. `signoff/lna.toml` (kind models) holds every row of the specification at the five corners, with the core extracted, and the model's rows through the `model` and `modelfit` benches. `signoff/lna_core.toml` (kind analog) lists the drawn core alone, checks it with KLayout DRC and netgen LVS, extracts it, holds `s21_core` with the other four blocks on their schematics, and plants the layout fault.
 
-A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, nothing else running) took 1515 s, 25.2 minutes (run of 2026-12-25 on commit 93e70a8), and ended with exit 0 and the lines `SIGNOFF PASS lna: 3 passed` (`spec` 28 of 28 in 972 s, faults 5 of 5 in 441 s) and `SIGNOFF PASS lna_core: 6 passed`. Its simulations took 158.6 core-minutes, 142.2 for the rows and 16.4 for the faults (`runs/ci_cost.csv`, a copy of that run's `build/ci_cost.csv`). The largest shares are the `model` bench (54.2, with the transistors' two-tone in both gains at every corner), the 13 two-tones (35.5), the 10 ripple runs (26.7) and the `modelfit` bench with its planted fault (29.6). The modes added about 44 core-minutes against the run on commit 6ce3630 (114.3): the low-gain fit and two-tone in the `model` bench, the power-down bench and its fault, the low-gain sweep and noise run. On a 2-core machine the same simulations would take about 80 minutes plus 11 outside simulation, an estimate from the core-minutes that was not run. The record also gives each planted fault's row and figure at every corner, and all five faults fail their rows at all five corners. Each fault gets one core when five run, so the model fault's five `modelfit` runs go in turn. The fit's gain-stage two-tones run side by side, one ngspice a code, which holds that fault to 441 s. Before that change the same sign-off took 32.2 minutes (run on commit c08bbdc).
+A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, nothing else running but a few seconds of tests and document edits) took 2518 s, 42.0 minutes (run of 2026-12-26 on commit 8848e92), and ended with exit 0 and the lines `SIGNOFF PASS lna: 3 passed` (`spec` 30 of 30 in 1573 s, faults 5 of 5 in 787 s) and `SIGNOFF PASS lna_core: 6 passed`. Its simulations took 258.9 core-minutes, 231.2 for the rows and 27.8 for the faults (`runs/ci_cost.csv`, a copy of that run's `build/ci_cost.csv`). Both figures are over the 30 minutes and 180 core-minutes that CI is held to, and nothing was cut to bring them back. The machine ran slower that day than the day before: a clean-clone run of commit 89a37a0, whose simulations are those of commit 93e70a8 with the earlier reference feed and without the `iref_current` rows, took 2649 s and 279.5 core-minutes on the same machine right after, where the run of 2026-12-25 on commit 93e70a8 took 1515 s and 158.6 core-minutes. The two runs of 2026-12-26 do not tell the cascoded feed's cost apart from the spread between runs, and the eight operating points of `iref_current_mismatch` took 0.5 core-minutes. The largest shares are the `model` bench (81.0, with the transistors' two-tone in both gains at every corner), the 13 two-tones (59.9), the 10 ripple runs (44.2) and the `modelfit` bench with its planted fault (53.6). On a 2-core machine of that day's speed the same simulations would take about 130 minutes plus 11 outside simulation, more than CI's 120 minutes, an estimate from the core-minutes that was not run. The record also gives each planted fault's row and figure at every corner, and all five faults fail their rows at all five corners. Each fault gets one core when five run, so the model fault's five `modelfit` runs go in turn. The fit's gain-stage two-tones run side by side, one ngspice a code.
 
 The cost came down from 6171 s of CI (run of 2026-12-24 on commit e2a001b) in four steps. Every transient runs the trapezoidal rule at a fixed 8 ps step with KLU instead of Gear at 4 ps (`runs/step_check.txt`, `doc/benches.md`), the ripple rows carry two ripple tones a run, the aux-gate fault fails `aux_weak` on an operating-point bench instead of the two-tone, and the replica M6 takes the kit's DC model (`runs/replica_dc_model.txt`). Settings that were tried and dropped are in `doc/failures/step_and_settling.md`. Each planted fault reruns its row at every corner with the cores split between the faults, so the model fault's five `modelfit` runs go two at a time on 8 cores.
 

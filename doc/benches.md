@@ -2,7 +2,7 @@
 
 Every bench is a plain ngspice deck in `benches/` that includes `circuits/lna.spice` and `circuits/gain_stage.spice`, the committed trim code in `benches/trim.inc`, the supply fixture in `benches/rails.inc` (0.5 nH and 0.2 ohm to the vdd pin), the reference feed in `benches/reference.inc` and the mode pins in `benches/modes.inc` (`en` high, `gain_lo` low). The source and load are 50 ohm. `signoff` supplies the models, temperature, vdd and mismatch seed of each corner, and runs the matching module of `measure/` after each deck. Every module reads `run.log` and fails when ngspice fell back to a transient operating point.
 
-The reference feed is a PMOS mirror whose output runs from the vdd pin into `iref`, so that an opened pin stops it as it would on the chip, and its current is part of the supply current. Its input branch stands for the chip's reference generator, takes 100 uA from a copy of the pin voltage and is not counted. The mirror's output falls to about 97 uA at the ss corners, where the pin sits at 0.55 to 0.63 V under a 1.08 V supply (operating points of the whole LNA at ss_hot and ss_cold).
+The reference feed is a cascoded PMOS mirror whose output runs from the vdd pin into `iref`, so that an opened pin stops it as it would on the chip, and its current is part of the supply current. Its input branch stands for the chip's reference generator, takes 100 uA from a copy of the pin voltage and is not counted. The mirror devices are wide (w=128u l=2u), so their vsg is 0.50 to 0.60 V over the corners (`doc/failures/reference_feed.md`), and a cascode of the same size on each branch, gated 0.25 V below them, holds both at about 0.25 V source-drain while the pin stays under about 0.73 V at 1.08 V (the note's DC sweep). The op bench prints the current into the pin: 99.94 to 100.06 uA at the five corners and 99.72 to 100.13 uA over the eight mismatch samples at tt (rows `iref_current` and `iref_current_mismatch`, sign-off run of 2026-12-26 on commit 8848e92).
 
 | Bench | Analysis | Figures | Rows |
 |---|---|---|---|

@@ -46,46 +46,50 @@ The part works from 1.08 to 1.32 V and from -20 to 85 C. Every row is judged at 
 | `ff_cold` | ff | 1.32 | -20 | bcs / bcs / bcs |
 | `ss_hot_bcs` | ss | 1.08 | 85 | bcs / bcs / bcs |
 
+Every row is taken with the RF source, the load and Lout all returned to the radio chip's ground plane, with no inductance between them and vss. A ground return of 0.2 nH between the source's ground and vss was seen to fail the input match and the stability factor, in runs that are not among the project's records.
+
 ## Specification
 
-The figures come from the sign-off run of 2026-12-25 on commit 93e70a8 (lna PASS, lna_core PASS, signoff 1.6c), at trim code 6. Least and greatest are taken over every corner, mismatch sample and swept parameter of the row. The netlist column says whether the figure is taken with the core (M2, M3, M5, M6) extracted by Magic and the other blocks on their schematics, on the schematic alone, or on the Verilog-A model.
+The figures come from the sign-off run of 2026-12-26 on commit 8848e92 (lna PASS, lna_core PASS, signoff 1.6c), at trim code 6. Least and greatest are taken over every corner, mismatch sample and swept parameter of the row. The netlist column says whether the figure is taken with the core (M2, M3, M5, M6) extracted by Magic and the other blocks on their schematics, on the schematic alone, or on the Verilog-A model.
 
 | Row | What | Limit | Least | Greatest | Over | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| `s21` | S21, least from 3.1 to 4.8 GHz (extracted core) | >= 7 dB | 9.67 | 12.02 | 5 corners | core extracted | met |
-| `iip3` | IIP3, two tones at 3.99 and 4.01 GHz of -30 dBm each, 50 ohm source (extracted core) | >= -5 dBm | -2.73 | 2.34 | 5 corners | core extracted | met |
-| `iip3_mismatch` | IIP3 in each mismatch sample at typical (extracted core) | >= -5 dBm | -1.05 | 5.33 | 8 samples at tt | core extracted | met |
-| `nf` | noise figure at 4 GHz from .noise, 290 K source | <= 5 dB | 3.29 | 4.60 | 5 corners | core extracted | met |
-| `s11` | S11, greatest from 3.1 to 4.8 GHz | <= -8 dB | -10.67 | -9.40 | 5 corners | core extracted | met |
+| `s21` | S21, least from 3.1 to 4.8 GHz (extracted core) | >= 7 dB | 9.87 | 12.02 | 5 corners | core extracted | met |
+| `iip3` | IIP3, two tones at 3.99 and 4.01 GHz of -30 dBm each, 50 ohm source (extracted core) | >= -5 dBm | -2.97 | 2.63 | 5 corners | core extracted | met |
+| `iip3_mismatch` | IIP3 in each mismatch sample at typical (extracted core) | >= -5 dBm | -1.96 | 7.02 | 8 samples at tt | core extracted | met |
+| `nf` | noise figure at 4 GHz from .noise, 290 K source | <= 5 dB | 3.25 | 4.55 | 5 corners | core extracted | met |
+| `s11` | S11, greatest from 3.1 to 4.8 GHz | <= -8 dB | -10.47 | -9.37 | 5 corners | core extracted | met |
 | `psr` | supply rejection, 10 mV tone on VDD from 1 to 200 MHz against the 50 ohm load | >= 25 dB | 51.73 | 55.17 | 5 corners | core extracted | met |
-| `power` | supply power, from a transient | <= 32 mW | 26.62 | 26.62 | tt | core extracted | met |
-| `model_iip3` | Verilog-A model IIP3 against the transistors at 4 GHz | <= 1.5 dB | 0.28 | 0.73 | 5 corners | model | met |
-| `function_tt` | whole LNA in transient, 4 GHz tone through 50 ohm, gain to the 50 ohm load | >= 7 dB | 16.72 | 16.72 | tt | core extracted | met |
-| `function` | whole LNA in transient at every corner | >= 7 dB | 14.26 | 17.23 | 5 corners | core extracted | met |
-| `stability_k` | Rollett factor K, least from 0.1 to 20 GHz | >= 1 | 34.96 | 50.17 | 5 corners | core extracted | met |
-| `stability_b1` | stability measure B1, least from 0.1 to 20 GHz | >= 0 | 0.31 | 0.51 | 5 corners | core extracted | met |
-| `iip3_stretch` | IIP3 at typical (extracted core) | >= 3 dBm (stretch) | 2.34 | 2.34 | tt | core extracted | missed |
+| `power` | supply power, from a transient | <= 32 mW | 26.76 | 26.76 | tt | core extracted | met |
+| `model_iip3` | Verilog-A model IIP3 against the transistors at 4 GHz | <= 1.5 dB | 0.23 | 0.60 | 5 corners | model | met |
+| `function_tt` | whole LNA in transient, 4 GHz tone through 50 ohm, gain to the 50 ohm load | >= 7 dB | 16.77 | 16.77 | tt | core extracted | met |
+| `function` | whole LNA in transient at every corner | >= 7 dB | 14.48 | 17.22 | 5 corners | core extracted | met |
+| `stability_k` | Rollett factor K, least from 0.1 to 20 GHz | >= 1 | 33.20 | 48.25 | 5 corners | core extracted | met |
+| `stability_b1` | stability measure B1, least from 0.1 to 20 GHz | >= 0 | 0.30 | 0.51 | 5 corners | core extracted | met |
+| `iip3_stretch` | IIP3 at typical (extracted core) | >= 3 dBm (stretch) | 2.63 | 2.63 | tt | core extracted | missed |
 | `nf_stretch` | noise figure at typical | <= 4 dB (stretch) | 3.68 | 3.68 | tt | core extracted | met |
-| `headroom` | least vds - vdsat of M1, M2, M3, M4, M5 and M7 over the 4 GHz transient | >= 50 mV | 108.67 | 338.25 | 5 corners | core extracted | met |
-| `aux_weak` | gm/ID of one aux unit at the operating point, which holds M5 in weak inversion | >= 20 1/V | 25.25 | 34.33 | 5 corners | core extracted | met |
-| `ripple_sideband` | largest sideband of the 3.99 and 4.01 GHz tones with two 10 mV ripple tones on vdd | <= -50 dBc | -51.62 | -50.85 | 5 corners x 2 `ripple_mhz` | core extracted | met |
-| `iip3_ripple` | IIP3 with two 10 mV ripple tones on vdd | >= -5 dBm | -2.79 | 2.56 | 5 corners x 2 `ripple_mhz` | core extracted | met |
-| `model_iip3_floor` | IIP3 of the model fitted from block runs, at 4 GHz and the committed code | >= -5 dBm | -3.01 | 2.04 | 5 corners | model | met |
-| `model_iip3_lo` | model's low-gain IIP3 against the transistors', -20 dBm a tone | <= 1.5 dB (stretch) | 0.42 | 2.19 | 5 corners | model | missed |
-| `iip3_aim` | IIP3 at 3.99 and 4.01 GHz, -30 dBm a tone, 2 dB over the limit (extracted core) | >= -3 dBm (stretch) | -2.73 | 2.34 | 5 corners | core extracted | met |
-| `power_aim` | supply power at typical, from a transient | <= 28 mW | 26.62 | 26.62 | tt | core extracted | met |
-| `s22` | S22, greatest from 3.1 to 4.8 GHz | <= -10 dB (stretch) | -4.39 | -3.85 | 5 corners | core extracted | missed |
+| `headroom` | least vds - vdsat of M1, M2, M3, M4, M5 and M7 over the 4 GHz transient | >= 50 mV | 103.41 | 338.36 | 5 corners | core extracted | met |
+| `aux_weak` | gm/ID of one aux unit at the operating point, which holds M5 in weak inversion | >= 20 1/V | 25.23 | 34.29 | 5 corners | core extracted | met |
+| `iref_current` | current into the iref pin from the benches' reference feed, at the operating point | >= 99 and <= 101 uA | 99.94 | 100.06 | 5 corners | core extracted | met |
+| `iref_current_mismatch` | current into the iref pin in each mismatch sample at typical | >= 99 and <= 101 uA | 99.72 | 100.13 | 8 samples at tt | core extracted | met |
+| `ripple_sideband` | largest sideband of the 3.99 and 4.01 GHz tones with two 10 mV ripple tones on vdd | <= -50 dBc | -51.71 | -50.96 | 5 corners x 2 `ripple_mhz` | core extracted | met |
+| `iip3_ripple` | IIP3 with two 10 mV ripple tones on vdd | >= -5 dBm | -3.02 | 2.85 | 5 corners x 2 `ripple_mhz` | core extracted | met |
+| `model_iip3_floor` | IIP3 of the model fitted from block runs, at 4 GHz and the committed code | >= -5 dBm | -3.20 | 2.30 | 5 corners | model | met |
+| `model_iip3_lo` | model's low-gain IIP3 against the transistors', -20 dBm a tone | <= 1.5 dB (stretch) | 0.43 | 2.38 | 5 corners | model | missed |
+| `iip3_aim` | IIP3 at 3.99 and 4.01 GHz, -30 dBm a tone, 2 dB over the limit (extracted core) | >= -3 dBm (stretch) | -2.97 | 2.63 | 5 corners | core extracted | met |
+| `power_aim` | supply power at typical, from a transient | <= 28 mW | 26.76 | 26.76 | tt | core extracted | met |
+| `s22` | S22, greatest from 3.1 to 4.8 GHz | <= -10 dB (stretch) | -4.36 | -3.83 | 5 corners | core extracted | missed |
 | `psr_aim` | supply rejection, 10 mV on vdd from 1 to 200 MHz, 10 dB over the limit | >= 35 dB | 51.73 | 55.17 | 5 corners | core extracted | met |
-| `off_current` | vdd current with en low, iref feed counted, averaged over the 100 ns that end 200 ns before en rises | <= 50 uA | 0.61 | 1.33 | 5 corners | core extracted | met |
-| `off_current_tt` | vdd current with en low at typical, iref feed counted | <= 5 uA | 1.06 | 1.06 | tt | core extracted | met |
-| `wake_time` | from en rising after 2 us off until the supply current and every bias line stay within 1 % of their on values | <= 1000 ns | 323.30 | 662.38 | 5 corners | core extracted | met |
-| `s21_lo` | gain step at 4 GHz, high-gain S21 less low-gain S21 | >= 9 and <= 15 dB | 11.18 | 13.57 | 5 corners | core extracted | met |
-| `s11_lo` | S11 in low gain, greatest from 3.1 to 4.8 GHz | <= -8 dB | -11.33 | -9.97 | 5 corners | core extracted | met |
-| `stability_k_lo` | Rollett K in low gain, least from 0.1 to 20 GHz | >= 1 | 250.05 | 291.53 | 5 corners | core extracted | met |
+| `off_current` | vdd current with en low, iref feed counted, averaged over the 100 ns that end 200 ns before en rises | <= 50 uA | 0.61 | 1.32 | 5 corners | core extracted | met |
+| `off_current_tt` | vdd current with en low at typical, iref feed counted | <= 5 uA | 1.07 | 1.07 | tt | core extracted | met |
+| `wake_time` | from en rising after 2 us off until the supply current and every bias line stay within 1 % of their on values | <= 1000 ns | 311.95 | 652.54 | 5 corners | core extracted | met |
+| `s21_lo` | gain step at 4 GHz, high-gain S21 less low-gain S21 | >= 9 and <= 15 dB | 11.20 | 13.57 | 5 corners | core extracted | met |
+| `s11_lo` | S11 in low gain, greatest from 3.1 to 4.8 GHz | <= -8 dB | -11.13 | -9.87 | 5 corners | core extracted | met |
+| `stability_k_lo` | Rollett K in low gain, least from 0.1 to 20 GHz | >= 1 | 250.32 | 279.50 | 5 corners | core extracted | met |
 | `stability_b1_lo` | B1 in low gain, least from 0.1 to 20 GHz | >= 0 | 0.62 | 0.67 | 5 corners | core extracted | met |
-| `iip3_lo` | IIP3 in low gain, 3.99 and 4.01 GHz at -20 dBm a tone, high-gain trim code held (extracted core) | >= 5 dBm | 6.02 | 8.28 | 5 corners | model | met |
-| `nf_lo` | noise figure in low gain at 4 GHz | <= 10 dB | 6.74 | 8.85 | 5 corners x 1 `gain_lo` | core extracted | met |
-| `s21_core` (lna_core) | S21, least from 3.1 to 4.8 GHz, with the core drawn and extracted and the other blocks on their schematics | >= 7 dB | 9.73 | 12.02 | 4 corners | core extracted | met |
+| `iip3_lo` | IIP3 in low gain, 3.99 and 4.01 GHz at -20 dBm a tone, high-gain trim code held (extracted core) | >= 5 dBm | 5.97 | 8.57 | 5 corners | model | met |
+| `nf_lo` | noise figure in low gain at 4 GHz | <= 10 dB | 6.65 | 8.75 | 5 corners x 1 `gain_lo` | core extracted | met |
+| `s21_core` (lna_core) | S21, least from 3.1 to 4.8 GHz, with the core drawn and extracted and the other blocks on their schematics | >= 7 dB | 9.92 | 12.02 | 4 corners | core extracted | met |
 
 ## Curves
 
@@ -107,25 +111,25 @@ Two static pins set the mode, at CMOS levels like the trim pins:
 | Low gain | high | high | A series RC to vss (3 pF, about 55 ohm, 20 um NMOS switch) on the CG output takes 8 to 9 dB ahead of M2, and a second one (about 75 ohm) on the gain stage output takes the rest ahead of the follower. The trim code found in high gain is held. |
 | Power-down | low | either | The iref pin is opened, vb_cg and vb_main are grounded, the gate of the sink M7 is parted from vn and grounded, and the DAC mirror is turned off. The bias rail and the cascode clamp are opened at their supply ends, so vb_cas keeps its charge. |
 
-The power-down rows come from the power bench, which takes `en` low for 2 us and then high again, with the reference fed through a PMOS mirror from the supply pin, so that an open `iref` pin stops the feed. The off current counts that feed. The wake time runs from `en` rising until the supply current and every bias line stay within 1 % of their values at the operating point.
+The power-down rows come from the power bench, which takes `en` low for 2 us and then high again, with the reference fed through a cascoded PMOS mirror from the supply pin, so that an open `iref` pin stops the feed. The off current counts that feed. The wake time runs from `en` rising until the supply current and every bias line stay within 1 % of their values at the operating point.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| `off_current` | <= 50 uA | 1.06 | 0.61 | 1.33 | 0.88 | 1.19 | core extracted | met |
-| `off_current_tt` | <= 5 uA | 1.06 |  |  |  |  | core extracted | met |
-| `wake_time` | <= 1000 ns | 466.32 | 461.87 | 662.38 | 323.30 | 444.30 | core extracted | met |
+| `off_current` | <= 50 uA | 1.07 | 0.61 | 1.32 | 0.89 | 1.19 | core extracted | met |
+| `off_current_tt` | <= 5 uA | 1.07 |  |  |  |  | core extracted | met |
+| `wake_time` | <= 1000 ns | 455.53 | 451.10 | 652.54 | 311.95 | 432.67 | core extracted | met |
 | slowest signal |  | `v(xdut.xgain.g_aux)` | `v(xdut.xgain.g_aux)` | `v(xdut.xgain.g_aux)` | `v(xdut.xgain.g_aux)` | `v(xdut.xgain.g_aux)` |  |  |
 
 In the low-gain rows, `s21_lo` is the gain step at 4 GHz, the high-gain S21 less the low-gain S21, both taken from the same run of the S-parameter bench.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| `s21_lo` | >= 9 and <= 15 dB | 12.64 | 11.92 | 11.18 | 13.57 | 11.83 | core extracted | met |
-| `s11_lo` | <= -8 dB | -10.02 | -10.08 | -10.17 | -9.97 | -11.33 | core extracted | met |
-| `iip3_lo` | >= 5 dBm | 7.82 | 8.28 | 6.02 | 7.58 | 6.97 | model | met |
-| `nf_lo` | <= 10 dB | 7.53 | 6.74 | 7.97 | 7.16 | 8.85 | core extracted | met |
-| S21 at 4 GHz, high gain (dB) |  | 16.71 | 16.57 | 15.44 | 17.21 | 14.25 | core extracted |  |
-| S21 at 4 GHz, low gain (dB) |  | 4.07 | 4.65 | 4.26 | 3.64 | 2.42 | core extracted |  |
+| `s21_lo` | >= 9 and <= 15 dB | 12.64 | 11.93 | 11.20 | 13.57 | 11.85 | core extracted | met |
+| `s11_lo` | <= -8 dB | -9.98 | -9.87 | -9.99 | -9.97 | -11.13 | core extracted | met |
+| `iip3_lo` | >= 5 dBm | 7.91 | 8.57 | 5.97 | 7.58 | 7.05 | model | met |
+| `nf_lo` | <= 10 dB | 7.51 | 6.65 | 7.89 | 7.17 | 8.75 | core extracted | met |
+| S21 at 4 GHz, high gain (dB) |  | 16.76 | 16.83 | 15.66 | 17.20 | 14.47 | core extracted |  |
+| S21 at 4 GHz, low gain (dB) |  | 4.12 | 4.89 | 4.47 | 3.64 | 2.63 | core extracted |  |
 
 Supply current and the 3 slowest lines at tt and ss_hot against the time from `en` rising (`spec/power/CORNER/power.dat` of the run). The dotted line marks the wake time and the dashed line the limit.
 
@@ -288,82 +292,81 @@ The Verilog-A model is fitted at every corner to the transistor benches at code 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
-| IIP3 (dBm), model | 2.04 | 1.19 | -3.01 | -2.42 | -1.38 |
-| IIP3 (dBm), transistors | 2.34 | 0.46 | -2.73 | -2.03 | -0.98 |
-| S21 (dB), model | 11.20 | 10.60 | 9.76 | 12.05 | 9.66 |
-| S21 (dB), transistors | 11.18 | 10.56 | 9.73 | 12.02 | 9.67 |
-| NF (dB), model | 3.68 | 3.29 | 4.18 | 3.35 | 4.60 |
-| NF (dB), transistors | 3.68 | 3.29 | 4.18 | 3.35 | 4.60 |
-| IIP3 error (dB) | 0.29 | 0.73 | 0.28 | 0.40 | 0.40 |
+| IIP3 (dBm), model | 2.30 | -0.06 | -3.20 | -2.43 | -1.56 |
+| IIP3 (dBm), transistors | 2.63 | -0.65 | -2.97 | -2.02 | -1.17 |
+| S21 (dB), model | 11.25 | 10.82 | 9.95 | 12.04 | 9.85 |
+| S21 (dB), transistors | 11.22 | 10.79 | 9.92 | 12.02 | 9.87 |
+| NF (dB), model | 3.68 | 3.25 | 4.14 | 3.35 | 4.55 |
+| NF (dB), transistors | 3.68 | 3.25 | 4.14 | 3.35 | 4.55 |
+| IIP3 error (dB) | 0.33 | 0.60 | 0.23 | 0.41 | 0.39 |
 
 Fitted parameters, SI units:
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
-| `rin_series` | 26.07 | 26.09 | 26.17 | 26.3 | 28.99 |
-| `rin_shunt` | 12.44 | 11.24 | 13.47 | 11.16 | 13.54 |
-| `lin_shunt` | 7.371e-11 | 6.912e-11 | 8.074e-11 | 6.461e-11 | 7.61e-11 |
-| `cin_shunt` | 1.913e-11 | 2.066e-11 | 1.746e-11 | 2.173e-11 | 1.795e-11 |
-| `rout_series` | 17.41 | 16.24 | 17.67 | 16.73 | 19.07 |
-| `rout_shunt` | 2.631e+13 | 1.042e+12 | 8.842e+10 | 568.8 | 3.51e+22 |
-| `lout_shunt` | 3.971e+05 | 237.3 | 5.298 | 2220 | 1543 |
-| `cout_shunt` | 2.559e-12 | 3.072e-12 | 3.526e-12 | 1.964e-12 | 2.291e-12 |
-| `gain` | 23.62 | 21.92 | 22.34 | 23.14 | 17.86 |
-| `f_low` | 2.497e+09 | 2.531e+09 | 2.509e+09 | 2.463e+09 | 2.53e+09 |
-| `q_low` | 1.816 | 1.785 | 2.114 | 1.517 | 1.856 |
-| `f_high` | 4.111e+09 | 4.082e+09 | 4.124e+09 | 4.097e+09 | 4.184e+09 |
-| `q_high` | 2.711 | 2.848 | 2.772 | 2.643 | 2.655 |
-| `k3_real0` | -48.76 | -82.74 | -78.22 | -28.55 | -57.46 |
-| `k3_real1` | 1.553e+06 | 2.242e+06 | 1.321e+06 | 1.669e+06 | 1.021e+06 |
-| `k3_real2` | -8.517e+09 | -1.431e+10 | -7.004e+09 | -9.63e+09 | -5.321e+09 |
-| `k3_quad0` | 23.62 | 28.99 | 28.12 | 14.58 | 16.85 |
-| `k3_quad1` | -3.921e+05 | -1.174e+06 | -3.192e+05 | -5.391e+05 | -1.74e+05 |
-| `k3_quad2` | 2.142e+09 | 8.1e+09 | 1.753e+09 | 3.07e+09 | 9.414e+08 |
-| `irep_base` | 9.051e-06 | 7.519e-06 | 8.288e-06 | 9.852e-06 | 8.288e-06 |
-| `irep_step` | 6.904e-06 | 5.787e-06 | 6.045e-06 | 7.743e-06 | 6.045e-06 |
-| `noise_density` | 1.807e-19 | 1.522e-19 | 2.259e-19 | 1.52e-19 | 2.717e-19 |
-| `idd_base` | 0.02188 | 0.01956 | 0.02028 | 0.0231 | 0.01984 |
-| `idd_step` | 2.484e-05 | 1.882e-05 | 2.043e-05 | 2.964e-05 | 2.054e-05 |
-| `riref` | 4813 | 6346 | 5451 | 4411 | 5451 |
+| `rin_series` | 25.99 | 25.66 | 25.78 | 26.3 | 28.59 |
+| `rin_shunt` | 12.45 | 11.28 | 13.52 | 11.15 | 13.58 |
+| `lin_shunt` | 7.373e-11 | 6.928e-11 | 8.097e-11 | 6.461e-11 | 7.629e-11 |
+| `cin_shunt` | 1.913e-11 | 2.062e-11 | 1.742e-11 | 2.173e-11 | 1.791e-11 |
+| `rout_series` | 17.39 | 16.13 | 17.57 | 16.73 | 18.97 |
+| `rout_shunt` | 3.881e+14 | 6.065e+10 | 3.918e+10 | 572.8 | 2.046e+22 |
+| `lout_shunt` | 1.051e+14 | 338.8 | 3.104 | 280.8 | 1355 |
+| `cout_shunt` | 2.553e-12 | 3.036e-12 | 3.482e-12 | 1.964e-12 | 2.27e-12 |
+| `gain` | 23.77 | 22.66 | 22.97 | 23.13 | 18.36 |
+| `f_low` | 2.497e+09 | 2.527e+09 | 2.506e+09 | 2.463e+09 | 2.527e+09 |
+| `q_low` | 1.814 | 1.777 | 2.107 | 1.517 | 1.847 |
+| `f_high` | 4.11e+09 | 4.077e+09 | 4.119e+09 | 4.097e+09 | 4.179e+09 |
+| `q_high` | 2.708 | 2.836 | 2.758 | 2.643 | 2.643 |
+| `k3_real0` | -49.2 | -86.78 | -81.77 | -28.52 | -59.91 |
+| `k3_real1` | 1.547e+06 | 2.19e+06 | 1.299e+06 | 1.67e+06 | 1.007e+06 |
+| `k3_real2` | -8.451e+09 | -1.366e+10 | -6.777e+09 | -9.638e+09 | -5.163e+09 |
+| `k3_quad0` | 23.28 | 26.82 | 26.56 | 14.61 | 15.68 |
+| `k3_quad1` | -3.955e+05 | -1.201e+06 | -3.348e+05 | -5.389e+05 | -1.856e+05 |
+| `k3_quad2` | 2.151e+09 | 8.1e+09 | 1.802e+09 | 3.07e+09 | 9.82e+08 |
+| `irep_base` | 9.102e-06 | 7.751e-06 | 8.508e-06 | 9.847e-06 | 8.508e-06 |
+| `irep_step` | 6.94e-06 | 5.951e-06 | 6.189e-06 | 7.739e-06 | 6.19e-06 |
+| `noise_density` | 1.796e-19 | 1.475e-19 | 2.197e-19 | 1.521e-19 | 2.639e-19 |
+| `idd_base` | 0.02199 | 0.02009 | 0.02076 | 0.02309 | 0.0203 |
+| `idd_step` | 2.496e-05 | 1.933e-05 | 2.089e-05 | 2.963e-05 | 2.1e-05 |
+| `riref` | 4819 | 6366 | 5492 | 4411 | 5492 |
 | `lo_rin_series` | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
-| `lo_rin_shunt` | 27.77 | 27.86 | 28.39 | 27.59 | 30.86 |
-| `lo_lin_shunt` | 1.672e-08 | 1.328e-08 | 9.915e-09 | 4.302e-08 | 1.561e-08 |
-| `lo_cin_shunt` | 2.704e-13 | 2.752e-13 | 3.023e-13 | 2.411e-13 | 2.492e-13 |
-| `lo_rout_series` | 12.13 | 12.38 | 13.67 | 10.51 | 13.39 |
-| `lo_rout_shunt` | 307.4 | 1556 | 5.138e+19 | 199.7 | 264.1 |
-| `lo_lout_shunt` | 3.558e-09 | 2.994e-09 | 2.642e-09 | 4.015e-09 | 3.597e-09 |
-| `lo_cout_shunt` | 2.525e-12 | 2.996e-12 | 3.304e-12 | 2.046e-12 | 2.289e-12 |
-| `lo_gain` | 7.925 | 7.27 | 7.174 | 8.74 | 6.234 |
-| `lo_f_low` | 1.786e+09 | 1.75e+09 | 1.796e+09 | 1.86e+09 | 1.908e+09 |
-| `lo_q_low` | 1.392 | 1.161 | 1.254 | 1.697 | 1.499 |
-| `lo_f_high` | 4.128e+09 | 4.112e+09 | 4.126e+09 | 4.139e+09 | 4.177e+09 |
+| `lo_rin_shunt` | 27.69 | 27.43 | 28.01 | 27.59 | 30.45 |
+| `lo_lin_shunt` | 1.678e-08 | 1.333e-08 | 9.85e-09 | 4.294e-08 | 1.576e-08 |
+| `lo_cin_shunt` | 2.711e-13 | 2.788e-13 | 3.066e-13 | 2.41e-13 | 2.518e-13 |
+| `lo_rout_series` | 12.09 | 12.22 | 13.55 | 10.51 | 13.23 |
+| `lo_rout_shunt` | 306.5 | 1312 | 1.563e+24 | 199.7 | 262.7 |
+| `lo_lout_shunt` | 3.566e-09 | 3.047e-09 | 2.692e-09 | 4.014e-09 | 3.631e-09 |
+| `lo_cout_shunt` | 2.521e-12 | 2.969e-12 | 3.272e-12 | 2.046e-12 | 2.274e-12 |
+| `lo_gain` | 7.992 | 7.595 | 7.407 | 8.733 | 6.463 |
+| `lo_f_low` | 1.786e+09 | 1.743e+09 | 1.792e+09 | 1.86e+09 | 1.905e+09 |
+| `lo_q_low` | 1.393 | 1.165 | 1.25 | 1.697 | 1.504 |
+| `lo_f_high` | 4.128e+09 | 4.11e+09 | 4.124e+09 | 4.139e+09 | 4.175e+09 |
 | `lo_q_high` | 1.371 | 1.49 | 1.555 | 1.225 | 1.413 |
-| `lo_k3_real0` | -5.754 | -12 | -12.81 | -2.921 | -8.467 |
-| `lo_k3_real1` | 2.202e+05 | 3.619e+05 | 2.532e+05 | 1.949e+05 | 1.757e+05 |
-| `lo_k3_real2` | -1.141e+09 | -2.151e+09 | -1.299e+09 | -1.051e+09 | -8.853e+08 |
-| `lo_k3_quad0` | 2.661 | 2.795 | 2.692 | 2.007 | 1.913 |
-| `lo_k3_quad1` | 8074 | -2.263e+04 | 1.577e+04 | -588.8 | 1.551e+04 |
-| `lo_k3_quad2` | -3.766e+07 | 2.089e+08 | -6.907e+07 | 7.389e+06 | -7.254e+07 |
-| `lo_noise_density` | 4.843e-19 | 3.881e-19 | 5.638e-19 | 4.32e-19 | 7.893e-19 |
-| `idd_off` | 1.058e-06 | 6.097e-07 | 1.325e-06 | 8.8e-07 | 1.182e-06 |
+| `lo_k3_real0` | -5.81 | -12.62 | -13.36 | -2.919 | -8.833 |
+| `lo_k3_real1` | 2.194e+05 | 3.465e+05 | 2.443e+05 | 1.95e+05 | 1.733e+05 |
+| `lo_k3_real2` | -1.132e+09 | -2.006e+09 | -1.229e+09 | -1.052e+09 | -8.572e+08 |
+| `lo_k3_quad0` | 2.612 | 2.282 | 2.248 | 2.01 | 1.692 |
+| `lo_k3_quad1` | 7660 | -2.571e+04 | 1.345e+04 | -555.4 | 1.394e+04 |
+| `lo_k3_quad2` | -3.533e+07 | 2.234e+08 | -5.607e+07 | 7.211e+06 | -6.318e+07 |
+| `lo_noise_density` | 4.799e-19 | 3.709e-19 | 5.418e-19 | 4.324e-19 | 7.578e-19 |
+| `idd_off` | 1.06e-06 | 6.069e-07 | 1.32e-06 | 8.869e-07 | 1.184e-06 |
 
 ## Assumptions
 
-- Ground is the radio chip's ground plane, and the load and Lout are returned to it.
 - Every inductor is a lumped model with a Q of 10 at 4 GHz and lies outside the layout.
 - The supply is fed through 0.5 nH and 0.2 ohm in the RF benches, and the source and load are 50 ohm.
 - Only the core is extracted, with capacitance only. The other four blocks are on their schematics.
 
 ## Source of this datasheet
 
-Written by `scripts/datasheet.py` on 2026-12-25 19:02 UTC from the sign-off run of 2026-12-25 on commit 93e70a8, tree: commit 93e70a8, no uncommitted change in circuits, benches, measure or signoff.
+Written by `scripts/datasheet.py` on 2026-12-26 04:08 UTC from the sign-off run of 2026-12-26 on commit 8848e92, tree: commit 0d7efef, no uncommitted change in circuits, benches, measure or signoff.
 
 Verdicts of the run:
 
 - `lna`: PASS (signoff 1.6c; lock pass, spec pass, faults pass)
 - `lna_core`: PASS (signoff 1.6c; lock pass, drc pass, lvs pass, pex pass, spec pass, faults pass)
 
-The 25 inputs of the run that git tracks are those of commit 93e70a8, and each matches the tree. The layout figures come from the GDS that the run read.
+The 25 inputs of the run that git tracks are those of commit 8848e92, and each matches the tree. The layout figures come from the GDS that the run read.
 
 Records read:
 

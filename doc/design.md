@@ -78,10 +78,10 @@ Behind the pass gate M7's gate no longer sits on the 8.4 pF of `vn`, so a 2.4 pF
 
 Every PMOS switch next to a held line has its well on vdd. With the clamp feed switch's well on the bias rail, the rail fell in power-down and the switch's drain junction discharged `vb_cas` from 1.11 V to 1.00 V in 2 us.
 
-On wake-up the mirrors recharge `vb_cg`, `vb_main`, `vn` and the aux gate line. The slowest is the aux gate (20 kohm onto 4 pF), which comes within 1 % of its on value 466 ns after `en` rises at tt and 662 ns at ss_hot (`runs/wake.txt`). From lines discharged to vss the cascode gate is last, at 790 ns at ss_hot.
+On wake-up the mirrors recharge `vb_cg`, `vb_main`, `vn` and the aux gate line. The slowest is the aux gate (20 kohm onto 4 pF), which comes within 1 % of its on value 456 ns after `en` rises at tt and 653 ns at ss_hot (sign-off run of 2026-12-26 on commit 8848e92). From lines discharged to vss the cascode gate is last, at 790 ns at ss_hot (`runs/wake.txt`, made with the earlier reference feed).
 
 ### Low gain
 
-The step is taken by two switched series RC shunts to vss, one on the CG output and one on the gain stage's output. The first takes 8.0 to 9.4 dB ahead of M2 and the second the rest ahead of the follower, so the later stages' noise rises by less than it would with the whole step at the CG load. Each shunt is a 3 pF capacitor, a p+ poly resistor (about 55 and 75 ohm) and a 20 um NMOS switch. The switch sits at the vss end, so in high gain its capacitance is seen only through the small resistor and costs no gain. The resistors are p+ poly because its value moves by under 2 % from -20 to 85 C, where silicided poly moves by about 30 %. With silicided poly the step ran from 9.9 dB at ss_hot to 14.8 dB at ff_cold, and with p+ poly it runs from 11.2 dB (ss_hot) to 13.6 dB (ff_cold) in the sign-off run. The CG's input impedance is set by gm1 and not by its load, so S11 stays under -9.9 dB in low gain.
+The step is taken by two switched series RC shunts to vss, one on the CG output and one on the gain stage's output. The first takes 8.0 to 9.4 dB ahead of M2 and the second the rest ahead of the follower, so the later stages' noise rises by less than it would with the whole step at the CG load. Each shunt is a 3 pF capacitor, a p+ poly resistor (about 55 and 75 ohm) and a 20 um NMOS switch. The switch sits at the vss end, so in high gain its capacitance is seen only through the small resistor and costs no gain. The resistors are p+ poly because its value moves by under 2 % from -20 to 85 C, where silicided poly moves by about 30 %. With silicided poly the step ran from 9.9 dB at ss_hot to 14.8 dB at ff_cold, and with p+ poly it runs from 11.2 dB (ss_hot) to 13.6 dB (ff_cold) in the sign-off run. The CG's input impedance is set by gm1 and not by its load, so S11 stays under -9.8 dB in low gain in the sign-off run.
 
 In low gain the CG's own cubic is a large share of the residue, since the CG sees the full -20 dBm a tone while the later stages see 9 and 12.5 dB less. The least low-gain IIP3 is at ss_hot, where the gain stage's residue is compressive and adds to the CG's.

@@ -60,26 +60,27 @@ The model's noise density is scaled by two runs of the model in each mode, one a
 
 ### Figures
 
-From the clean-clone sign-off run of 2026-12-25 on commit 93e70a8 (`build/signoff/lna/spec/model/CORNER/model_params.json`), `lna_core` extracted and the other blocks on their schematics. IIP3 is at 3.99 and 4.01 GHz, -30 dBm a tone in high gain and -20 dBm in low gain, at code 6. S-parameters are the worst over 3.1 to 4.8 GHz, NF is at 4 GHz. The model's NF and off current equal the transistors' by construction.
+From the clean-clone sign-off run of 2026-12-26 on commit 8848e92 (`build/signoff/lna/spec/model/CORNER/model_params.json`), `lna_core` extracted and the other blocks on their schematics. IIP3 is at 3.99 and 4.01 GHz, -30 dBm a tone in high gain and -20 dBm in low gain, at code 6. S-parameters are the worst over 3.1 to 4.8 GHz, NF is at 4 GHz. The model's NF and off current equal the transistors' by construction.
 
 | Figure, model / transistors | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
-| IIP3, high gain (dBm) | 2.04 / 2.34 | 1.19 / 0.46 | -3.01 / -2.73 | -2.42 / -2.03 | -1.38 / -0.98 |
-| IIP3, low gain (dBm) | 8.24 / 7.82 | 10.47 / 8.28 | 6.74 / 6.02 | 7.06 / 7.58 | 8.15 / 6.97 |
-| S21, low gain (dB) | 1.70 / 1.65 | 2.07 / 2.09 | 1.57 / 1.59 | 1.38 / 1.41 | 0.20 / 0.06 |
-| S11, low gain (dB) | -10.57 / -10.02 | -10.67 / -10.08 | -10.90 / -10.17 | -10.44 / -9.97 | -12.07 / -11.33 |
-| NF, low gain (dB) | 7.53 / 7.53 | 6.74 / 6.74 | 7.97 / 7.97 | 7.16 / 7.16 | 8.85 / 8.85 |
-| Off current (uA) | 1.06 / 1.06 | 0.61 / 0.61 | 1.32 / 1.32 | 0.88 / 0.88 | 1.18 / 1.18 |
+| IIP3, high gain (dBm) | 2.30 / 2.63 | -0.06 / -0.65 | -3.20 / -2.97 | -2.43 / -2.02 | -1.56 / -1.17 |
+| IIP3, low gain (dBm) | 8.35 / 7.91 | 10.96 / 8.57 | 6.61 / 5.97 | 7.05 / 7.58 | 8.15 / 7.05 |
+| S21, low gain (dB) | 1.76 / 1.70 | 2.31 / 2.33 | 1.77 / 1.80 | 1.38 / 1.40 | 0.41 / 0.27 |
+| S11, low gain (dB) | -10.53 / -9.98 | -10.47 / -9.87 | -10.72 / -9.99 | -10.44 / -9.97 | -11.86 / -11.13 |
+| NF, low gain (dB) | 7.51 / 7.51 | 6.65 / 6.65 | 7.89 / 7.89 | 7.17 / 7.17 | 8.75 / 8.75 |
+| Off current (uA) | 1.06 / 1.06 | 0.61 / 0.61 | 1.32 / 1.32 | 0.89 / 0.89 | 1.18 / 1.18 |
 
-`iip3_error_db` is 0.29 to 0.73 dB. `iip3_lo_error_db` (row `model_iip3_lo`, at most 1.5 dB) is 0.42, 2.19, 0.73, 0.53 and 1.18 dB at tt, ss_cold, ss_hot, ff_cold and ss_hot_bcs, so it misses at ss_cold (`doc/failures/model_low_gain_cold.md`) and the row is a stretch row in `signoff/pending`.
+`iip3_error_db` is 0.23 to 0.60 dB. `iip3_lo_error_db` (row `model_iip3_lo`, at most 1.5 dB) is 0.43, 2.38, 0.64, 0.53 and 1.10 dB at tt, ss_cold, ss_hot, ff_cold and ss_hot_bcs, so it misses at ss_cold (`doc/failures/model_low_gain_cold.md`) and the row is a stretch row in `signoff/pending`.
 
-In that run the `model` bench took 48.5 core-minutes over the five corners and `modelfit`, in high gain alone, 14.1 (`runs/ci_cost.csv`). The transistors' low-gain two-tone is about 3 core-minutes of each `model` run, and it is also the figure of the `iip3_lo` row. The gain-stage two-tones of a fit run side by side, one ngspice a code, which took `modelfit` at tt from about 125 s to 66 s on a quiet machine.
+In that run the `model` bench took 81.0 core-minutes over the five corners and `modelfit`, in high gain alone, 31.2 (`runs/ci_cost.csv`), on a machine about 1.5 times slower than on the day before. The transistors' low-gain two-tone is about 4 core-minutes of each `model` run, and it is also the figure of the `iip3_lo` row. The gain-stage two-tones of a fit run side by side, one ngspice a code, which took `modelfit` at tt from about 125 s to 66 s on a quiet machine.
 
 ## Limits of the model
 
 - The cubic is fitted at 4 GHz and does not follow the transistors across the band, where their IIP3 rises toward 3.1 GHz (`runs/spot_tt.csv` against `runs/model_sweep.csv`).
 - Outside the band the model's S21 is at most 1.3 dB over the transistors' from 1 to 3.1 GHz and 7.3 dB up to 12 GHz. Below 1 GHz and above 12 GHz it falls off more slowly, by up to 20 dB at 100 MHz and 11 dB at 20 GHz (`runs/model_out_of_band.txt`), so a blocker there sees more gain than in the transistors. The port networks are not fitted outside the band.
 - Noise is white and fitted at 4 GHz only.
+- The model holds at the 100 uA reference at which it is fitted. Its IIP3 does not follow the reference current, while near the cancellation the transistors' IIP3 moves steeply with it, by 1.1 dB at ss_cold between 96.9 and 100 uA into the pin (sign-off runs on commits 93e70a8 and 8848e92, `doc/failures/reference_feed.md`).
 - The supply current does not follow the supply voltage within a corner, and the model rejects no supply ripple.
 - The model switches modes at once. The transistors take 450 ns at tt to wake, and their off current is still falling in the window that `idd_off` is taken from (3.7 uA 0.5 us after the fall, 1.05 uA after 1.75 us).
 - In low gain a cubic law through codes 0, 4 and 15 read 0.53 dB under a block run at the committed code at ff_cold, so the low-gain law now runs through the committed code. At ss_cold the model still reads about 2 dB over the transistors in low gain, where the CG's and the gain stage's cubics nearly cancel.

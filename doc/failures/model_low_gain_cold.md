@@ -9,4 +9,6 @@ The model's low-gain IIP3 misses the transistors' by more than 1.5 dB at ss_cold
   3. As 2, with the low-gain block runs at the high-gain tones (3.95 and 4.05 GHz), window and step: 2.52 dB.
 - Fix: none yet. `model_iip3_lo` is printed as a stretch row and stands in `signoff/pending` with its best figure. A fit that carries the interaction, for example a block run of the CG and gain stage together in low gain, was not tried, and it would add a two-tone to every corner of the `model` bench.
 
+The three attempts ran with the earlier reference feed, which gave the pin 96.9 uA at ss_cold (`reference_feed.md`). With 100 uA into the pin the committed fit (attempt 2) gives 2.38 dB at ss_cold (sign-off run of 2026-12-26 on commit 8848e92).
+
 Attempts 2 and 3 ran with `signoff sim signoff/lna.toml model --corner ss_cold --samples 0` on copies of the working tree.
