@@ -17,3 +17,5 @@ Runs, each `signoff sim signoff/lna.toml op` on the working tree with the core e
 All figures are uA into the pin. At 0.15 V the mirror devices sat near the edge of saturation, where the few mV between the two cascodes' sources gave up to 0.4 %. A DC sweep of the committed feed alone into a voltage source, on the kit's models at 1.08 V, held 99 uA up to 0.78, 0.73 and 0.74 V on the pin at ss -20 C, ss 85 C and ff 85 C, against the 0.64 V at most that the LNA puts on it (ss_cold, the op bench with the pin voltage printed in a trial run).
 
 With 100 uA into the pin, the `model` bench at ss_cold gave the transistors -0.65 dBm and the refitted model -0.06 dBm, 0.60 dB apart, where the sign-off run of 2026-12-25 on commit 93e70a8 had +0.46 dBm, +1.19 dBm and 0.73 dB at 96.9 uA. The transistors lost 1.1 dB to 3.2 % more reference. The two-tone on the extracted core read +2.63, -2.97, -2.02 and -1.17 dBm at tt, ss_hot, ff_cold and ss_hot_bcs, against +2.34, -2.73, -2.03 and -0.98 dBm at the plain mirror's currents in that sign-off run. The `model_iip3_lo` gap at ss_cold became 2.38 dB, against 2.19 dB at 96.9 uA. The sign-off run named in the README gives the figures at 100 uA.
+
+The first clean-clone CI run of the cascoded feed (commit 8c4ed6a) voided every run of the supply deck, whose own zero-volt source is named VPIN, as the feed's sense source then was. The sense source is now VFEED. The supply deck ran at tt with `signoff sim` before the next CI run, and every other deck had run without an error in the voided one.
