@@ -224,10 +224,10 @@ quoted here come from the runs named in the README and in ``runs/``.
        tones a run, and the aux fault fails ``aux_weak`` on an operating-point
        bench.
      - ``runs/ci_cost.csv`` from the clean-clone CI run, at most 30 minutes
-       and 180 core-minutes: 42.0 minutes and 258.9 core-minutes in the run
-       of 2026-12-26 on commit 8848e92, over both, on a day when the tree
-       before it took 44.1 minutes and 279.5 core-minutes (25.2 and 158.6
-       on 2026-12-25, commit 93e70a8).
+       and 180 core-minutes: 46.0 minutes and 286.7 core-minutes in the run
+       of 2026-12-26 on commit 959e30d, over both, on a day when the tree
+       before the reference feed's mend took 44.1 minutes and 279.5
+       core-minutes (25.2 and 158.6 on 2026-12-25, commit 93e70a8).
    * - W3
      - IIP3 had almost no margin at the hot, low-supply corners (-3.76 dBm at
        ss_hot, -4.88 dBm at the ff, 85 C, 1.08 V, wcs crossing), with the

@@ -18,7 +18,7 @@ iref - bias (mirrors, RC-filtered lines, cascode clamp) - vb_cg, vb_main, vb_cas
 
 ## Results
 
-The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-26 on commit 8848e92, trim code 6, SIGNOFF PASS, see Sign-off), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple runs (30 with 200 MHz, and 50 with 200 MHz). `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. Every row is taken with `en` high and `gain_lo` low, except the mode rows.
+The table comes from `signoff run signoff/lna.toml` as `.ci/run` runs it on a clean clone (run of 2026-12-26 on commit 959e30d, trim code 6, SIGNOFF PASS, see Sign-off; the run on commit 8848e92 the same day, with the same circuits and benches, gave the same values), written from that run's `spec/values.csv` by `scripts/results_table.py`. The core (M2, M3, M5, M6) is extracted by Magic with capacitance only, and every bench runs on that netlist with the other four blocks on their schematics, so the rows that the specification marks as extracted (`s21`, `iip3`, `iip3_mismatch`, `iip3_stretch`) are taken on the extracted core. `nf`, `s11`, `psr`, `power` and the function rows come from the same runs. A range is the spread over mismatch samples (8 at tt) or ripple runs (30 with 200 MHz, and 50 with 200 MHz). `ss_hot_bcs` is the crossing of slow devices at 85 C and 1.08 V with low-corner passives, kept as a fifth corner. Every row is taken with `en` high and `gain_lo` low, except the mode rows.
 
 The rows from `headroom` on are the project's own. `iref_current` and `iref_current_mismatch` hold the benches' reference feed to 99 to 101 uA into the `iref` pin. `iip3_aim`, `power_aim`, `s22` and `psr_aim` are aims past the specification on figures that the benches already print. `power_aim` and `psr_aim` are met and gate CI. `iip3_aim` is now met at the five corners, but the crossings were not run again with the modes, and `s22` misses at every corner, so both stay stretch rows in `signoff/pending` (`doc/failures/hot_corner_margin.md`, `doc/failures/output_match.md`). `model_iip3` is the gap between the Verilog-A model's IIP3 and the transistors' at 3.99 and 4.01 GHz, with the model fitted at each corner from block runs (doc/model.md), and `model_iip3_floor` is the project's own row on the model alone. `model_iip3_lo` is the same gap in low gain at -20 dBm a tone. It misses at ss_cold after three recorded attempts (`doc/failures/model_low_gain_cold.md`), so it is a stretch row and stands in `signoff/pending`. The mode rows (`off_current` to `nf_lo`) come from the power-down transient, the low-gain sweep of the S-parameter deck, the low-gain noise run and the model bench's transistor two-tone in low gain. With its planted fault the fitted model fell to between -13.1 and -14.8 dBm at all five corners in this run, the sink left on in power-down drew 13.0 to 14.8 mA, and the CG's low-gain switch left open gave a step of 3.0 to 4.0 dB (`runs/ci_cost.csv`).
 
@@ -159,7 +159,7 @@ The project needs these tools of the machine: ngspice 45 with the kit's OSDI mod
 
 `.ci/run` installs what it uses, builds the budget tables, runs the tests (`pytest tests`: measurements, rule measurements, records, the unit count, the model fit, the datasheet reader and the cost record), compiles the Verilog-A model (`make model`), draws the core (`make layout`), measures its rules (`make rules`), counts the aux and replica fingers in its extracted netlist (`make units`), writes the run's date and commit into `build/signoff/ci_run.txt`, runs `signoff run` on every configuration in `signoff/`, writes the datasheet of that run into `build/datasheet`, prints `signoff/pending` and writes the core-minutes of every simulation into `build/ci_cost.csv`. `signoff/lna.toml` (kind models) holds every row of the specification at the five corners, with the core extracted, and the model's rows through the `model` and `modelfit` benches. `signoff/lna_core.toml` (kind analog) lists the drawn core alone, checks it with KLayout DRC and netgen LVS, extracts it, holds `s21_core` with the other four blocks on their schematics, and plants the layout fault.
 
-A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, nothing else running but a few seconds of tests and document edits) took 2518 s, 42.0 minutes (run of 2026-12-26 on commit 8848e92), and ended with exit 0 and the lines `SIGNOFF PASS lna: 3 passed` (`spec` 30 of 30 in 1573 s, faults 5 of 5 in 787 s) and `SIGNOFF PASS lna_core: 6 passed`. Its simulations took 258.9 core-minutes, 231.2 for the rows and 27.8 for the faults (`runs/ci_cost.csv`, a copy of that run's `build/ci_cost.csv`). Both figures are over the 30 minutes and 180 core-minutes that CI is held to, and nothing was cut to bring them back. The machine ran slower that day than the day before: a clean-clone run of commit 89a37a0, whose simulations are those of commit 93e70a8 with the earlier reference feed and without the `iref_current` rows, took 2649 s and 279.5 core-minutes on the same machine right after, where the run of 2026-12-25 on commit 93e70a8 took 1515 s and 158.6 core-minutes. The two runs of 2026-12-26 do not tell the cascoded feed's cost apart from the spread between runs, and the eight operating points of `iref_current_mismatch` took 0.5 core-minutes. The largest shares are the `model` bench (81.0, with the transistors' two-tone in both gains at every corner), the 13 two-tones (59.9), the 10 ripple runs (44.2) and the `modelfit` bench with its planted fault (53.6). On a 2-core machine of that day's speed the same simulations would take about 130 minutes plus 11 outside simulation, more than CI's 120 minutes, an estimate from the core-minutes that was not run. The record also gives each planted fault's row and figure at every corner, and all five faults fail their rows at all five corners. Each fault gets one core when five run, so the model fault's five `modelfit` runs go in turn. The fit's gain-stage two-tones run side by side, one ngspice a code.
+A clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, nothing else running) took 2759 s, 46.0 minutes (run of 2026-12-26 on commit 959e30d), and ended with exit 0 and the lines `SIGNOFF PASS lna: 3 passed` (`spec` 30 of 30 in 1731 s, faults 5 of 5 in 860 s) and `SIGNOFF PASS lna_core: 6 passed`. Its simulations took 286.7 core-minutes, 257.0 for the rows and 29.7 for the faults (`runs/ci_cost.csv`, a copy of that run's `build/ci_cost.csv`). Both figures are over the 30 minutes and 180 core-minutes that CI is held to, and nothing was cut to bring them back. The machine ran slower that day than the day before. Three clean-clone runs were made on it that day, one after another: commit 8848e92, with the same simulations as 959e30d, took 2518 s and 258.9 core-minutes, and commit 89a37a0, whose simulations are those of commit 93e70a8 with the earlier reference feed and without the `iref_current` rows, took 2649 s and 279.5 core-minutes, where the run of 2026-12-25 on commit 93e70a8 took 1515 s and 158.6 core-minutes. These runs do not tell the cascoded feed's cost apart from the spread between runs, and the eight operating points of `iref_current_mismatch` took 0.7 and 1.0 core-minutes in the two runs that have them. The largest shares are the `model` bench (95.2, with the transistors' two-tone in both gains at every corner), the 13 two-tones (61.2), the 10 ripple runs (49.4) and the `modelfit` bench with its planted fault (57.1). On a 2-core machine of that day's speed the same simulations would take about 143 minutes plus 11 outside simulation, more than CI's 120 minutes, an estimate from the core-minutes that was not run. The record also gives each planted fault's row and figure at every corner, and all five faults fail their rows at all five corners. Each fault gets one core when five run, so the model fault's five `modelfit` runs go in turn. The fit's gain-stage two-tones run side by side, one ngspice a code.
 
 The cost came down from 6171 s of CI (run of 2026-12-24 on commit e2a001b) in four steps. Every transient runs the trapezoidal rule at a fixed 8 ps step with KLU instead of Gear at 4 ps (`runs/step_check.txt`, `doc/benches.md`), the ripple rows carry two ripple tones a run, the aux-gate fault fails `aux_weak` on an operating-point bench instead of the two-tone, and the replica M6 takes the kit's DC model (`runs/replica_dc_model.txt`). Settings that were tried and dropped are in `doc/failures/step_and_settling.md`. Each planted fault reruns its row at every corner with the cores split between the faults, so the model fault's five `modelfit` runs go two at a time on 8 cores.
 

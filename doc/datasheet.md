@@ -50,7 +50,7 @@ Every row is taken with the RF source, the load and Lout all returned to the rad
 
 ## Specification
 
-The figures come from the sign-off run of 2026-12-26 on commit 8848e92 (lna PASS, lna_core PASS, signoff 1.6c), at trim code 6. Least and greatest are taken over every corner, mismatch sample and swept parameter of the row. The netlist column says whether the figure is taken with the core (M2, M3, M5, M6) extracted by Magic and the other blocks on their schematics, on the schematic alone, or on the Verilog-A model.
+The figures come from the sign-off run of 2026-12-26 on commit 959e30d (lna PASS, lna_core PASS, signoff 1.6c), at trim code 6. Least and greatest are taken over every corner, mismatch sample and swept parameter of the row. The netlist column says whether the figure is taken with the core (M2, M3, M5, M6) extracted by Magic and the other blocks on their schematics, on the schematic alone, or on the Verilog-A model.
 
 | Row | What | Limit | Least | Greatest | Over | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -359,14 +359,14 @@ Fitted parameters, SI units:
 
 ## Source of this datasheet
 
-Written by `scripts/datasheet.py` on 2026-12-26 04:08 UTC from the sign-off run of 2026-12-26 on commit 8848e92, tree: commit 0d7efef, no uncommitted change in circuits, benches, measure or signoff.
+Written by `scripts/datasheet.py` on 2026-12-26 05:43 UTC from the sign-off run of 2026-12-26 on commit 959e30d, tree: commit 959e30d, no uncommitted change in circuits, benches, measure or signoff.
 
 Verdicts of the run:
 
 - `lna`: PASS (signoff 1.6c; lock pass, spec pass, faults pass)
 - `lna_core`: PASS (signoff 1.6c; lock pass, drc pass, lvs pass, pex pass, spec pass, faults pass)
 
-The 25 inputs of the run that git tracks are those of commit 8848e92, and each matches the tree. The layout figures come from the GDS that the run read.
+The 25 inputs of the run that git tracks are those of commit 959e30d, and each matches the tree. The layout figures come from the GDS that the run read.
 
 Records read:
 

@@ -60,7 +60,7 @@ The model's noise density is scaled by two runs of the model in each mode, one a
 
 ### Figures
 
-From the clean-clone sign-off run of 2026-12-26 on commit 8848e92 (`build/signoff/lna/spec/model/CORNER/model_params.json`), `lna_core` extracted and the other blocks on their schematics. IIP3 is at 3.99 and 4.01 GHz, -30 dBm a tone in high gain and -20 dBm in low gain, at code 6. S-parameters are the worst over 3.1 to 4.8 GHz, NF is at 4 GHz. The model's NF and off current equal the transistors' by construction.
+From the clean-clone sign-off run of 2026-12-26 on commit 959e30d (the run on commit 8848e92 gave the same figures) (`build/signoff/lna/spec/model/CORNER/model_params.json`), `lna_core` extracted and the other blocks on their schematics. IIP3 is at 3.99 and 4.01 GHz, -30 dBm a tone in high gain and -20 dBm in low gain, at code 6. S-parameters are the worst over 3.1 to 4.8 GHz, NF is at 4 GHz. The model's NF and off current equal the transistors' by construction.
 
 | Figure, model / transistors | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ From the clean-clone sign-off run of 2026-12-26 on commit 8848e92 (`build/signof
 
 `iip3_error_db` is 0.23 to 0.60 dB. `iip3_lo_error_db` (row `model_iip3_lo`, at most 1.5 dB) is 0.43, 2.38, 0.64, 0.53 and 1.10 dB at tt, ss_cold, ss_hot, ff_cold and ss_hot_bcs, so it misses at ss_cold (`doc/failures/model_low_gain_cold.md`) and the row is a stretch row in `signoff/pending`.
 
-In that run the `model` bench took 81.0 core-minutes over the five corners and `modelfit`, in high gain alone, 31.2 (`runs/ci_cost.csv`), on a machine that ran the tree before the cascoded feed about 1.7 times slower that day than the day before (README, Sign-off). The transistors' low-gain two-tone is about 4 core-minutes of each `model` run, and it is also the figure of the `iip3_lo` row. The gain-stage two-tones of a fit run side by side, one ngspice a code, which took `modelfit` at tt from about 125 s to 66 s on a quiet machine.
+In that run the `model` bench took 95.2 core-minutes over the five corners and `modelfit`, in high gain alone, 32.8 (`runs/ci_cost.csv`), on a machine that ran the tree before the cascoded feed about 1.7 times slower that day than the day before (README, Sign-off). The transistors' low-gain two-tone is about 4 core-minutes of each `model` run, and it is also the figure of the `iip3_lo` row. The gain-stage two-tones of a fit run side by side, one ngspice a code, which took `modelfit` at tt from about 125 s to 66 s on a quiet machine.
 
 ## Limits of the model
 
